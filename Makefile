@@ -1,0 +1,45 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+
+# decks and PCells need the IHP kit, whatever PDK the shell has
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+CELLS := xquad
+BLOCKS := xquad
+
+.PHONY: all env design netlists layout test unit signoff clean
+
+all: env design
+
+env: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+design: env
+	$(PY) -m lavgyro design
+
+netlists: env
+	$(PY) -m lavgyro netlist --out $(BUILD)
+
+layout: env netlists
+	$(PY) layout/xquad.py --netlist cells/xquad.spice --out $(BUILD)/gds/xquad.gds
+
+unit: env
+	$(PY) -m pytest -q tests
+
+signoff: netlists layout
+	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+
+test: unit signoff
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,70 @@
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class KitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def libraries(self):
+        # model sections of the kit's corner files, in the order a deck loads them
+        return [
+            ("cornerMOSlv.lib", f"mos_{self.process}"),
+            ("cornerRES.lib", f"res_{self.res}"),
+            ("cornerCAP.lib", f"cap_{self.cap}"),
+        ]
+
+
+def kit_root(kit=KIT):
+    if kit != KIT:
+        raise KitError(f"kit {kit!r} is not supported; lavgyro sizes for {KIT} only")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(pdk_root) / kit
+    if not (path / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+        raise KitError(f"{path} holds no ngspice set-up of {kit}")
+    return path
+
+
+def spiceinit(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def corners(limits=ROOT / "signoff" / "xquad.limits.toml"):
+    """Sign-off corners, read from the locked limits so they are written once."""
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    found = []
+    for entry in table.get("corner", []):
+        try:
+            found.append(Corner(
+                name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
+                temp=float(entry["temp"]), res=entry.get("res", "typ"), cap=entry.get("cap", "typ"),
+            ))
+        except KeyError as missing:
+            raise KitError(f"{limits}: corner {entry.get('name', '?')} has no {missing.args[0]}") from None
+    if not found:
+        raise KitError(f"{limits} names no corner")
+    return found
+
+
+def corner(name, limits=ROOT / "signoff" / "xquad.limits.toml"):
+    for entry in corners(limits):
+        if entry.name == name:
+            return entry
+    raise KitError(f"no corner named {name!r} in {limits}")

@@ -1,7 +1,7 @@
 * xquad cell bench: unit integrator tuned to 1.00 MHz
 .include $ROOT/design/vb_range.spice
 .include $ROOT/design/xquad_bench.spice
-.param ib=3u rhold=1e12 vov0=0.225 nk=1 ic=2.4 nb=0.4 dq=0.17 dp=0.17 ds=0.22
+.param ib=3u rhold=1e12
 
 * SUPPLIES AND INPUT
 Vdd vdd 0 {vdd}
@@ -23,43 +23,48 @@ Vhp hp vcm 0
 Vhn hn vcm 0
 
 * NEXT-CELL INPUT ON EACH OUTPUT
-XRLP outp lp vss rhigh w=0.5u l=17u
-XRLN outn ln vss rhigh w=0.5u l=17u
-XMLCP lp vcast lsp vss sg13_lv_nmos w=4u l=2u ng=1
-XMLCN ln vcast lsn vss sg13_lv_nmos w=4u l=2u ng=1
-XMLP lsp vtune vss vss sg13_lv_nmos w=4u l=4u ng=1
-XMLN lsn vtune vss vss sg13_lv_nmos w=4u l=4u ng=1
+XRLP outp lp vss rhigh w={shift_w} l={shift_l}
+XRLN outn ln vss rhigh w={shift_w} l={shift_l}
+XMLCP lp vcast lsp vss sg13_lv_nmos w={sinkcas_w} l={sinkcas_l} ng={sinkcas_ng}
+XMLCN ln vcast lsn vss sg13_lv_nmos w={sinkcas_w} l={sinkcas_l} ng={sinkcas_ng}
+XMLP lsp vtune vss vss sg13_lv_nmos w={sink_w} l={sink_l} ng={sink_ng}
+XMLN lsn vtune vss vss sg13_lv_nmos w={sink_w} l={sink_l} ng={sink_ng}
 
 * DESIGN VALUES READ BACK AFTER OP
 Vvbmin nvbmin 0 {vb_min}
 Vvbmax nvbmax 0 {vb_max}
 
 * TAIL REFERENCE
+* The tail follows 2K*v3^2 + 4gm*v3 + 2gm*VB, which holds the overdrive of M3 and M4 near v3
+* at every corner and VB. The K term comes from a delta-VGS loop on two quad replicas, the VB term
+* from a shift-resistor replica carrying IB.
 Vbias vbias 0 2
-XMRA nra nra vss vss sg13_lv_nmos w=0.7u l=2u ng=1
-XMRB nrb nrb vss vss sg13_lv_nmos w=11.2u l=2u ng=1
+XMRA nra nra vss vss sg13_lv_nmos w={quad_w} l={quad_l} ng=1
+XMRB nrb nrb vss vss sg13_lv_nmos w={16*quad_w} l={quad_l} ng=1
 Bra vbias nra i=max(v(nir),0)*1e-6
 Brb vbias nrb i=max(v(nir),0)*1e-6
 Bir 0 nir i=1e-4*({vov0}-v(nra)+v(nrb))
 Rir nir 0 1e7
 Cir nir 0 1n
-Bit 0 nit i=1e-6*({nk}*max(v(nir),0)+{ic}+{nb}*{ib}*1e6)
+Brr vbias nrr i={ib}
+XRR nrr vss vss rhigh w={shift_w} l={shift_l}
+Bit 0 nit i=1e-6*({nk}*max(v(nir),0)+{ic}+{nv}*v(nrr))
 Rit nit 0 1e6
 
 * BIAS LINES
 Btail vbias vtail i=v(nit)*1e-6
-XMTR vtail vtail vss vss sg13_lv_nmos w=16u l=1u ng=4
+XMTR vtail vtail vss vss sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng}
 Btune vbias vtune i={ib}
-XMSR vtune vtune vss vss sg13_lv_nmos w=4u l=4u ng=1
+XMSR vtune vtune vss vss sg13_lv_nmos w={sink_w} l={sink_l} ng={sink_ng}
 Vds nsd 0 {ds}
 Bcast vbias vcast i={ib}
-XMSCR vcast vcast nsd vss sg13_lv_nmos w=4u l=2u ng=1
+XMSCR vcast vcast nsd vss sg13_lv_nmos w={sinkcas_w} l={sinkcas_l} ng={sinkcas_ng}
 Vdq nq vcm {-dq}
 Bcasn vbias vcasn i=v(nit)*0.5e-6
-XMCR vcasn vcasn nq vss sg13_lv_nmos w=8u l=2u ng=2
+XMCR vcasn vcasn nq vss sg13_lv_nmos w={ncas_w} l={ncas_l} ng={ncas_ng}
 Vdp np vdd {-dp}
 Bcasp vcasp 0 i=v(nit)*0.5e-6+{ib}
-XMPR vcasp vcasp np vdd sg13_lv_pmos w=16u l=1u ng=4
+XMPR vcasp vcasp np vdd sg13_lv_pmos w={pcas_w} l={pcas_l} ng={pcas_ng}
 
 * COMMON-MODE LOOP
 Bcm 0 ncmi i=1e-4*((v(outp)+v(outn))/2-v(vcm))

@@ -1,0 +1,130 @@
+Design review findings
+======================
+
+The design review of the architecture hunted failures in ordinary operation, in limits and mode changes, and in the budgets. It found ten serious cases (R1 to R10) and six minor ones (M1 to M6). A second review of the plan added two cases about the load that the next cell puts on each node (S1 and S2). The architecture carries the fixes of the first review. This note keeps one row per finding with the test or run that covers it.
+
+Work is split into parts, and a row whose cover belongs to a part that is not built yet names that part:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Content
+   * - xquad
+     - the transconductor cell, its cell bench and ``signoff run signoff/xquad.toml`` (this part)
+   * - engine: prototype, scaling, gyrator
+     - Butterworth prototype, impedance and frequency scaling, gyrator substitution
+   * - engine: device fit and transconductor model
+     - fit of K, VT and output conductance, cross-quad sizing, noise formula
+   * - engine: network and pre-warping
+     - nodal analysis with finite Ro and the gm zero, capacitor pre-warping
+   * - engine: group-delay sensitivities
+     - second-order group-delay sensitivities against the group-delay paper
+   * - lpf5
+     - the fifth-order filter, its bench, faults and Monte Carlo
+   * - qosc
+     - the quadrature oscillator and its bench
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 35 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The group-delay sensitivity test cannot pass as the paper words it.
+     - serious
+     - S_a = −1 and S_b = +1/2 are asserted against central-difference perturbation. The sign that the group-delay paper prints in section II, equation 9, and its lost factor a in equation 3 are recorded as disagreements. The summed sensitivities come from perturbing every element, with the closed form of equation 31 recorded beside them.
+     - Group-delay sensitivity tests. Not built yet (engine: group-delay sensitivities).
+   * - R2
+     - A swap of the impedance and frequency scaling factors leaves every capacitor unchanged.
+     - serious
+     - Scaling returns L' = L·Sz/Sf in henries, and the gyrator step computes C = L'·gm² with gm taken from the specification. A swap then moves C2 and C4.
+     - The capacitor test against the gyrator filter paper (section IV), and the fault ``tests/faults/swap_scaling.patch`` in ``signoff/lpf5.toml``, which must fail it. Not built yet (engine: prototype, scaling, gyrator).
+   * - R3
+     - A cut C3 is hidden by the bench's re-tuning of the corner.
+     - serious
+     - The fault is expected to fail ``spec:vb_range``, which re-tuning cannot hide. The shifted net is labelled in the top cell so that it can be probed under the fault. The cut is sized with one schematic run at fast_cold.
+     - ``signoff run signoff/lpf5.toml``, faults check. Not built yet (lpf5).
+   * - R4
+     - A narrower cross-coupled device raises only HD2, and no row checks HD2.
+     - serious
+     - The fault shortens the device instead, which breaks the square law and raises HD3. The shrink is sized with one schematic run, and the fault is listed as a miss if the kit's devices still pass.
+     - ``signoff run signoff/lpf5.toml``, faults check. Not built yet (lpf5).
+   * - R5
+     - The plain cell's low gm·Ro and the phase lead of a large shift resistor break the filter's stop-band.
+     - serious
+     - Cascoded NMOS and PMOS outputs, RB of 50 kΩ or less, and a gain row of gm·Ro ≥ 50 (34 dB) at the tuned VB, derived from the ladder's nodal analysis. Network and pre-warping use the gm zero and the Ro of each corner.
+     - Built here: the cascoded outputs, RB within 50 kΩ and the xquad gain row over seven corners in ``signoff run signoff/xquad.toml``. Not built yet: the network test against an ngspice AC of the same network (engine: network and pre-warping), and the lpf5 pass-band and stop-band rows (lpf5).
+   * - R6
+     - Pre-warping ran before the steps that produce Ro, parasitic capacitance and the gm zero.
+     - serious
+     - The steps run as prototype, scaling, gyrator, devices, transconductor, network, prewarp, netlist.
+     - A test that ``lavgyro design`` passes the fitted Ro into pre-warping. Not built yet (engine: network and pre-warping).
+   * - R7
+     - A fixed tail current leaves no window between HD3 failing cold and the tail sink in triode hot.
+     - serious
+     - A constant-overdrive tail, whose current follows K through a replica, and node common mode of 0.70 to 0.75 V. Cell figures are taken at the VB each corner needs.
+     - Built here: the constant-overdrive tail in the cell bench's bias, the cell bench run at slow_cold and fast_hot before layout (see the xquad closing figures), and ``signoff run signoff/xquad.toml`` over seven corners.
+   * - R8
+     - The Monte Carlo corner sits at the top of the VB range, and about half the samples fall outside it.
+     - serious
+     - The quad is sized so that slow_hot needs VB near 0.28 V, and the slack of the range is spent at the hot end.
+     - The lpf5 yield row (``rows_met``). Not built yet (lpf5).
+   * - R9
+     - The symmetric oscillator has no differential state to grow from and does not start within the row's time.
+     - serious
+     - A fixed 10 µV differential kick in the bench, and a net negative conductance of at least 0.22 µA/V.
+     - The qosc start-up row. Not built yet (qosc).
+   * - R10
+     - The noise budget was too optimistic for eleven cells at the planned g0.
+     - serious
+     - None in the design. Meeting the stretch row would take far more current than the supply row allows. The supply and HD3 budgets therefore set g0, and the row is printed as unmet. The tool's noise formula is checked once against ``.noise`` at tt.
+     - The noise comparison test. Not built yet (engine: device fit and transconductor model). The printed stretch row (lpf5).
+   * - M1
+     - HD3 measured at the top of the range put M3 in weak inversion at the cold corners.
+     - minor
+     - The cell bench tunes gm over a cap_cmim unit to the filter's unit integrator at 1.00 MHz and measures HD3 at that VB.
+     - Built here: the xquad hd3 row in ``signoff run signoff/xquad.toml``.
+   * - M2
+     - A negative ripple or a failed measure in the tuning search could void a sample.
+     - minor
+     - Ripple and supply current are printed as magnitudes. The bisection compares the gain at 1.00 MHz with the DC gain minus 3 dB, which is defined for every IB. A negative HD3 against a negative max needs no fix, because signoff judges it as expected.
+     - The lpf5 filter bench. Not built yet (lpf5).
+   * - M3
+     - ISS in the input-range formula was taken as the whole tail current.
+     - minor
+     - ISS is half the tail current.
+     - Built here: the transconductor's range test (``tests/test_transconductor.py``).
+   * - M4
+     - Parasitic capacitance on node 1 was taken as a few percent of C1, where it is 10 to 12 %.
+     - minor
+     - The tool subtracts its estimate from each capacitor before rounding to MIM units, and replaces the estimate with the extracted node capacitance once a layout exists.
+     - Pre-warping tests (engine: network and pre-warping) and the extracted lpf5 runs (lpf5). Not built yet.
+   * - M5
+     - The CI time budget left out the faults and the qosc Monte Carlo.
+     - minor
+     - The qosc Monte Carlo is cut to 20 samples as a stretch row, and each bench run must take 38 s or less on two cores. One slow_hot sample of each bench is timed when the bench is written.
+     - The CI run time, with the cell bench in this part and the lpf5 and qosc benches later.
+   * - M6
+     - The first headroom table named slow_cold as the corner of smallest VB, where it is fast_cold.
+     - minor
+     - Corrected in the architecture. No change to the design.
+     - The xquad vb_range row, whose low end is reached at fast_cold.
+   * - S1
+     - The ladder's loss budget left out the shift-current sinks that load each node.
+     - serious
+     - The xquad sinks are cascoded on their own bias line (``vcast``). The cell bench loads each output with a next-cell input, a shift resistor and cascoded sink at the tuned IB, so the gain row includes that conductance. Adding the input conductance to network and pre-warping waits for that part.
+     - Built here: the xquad gain row in ``signoff run signoff/xquad.toml``. Not built yet: network and pre-warping with the input conductance (engine: network and pre-warping).
+   * - S2
+     - The cell was to be signed off at a third of the PMOS load current it carries in the filter.
+     - serious
+     - The cell bench draws the tuned IB from each output through the next-cell input. Each load then carries half the tail current plus IB, as in the filter, and every row is measured in that state.
+     - Built here: every row of ``signoff run signoff/xquad.toml``.

@@ -1,0 +1,95 @@
+import argparse
+import importlib
+import sys
+import tempfile
+
+from . import devices, kit, netlist
+from .kit import KitError
+from .spice import SpiceError
+
+# Sweep geometry and bias of the square-law fit. The PMOS is four times wider so that the same
+# current window is reached below the 1.08 V supply of the low corners.
+FITS = {
+    "sg13_lv_nmos": dict(w=0.5e-6, l=2e-6, vsb=0.15, vds=0.5),
+    "sg13_lv_pmos": dict(w=2e-6, l=2e-6, vsb=0.0, vds=0.5),
+}
+ID_MIN, ID_MAX = 1e-6, 8e-6  # A
+
+
+class CommandError(RuntimeError):
+    pass
+
+
+# COMMANDS
+
+def _netlist(arguments):
+    written = netlist.write_cell(arguments.out, netlist.RECORD)
+    print(f"wrote {written}")
+    return 0
+
+
+def _design(arguments):
+    name = f"{__package__}.transconductor"
+    try:
+        module = importlib.import_module(name)
+    except ModuleNotFoundError as error:
+        if error.name != name:
+            raise
+        raise CommandError(f"{name} is not in this checkout, so there is no sizing to run") from None
+    design = getattr(module, "design", None)
+    if not callable(design):
+        raise CommandError(f"{name} has no design() to run")
+    print(design())
+    return 0
+
+
+def _fit(arguments):
+    chosen = [kit.corner(name) for name in arguments.corner] if arguments.corner else kit.corners()
+    tables = []
+    with tempfile.TemporaryDirectory(prefix="lavgyro-fit-") as workdir:
+        for device, sweep in FITS.items():
+            fits = devices.fit_corners(device, corners=chosen, id_min=ID_MIN, id_max=ID_MAX,
+                                       workdir=f"{workdir}/{device}", **sweep)
+            heading = (f"{device}  W {sweep['w'] * 1e6:g} um  L {sweep['l'] * 1e6:g} um  vsb {sweep['vsb']:g} V  "
+                       f"vds {sweep['vds']:g} V  id {ID_MIN * 1e6:g} to {ID_MAX * 1e6:g} uA")
+            tables.append(f"{heading}\n{devices.format_table(fits)}")
+    print("\n\n".join(tables))
+    return 0
+
+
+# ARGUMENTS
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="lavgyro", description="Sizing of gm-C ladder filters on SG13G2.")
+    commands = parser.add_subparsers(metavar="COMMAND", required=True)
+
+    command = commands.add_parser("netlist", help="render the xquad netlist from its sizing record")
+    command.add_argument("--out", metavar="DIR", default=kit.ROOT,
+                         help="write DIR/cells/xquad.spice (default: the committed copy)")
+    command.set_defaults(run=_netlist)
+
+    command = commands.add_parser("design", help="size the transconductor and print the element table")
+    command.set_defaults(run=_design)
+
+    command = commands.add_parser("fit", help="fit the square law of the kit's NMOS and PMOS over corners")
+    command.add_argument("--corner", metavar="NAME", action="append",
+                         help="sign-off corner to fit, repeatable (default: every corner)")
+    command.set_defaults(run=_fit)
+    return parser
+
+
+def main(argv=None):
+    try:
+        arguments = _parser().parse_args(argv)
+    except SystemExit as exit:
+        return exit.code
+
+    try:
+        return arguments.run(arguments)
+    except (KitError, SpiceError, CommandError, ValueError, OSError) as error:
+        # ngspice failures carry their log below the first line, and it is kept
+        first, *log = str(error).splitlines() or [type(error).__name__]
+        print(f"lavgyro: error: {first}", file=sys.stderr)
+        for line in log:
+            print(f"  {line}", file=sys.stderr)
+        return 1

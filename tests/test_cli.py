@@ -1,0 +1,85 @@
+import subprocess
+import sys
+import types
+
+import pytest
+
+from lavgyro import netlist
+from lavgyro.cli import main
+from lavgyro.kit import ROOT
+
+TRANSCONDUCTOR = "lavgyro.transconductor"
+
+
+def error_line(capsys):
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith("lavgyro: error: ")
+    return lines[0]
+
+
+# NETLIST
+
+def test_netlist_writes_below_out(tmp_path, capsys):
+    assert main(["netlist", "--out", str(tmp_path / "build")]) == 0
+    written = tmp_path / "build" / "cells" / "xquad.spice"
+    assert written.read_text() == netlist.cell_netlist()
+    assert str(written) in capsys.readouterr().out
+
+
+def test_module_entry_matches_committed(tmp_path):
+    subprocess.run([sys.executable, "-m", "lavgyro", "netlist", "--out", str(tmp_path)], cwd=ROOT, check=True,
+                   capture_output=True)
+    built = (tmp_path / "cells" / "xquad.spice").read_text().splitlines()
+    assert built[1:] == (ROOT / "cells" / "xquad.spice").read_text().splitlines()[1:]
+
+
+def test_bad_record_exits_with_message(tmp_path, monkeypatch, capsys):
+    record = tmp_path / "xquad_sizing.toml"
+    record.write_text(netlist.RECORD.read_text().replace("[device.sink]", "[device.sunk]"))
+    monkeypatch.setattr(netlist, "RECORD", record)
+
+    assert main(["netlist", "--out", str(tmp_path)]) == 1
+    line = error_line(capsys)
+    assert str(record) in line
+    assert "device.sunk" in line
+    assert not (tmp_path / "cells").exists()
+
+
+# DISPATCH
+
+def test_unknown_command_fails(capsys):
+    assert main(["layout"]) == 2
+    assert "invalid choice: 'layout'" in capsys.readouterr().err
+    assert main([]) == 2
+
+
+def test_design_without_sizing_module(monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, TRANSCONDUCTOR, None)
+    assert main(["design"]) == 1
+    assert TRANSCONDUCTOR in error_line(capsys)
+
+
+def test_design_prints_table(monkeypatch, capsys):
+    module = types.ModuleType(TRANSCONDUCTOR)
+    module.design = lambda: "element table"
+    monkeypatch.setitem(sys.modules, TRANSCONDUCTOR, module)
+    assert main(["design"]) == 0
+    assert capsys.readouterr().out == "element table\n"
+
+    del module.design
+    assert main(["design"]) == 1
+    assert "no design()" in error_line(capsys)
+
+
+def test_fit_unknown_corner(capsys):
+    assert main(["fit", "--corner", "tt", "--corner", "nocorner"]) == 1
+    assert "no corner named 'nocorner'" in error_line(capsys)
+
+
+@pytest.mark.ngspice
+def test_fit_one_corner(capsys):
+    assert main(["fit", "--corner", "tt"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[0] for line in lines if line.startswith(("sg13", "tt"))] == [
+        "sg13_lv_nmos", "tt", "sg13_lv_pmos", "tt"]

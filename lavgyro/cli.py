@@ -39,7 +39,7 @@ def _design(arguments):
     design = getattr(module, "design", None)
     if not callable(design):
         raise CommandError(f"{name} has no design() to run")
-    print(design())
+    print(design(out=arguments.out))
     return 0
 
 
@@ -69,6 +69,8 @@ def _parser():
     command.set_defaults(run=_netlist)
 
     command = commands.add_parser("design", help="size the transconductor and print the element table")
+    command.add_argument("--out", metavar="DIR", default=kit.ROOT,
+                         help="write DIR/design/ (default: the committed copies)")
     command.set_defaults(run=_design)
 
     command = commands.add_parser("fit", help="fit the square law of the kit's NMOS and PMOS over corners")

@@ -10,6 +10,10 @@ from .spice import Deck, run_decks
 TEMPLATE = "sweep_mos.sp.j2"
 COLUMNS = ("v-sweep", "id")
 DEVICES = {"sg13_lv_nmos": False, "sg13_lv_pmos": True}  # name: mirrored to the supply
+RESISTORS = ("rhigh", "rppd")
+RES_TEMPLATE = "sweep_res.sp.j2"
+RES_COLUMNS = ("v-sweep", "current")
+RES_SWEEP = (0.05, 0.15, 0.05)  # V, about the drop across a shift resistor
 VGS_STEP = 0.005
 MIN_POINTS = 4
 
@@ -117,6 +121,52 @@ def fit_corners(device, w, l, corners, *, vsb, vds, id_min, id_max, workdir, vgs
             raise FitError(f"{device} at {corner.name}: {error}") from None
         fits[corner.name] = dataclasses.replace(fit, corner=corner)
     return fits
+
+
+# RESISTORS
+
+def _res_deck(device, w, l, corner):
+    if device not in RESISTORS:
+        raise KitError(f"{device!r} is not a resistor lavgyro sweeps, only {', '.join(RESISTORS)}")
+    if not (w > 0 and l > 0):
+        raise ValueError(f"{device} size w={w:g} l={l:g} is not positive")
+    start, stop, step = RES_SWEEP
+    libraries = [(file, section) for file, section in corner.libraries() if file == "cornerRES.lib"]
+    context = dict(device=device, w=w, l=l, corner=corner.name, temp=corner.temp,
+                   v_start=start, v_stop=stop, v_step=step, libraries=libraries)
+    rows = int(round((stop - start) / step)) + 1
+    tag = f"{w * 1e9:.0f}x{l * 1e9:.0f}"
+    return Deck(name=f"{device}_{tag}_{corner.name}", template=RES_TEMPLATE, context=context,
+                columns=RES_COLUMNS, rows=rows)
+
+
+def resistance(voltage, current):
+    """Small-signal resistance from a straight line through the sweep."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.shape != current.shape or voltage.size < 2:
+        raise FitError("resistor sweep needs two or more points of equal shape")
+    if not (np.isfinite(voltage).all() and np.isfinite(current).all()):
+        raise FitError("resistor sweep holds NaN or infinite values")
+    slope = np.polyfit(voltage, current, 1)[0]
+    if slope <= 0:
+        raise FitError(f"resistor current does not rise with voltage (slope {slope:.3g} A/V)")
+    return float(1 / slope)
+
+
+def resistances(device, w, l, corners, *, workdir, jobs=2, kit=KIT):
+    """Resistance of one resistor at each corner, keyed by corner name."""
+    kits.kit_root(kit)
+    corners = list(corners)
+    decks = [_res_deck(device, w, l, corner) for corner in corners]
+    tables = run_decks(decks, workdir, jobs=jobs, kit=kit)
+    found = {}
+    for corner, table in zip(corners, tables):
+        try:
+            found[corner.name] = resistance(table["v-sweep"], table["current"])
+        except FitError as error:
+            raise FitError(f"{device} at {corner.name}: {error}") from None
+    return found
 
 
 # REPORT

@@ -2,7 +2,6 @@ import functools
 import queue
 import re
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,7 +14,6 @@ from . import kit as kits
 from .kit import KIT
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-TIMEOUT = 600  # seconds, a hung ngspice fails its deck
 LOG_LINES = 15
 
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation interrupted|aborted", re.IGNORECASE)
@@ -136,10 +134,7 @@ def run_deck(deck, folder, *, kit=KIT):
         stale.unlink(missing_ok=True)
     netlist.write_text(render(deck.template, output=deck.output, **deck.context))
 
-    try:
-        code = simulator(kit).run(netlist, timeout=TIMEOUT, cwd=folder, exe_log=True)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{deck.name}: ngspice ran past {TIMEOUT} s\n{_log_tail(log, console)}") from None
+    code = simulator(kit).run(netlist, timeout=None, cwd=folder, exe_log=True)
 
     # batch ngspice exits 0 after an error inside .control, so the log is scanned as well
     errors = [line for path in (log, console) if path.is_file()

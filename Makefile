@@ -25,7 +25,9 @@ $(VENV)/.done: pyproject.toml
 design: env
 	$(PY) -m lavgyro design
 
+# rebuilt from the fits, compared with the committed copies by signoff
 netlists: env
+	$(PY) -m lavgyro design --out $(BUILD)
 	$(PY) -m lavgyro netlist --out $(BUILD)
 
 layout: env netlists

@@ -1,9 +1,8 @@
 import argparse
-import importlib
 import sys
 import tempfile
 
-from . import devices, kit, netlist
+from . import devices, kit, netlist, transconductor
 from .kit import KitError
 from .spice import SpiceError
 
@@ -29,17 +28,7 @@ def _netlist(arguments):
 
 
 def _design(arguments):
-    name = f"{__package__}.transconductor"
-    try:
-        module = importlib.import_module(name)
-    except ModuleNotFoundError as error:
-        if error.name != name:
-            raise
-        raise CommandError(f"{name} is not in this checkout, so there is no sizing to run") from None
-    design = getattr(module, "design", None)
-    if not callable(design):
-        raise CommandError(f"{name} has no design() to run")
-    print(design(out=arguments.out))
+    print(transconductor.design(out=arguments.out))
     return 0
 
 

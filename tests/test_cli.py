@@ -1,14 +1,12 @@
 import subprocess
 import sys
-import types
 
 import pytest
 
-from lavgyro import netlist
+from lavgyro import netlist, transconductor
 from lavgyro.cli import main
 from lavgyro.kit import ROOT
 
-TRANSCONDUCTOR = "lavgyro.transconductor"
 
 
 def error_line(capsys):
@@ -54,22 +52,18 @@ def test_unknown_command_fails(capsys):
     assert main([]) == 2
 
 
-def test_design_without_sizing_module(monkeypatch, capsys):
-    monkeypatch.setitem(sys.modules, TRANSCONDUCTOR, None)
+def test_design_prints_table(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(transconductor, "design", lambda out: f"element table for {out}")
+    assert main(["design", "--out", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == f"element table for {tmp_path}\n"
+
+
+def test_design_error_is_one_line(monkeypatch, capsys):
+    def refuse(out):
+        raise transconductor.RangeError("slow_hot: predicted VB 0.31 V lies outside 0.031 to 0.300 V")
+    monkeypatch.setattr(transconductor, "design", refuse)
     assert main(["design"]) == 1
-    assert TRANSCONDUCTOR in error_line(capsys)
-
-
-def test_design_prints_table(monkeypatch, capsys):
-    module = types.ModuleType(TRANSCONDUCTOR)
-    module.design = lambda: "element table"
-    monkeypatch.setitem(sys.modules, TRANSCONDUCTOR, module)
-    assert main(["design"]) == 0
-    assert capsys.readouterr().out == "element table\n"
-
-    del module.design
-    assert main(["design"]) == 1
-    assert "no design()" in error_line(capsys)
+    assert "slow_hot" in error_line(capsys)
 
 
 def test_fit_unknown_corner(capsys):

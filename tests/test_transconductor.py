@@ -1,0 +1,181 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from lavgyro import transconductor as tc
+from lavgyro.devices import FitError, SquareLawFit, resistance
+from lavgyro.kit import ROOT, Corner, KitError, corners
+
+CORNERS = corners()
+
+# fitted K' (A/V2 per square) and VT of sg13_lv_nmos at W 0.5 um, L 2 um, vsb 0.15 V
+FITS = {
+    "tt": (300.6e-6, 0.236), "slow_hot": (165.6e-6, 0.203), "slow_cold": (426.7e-6, 0.337),
+    "fast_cold": (463.5e-6, 0.235), "fast_hot": (177.6e-6, 0.101), "sf_cold": (435.4e-6, 0.311),
+    "fs_cold": (453.7e-6, 0.260),
+}
+# rhigh 0.5 um wide at 10 um and 20 um, ohms
+SHIFT = {
+    "tt": (32701, 65082), "slow_hot": (32424, 64593), "slow_cold": (47467, 94563),
+    "fast_cold": (28629, 56887), "fast_hot": (19556, 38857), "sf_cold": (38048, 75725),
+    "fs_cold": (38048, 75725),
+}
+
+
+def fits(**changes):
+    table = {name: SquareLawFit(k_prime=k, vt=vt, rms=0, id_min=1e-6, id_max=8e-6, points=10)
+             for name, (k, vt) in FITS.items()}
+    table.update(changes)
+    return table
+
+
+def shift():
+    return {name: ((10e-6, short), (20e-6, long)) for name, (short, long) in SHIFT.items()}
+
+
+# EQUATIONS BY HAND
+
+def test_input_range_by_hand():
+    # ISS 2 uA, K 60 uA/V2, VB 0.136 V: sqrt(4/60 - 0.75 * 0.136^2) - 0.068
+    assert tc.input_range(2e-6, 60e-6, 0.136) == pytest.approx(0.16177, abs=1e-5)
+
+
+def test_input_range_takes_half_the_tail():
+    k, vb = 60e-6, 0.136
+    tail = tc.tail_current(k, vb)
+    sizing = tc.size(fits(), shift(), CORNERS)
+    point = next(point for point in sizing.points if point.name == "tt")
+    assert point.input_range == pytest.approx(tc.input_range(point.tail / 2, point.k, point.vb))
+    assert point.input_range < tc.input_range(point.tail, point.k, point.vb)
+    assert tail == pytest.approx(2 * k * 0.15**2 + 4 * 4e-6 * 0.15 + 2 * 4e-6 * vb + 1.6e-6)
+
+
+def test_input_range_just_past_its_end():
+    # the root closes at VB^2 = 8 ISS / (3 K)
+    iss, k = 2e-6, 60e-6
+    edge = math.sqrt(8 * iss / (3 * k))
+    assert tc.input_range(iss, k, edge * 0.999) < 0
+    with pytest.raises(tc.RangeError, match="no input range"):
+        tc.input_range(iss, k, edge * 1.001)
+
+
+@pytest.mark.parametrize("iss, k, vb", [(0, 60e-6, 0.1), (2e-6, -1, 0.1), (2e-6, 60e-6, 0)])
+def test_input_range_refuses_non_positive(iss, k, vb):
+    with pytest.raises(tc.RangeError, match="positive"):
+        tc.input_range(iss, k, vb)
+
+
+def test_law_coefficients_by_hand():
+    # (0.225 / 0.75)^2 = 0.09, so nk = 4 * 0.15^2 / 0.09 = 1
+    nk, ic, nv = tc.law_coefficients()
+    assert nk == pytest.approx(1.0)
+    assert ic == pytest.approx(4 * 4 * 0.15 + 1.6)
+    assert nv == pytest.approx(8.0)
+
+
+def test_unit_capacitor_by_hand():
+    # 4 uA/V over 2 pi 1 MHz is 0.6366 pF; 20.5 um square gives 630.4 + 3.3 fF
+    side = tc.unit_side(4e-6 / (2 * math.pi * 1e6))
+    assert side == pytest.approx(20.5e-6)
+    assert tc.unit_capacitance(side) == pytest.approx(633.66e-15, rel=1e-4)
+
+
+def test_phase_lead_by_hand():
+    # 2 pi 1 MHz * 50 kohm * 10 fF * 0.15 / 0.1
+    assert tc.phase_lead(50e3, 10e-15, 0.1) == pytest.approx(4.712e-3, rel=1e-3)
+
+
+def test_vb_ceiling_by_hand():
+    # 0.74 - 0.2 - 0.1 - 4 * 34.3 mV at 125 C
+    assert tc.vb_ceiling(0.2, 125) == pytest.approx(0.74 - 0.2 - 0.1 - 0.13722, abs=1e-4)
+
+
+# RANGE
+
+def test_margins_pick_the_nearest_end_in_both_orders():
+    found, worst = tc.margins({"a": 0.05, "b": 0.28}, 0.03, 0.30)
+    assert worst == "b" and found["b"] == pytest.approx(0.02)
+    found, worst = tc.margins({"a": 0.28, "b": 0.05}, 0.03, 0.30)
+    assert worst == "a"
+    found, worst = tc.margins({"a": 0.04, "b": 0.20}, 0.03, 0.30)
+    assert worst == "a" and found["a"] == pytest.approx(0.01)
+
+
+def test_margins_just_past_each_end():
+    found, worst = tc.margins({"low": 0.0299, "mid": 0.1}, 0.03, 0.30)
+    assert worst == "low" and found["low"] < 0
+    found, worst = tc.margins({"high": 0.3001, "mid": 0.1}, 0.03, 0.30)
+    assert worst == "high" and found["high"] < 0
+    found, _ = tc.margins({"low": 0.0301, "high": 0.2999}, 0.03, 0.30)
+    assert min(found.values()) > 0
+
+
+def test_margins_refuse_a_falling_range():
+    with pytest.raises(tc.RangeError, match="does not rise"):
+        tc.margins({"a": 0.1}, 0.3, 0.03)
+    with pytest.raises(tc.RangeError, match="no corner"):
+        tc.margins({}, 0.03, 0.3)
+
+
+# SIZING
+
+def test_size_puts_tt_at_its_target():
+    sizing = tc.size(fits(), shift(), CORNERS)
+    vb = {point.name: point.vb for point in sizing.points}
+    assert sizing.quad_w == pytest.approx(0.4e-6)
+    assert vb["tt"] == pytest.approx(tc.VB_TT, rel=0.01)
+    assert max(vb, key=vb.get) == "slow_hot" and min(vb, key=vb.get) == "fast_cold"
+    assert sizing.vb_min < vb["fast_cold"] and vb["slow_hot"] < sizing.vb_max
+
+
+def test_size_keeps_rb_within_its_limit():
+    sizing = tc.size(fits(), shift(), CORNERS)
+    tt = next(point for point in sizing.points if point.name == "tt")
+    assert tt.rb <= tc.RB_MAX
+    assert tt.rb + (SHIFT["tt"][1] - SHIFT["tt"][0]) / 10e-6 * tc.SHIFT_STEP > tc.RB_MAX
+
+
+def test_size_refuses_a_corner_outside_the_range():
+    # slow_hot's K cut by 15 % needs a VB above the headroom ceiling
+    slow = SquareLawFit(k_prime=0.85 * 165.6e-6, vt=0.203, rms=0, id_min=1e-6, id_max=8e-6, points=10)
+    with pytest.raises(tc.RangeError, match="slow_hot"):
+        tc.size(fits(slow_hot=slow), shift(), CORNERS)
+
+
+def test_size_needs_every_corner():
+    table = fits()
+    del table["fast_hot"]
+    with pytest.raises(KitError, match="fast_hot"):
+        tc.size(table, shift(), CORNERS)
+
+
+def test_nokit_fails(tmp_path):
+    with pytest.raises(KitError, match="nokit"):
+        tc.design(out=tmp_path, kit="nokit")
+
+
+def test_garbled_resistor_sweep_fails():
+    with pytest.raises(FitError, match="does not rise"):
+        resistance([0.05, 0.1, 0.15], [3e-6, 2e-6, 1e-6])
+    with pytest.raises(FitError, match="NaN"):
+        resistance([0.05, 0.1, 0.15], [1e-6, float("nan"), 3e-6])
+
+
+def test_resistance_by_hand():
+    assert resistance([0.05, 0.1, 0.15], [1e-6, 2e-6, 3e-6]) == pytest.approx(50e3)
+
+
+# FILES
+
+def test_files_say_they_are_generated(tmp_path):
+    written = tc.write(tc.size(fits(), shift(), CORNERS), tmp_path)
+    for path in written:
+        assert "generated by lavgyro design" in Path(path).read_text().splitlines()[0]
+
+
+@pytest.mark.ngspice
+def test_design_rebuilds_the_committed_files(tmp_path):
+    tc.design(out=tmp_path)
+    for name in ("xquad_sizing.toml", "xquad_bench.spice", "vb_range.spice"):
+        assert (tmp_path / "design" / name).read_text() == (ROOT / "design" / name).read_text(), name

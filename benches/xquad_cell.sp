@@ -1,7 +1,7 @@
 * xquad cell bench: unit integrator tuned to 1.00 MHz
 .include $ROOT/design/vb_range.spice
 .include $ROOT/design/xquad_bench.spice
-.param ib=3u rhold=1e12
+.param ib=3u rhold=1e12 link=0
 
 * SUPPLIES AND INPUT
 Vdd vdd 0 {vdd}
@@ -23,8 +23,17 @@ Vhp hp vcm 0
 Vhn hn vcm 0
 
 * NEXT-CELL INPUT ON EACH OUTPUT
-XRLP outp lp vss rhigh w={shift_w} l={shift_l}
-XRLN outn ln vss rhigh w={shift_w} l={shift_l}
+* The tuned IB leaves each output as it does in the filter. With link = 0 it leaves through an ideal
+* sink, so gain_db holds the cell's own output resistance. With link = 1 it leaves through the next
+* cell's shift resistor and cascoded sink, and node_gain_db adds their conductance.
+Bsp outp 0 i={ib*(1-link)}
+Bsn outn 0 i={ib*(1-link)}
+Rlp outp rp {1/(link+1e-12)}
+Rln outn rn {1/(link+1e-12)}
+Rvp rp vcm {1/(1-link+1e-12)}
+Rvn rn vcm {1/(1-link+1e-12)}
+XRLP rp lp vss shift_resistor
+XRLN rn ln vss shift_resistor
 XMLCP lp vcast lsp vss sg13_lv_nmos w={sinkcas_w} l={sinkcas_l} ng={sinkcas_ng}
 XMLCN ln vcast lsn vss sg13_lv_nmos w={sinkcas_w} l={sinkcas_l} ng={sinkcas_ng}
 XMLP lsp vtune vss vss sg13_lv_nmos w={sink_w} l={sink_l} ng={sink_ng}
@@ -47,7 +56,7 @@ Bir 0 nir i=1e-4*({vov0}-v(nra)+v(nrb))
 Rir nir 0 1e7
 Cir nir 0 1n
 Brr vbias nrr i={ib}
-XRR nrr vss vss rhigh w={shift_w} l={shift_l}
+XRR nrr vss vss shift_resistor
 Bit 0 nit i=1e-6*({nk}*max(v(nir),0)+{ic}+{nv}*v(nrr))
 Rit nit 0 1e6
 
@@ -120,6 +129,14 @@ echo outp_v = $&v(outp)
 ac lin 1 10 10
 let gain = db(abs(v(outp)-v(outn))/2)
 echo gain_db = $&gain
+
+* GAIN WITH THE NEXT CELL'S INPUT
+alterparam link = 1
+reset
+ac lin 1 10 10
+let node_gain = db(abs(v(outp)-v(outn))/2)
+echo node_gain_db = $&node_gain
+alterparam link = 0
 
 * TRANSCONDUCTANCE AND HD3, OUTPUTS HELD
 alterparam rhold = 1

@@ -17,7 +17,8 @@ PORTS = ("inp", "inn", "outp", "outn", "vcmfb", "vtail", "vcasn", "vcasp", "vtun
 MOS = ("quad", "tail", "ncas", "pcas", "load", "sinkcas", "sink")
 RESISTORS = ("shift",)
 MOS_KEYS = ("w_um", "l_um", "ng")
-RESISTOR_KEYS = ("w_um", "l_um")
+RESISTOR_KEYS = ("device", "w_um", "l_um", "segments")
+RESISTOR_DEVICES = ("rhigh", "rppd")
 
 
 class NetlistError(ValueError):
@@ -108,6 +109,13 @@ def _groups(record, kind, names, keys, where):
         sizes[name] = {"w": _size(group, "w_um", label, where), "l": _size(group, "l_um", label, where)}
         if "ng" in keys:
             sizes[name]["ng"] = _fingers(group, "ng", label, where)
+        if "segments" in keys:
+            sizes[name]["segments"] = _fingers(group, "segments", label, where)
+        if "device" in keys:
+            if group["device"] not in RESISTOR_DEVICES:
+                raise NetlistError(f"{where}: {label}.device = {group['device']!r} is not one of "
+                                   f"{', '.join(RESISTOR_DEVICES)}")
+            sizes[name]["device"] = group["device"]
     return sizes
 
 

@@ -18,20 +18,24 @@ CAP_STEP = 0.1e-6  # m, MIM side grid
 QUAD_L = 2e-6
 VB_TT = 0.133  # V at tt; the slack of the range is spent at slow_hot, where the mismatch samples run
 VCM = 0.74  # V, common mode of every node
-V3 = 0.15  # V, overdrive the tail law holds on M3 and M4
+V3 = 0.18  # V, overdrive the tail law holds on M3 and M4
 V3_MIN = 0.10  # V, least M3 overdrive at the top of the range
-FLOOR = 1.6e-6  # A of extra tail current
+FLOOR = 0.0  # A of tail current beyond the law
 VOV0 = 0.225  # V, delta-VGS of the tail reference loop
 REPLICA_RATIO = 16  # width ratio of the two reference devices
 SIGNAL_PEAK = 0.1  # V, differential peak of the 200 mVpp test signal
 
 # SHIFT RESISTOR
+# rppd holds RB within 10 % from -40 C to 125 C, where rhigh falls by 40 % when hot and draws that much
+# more IB through the PMOS loads at the corners that have the least headroom.
+SHIFT_DEVICE = "rppd"
+SHIFT_SEGMENTS = 4  # straight pieces in series, to avoid bent resistors
 RB_MAX = 50e3  # ohm at tt
 SHIFT_W = 0.5e-6
-SHIFT_STEP = 0.1e-6
+SHIFT_STEP = 0.1e-6  # m, segment length grid
 PHASE_MAX = 0.015  # rad, lead of the gm zero at fc
 COX = 8.0e-3  # F/m2, cgg of a 1 um x 2 um sg13_lv_nmos in saturation at tt
-C_GATE_WIRING = 5e-15  # F on each shifted node besides the M3 gate
+C_GATE_WIRING = 5e-15  # F on each shifted node besides the M3 gate, wiring and resistor together
 
 # BENCH BIAS OFFSETS
 DQ = 0.17  # V, quad drains below the common mode
@@ -152,7 +156,7 @@ def size(nmos_fits, shift_r, corners, gm=G0, fc=FC):
     """Quad width, shift resistor, unit capacitor, tail law and VB range from the fits.
 
     nmos_fits maps corner names to square-law fits of sg13_lv_nmos, shift_r maps them to two
-    (length, resistance) pairs of rhigh at SHIFT_W.
+    (length, resistance) pairs of one SHIFT_DEVICE segment at SHIFT_W.
     """
     corners = {corner.name: corner for corner in corners}
     for needed in ("tt",):
@@ -175,19 +179,20 @@ def size(nmos_fits, shift_r, corners, gm=G0, fc=FC):
     quad_w = round(2 * gm * QUAD_L / (k_prime_tt * VB_TT) / 10e-9) * 10e-9
     ratio = quad_w / QUAD_L
 
-    # shift resistor: longest on its grid with RB at most RB_MAX at tt
+    # shift resistor: longest segment on its grid with RB at most RB_MAX at tt
     (short_l, short_r), (long_l, long_r) = shift_r["tt"]
     per_metre = (long_r - short_r) / (long_l - short_l)
-    shift_l = math.floor((RB_MAX - (short_r - per_metre * short_l)) / per_metre / SHIFT_STEP) * SHIFT_STEP
+    target = RB_MAX / SHIFT_SEGMENTS
+    shift_l = math.floor((target - (short_r - per_metre * short_l)) / per_metre / SHIFT_STEP) * SHIFT_STEP
     if shift_l <= 0:
-        raise RangeError(f"no rhigh length keeps RB at or below {RB_MAX:g} ohm")
+        raise RangeError(f"no {SHIFT_DEVICE} length keeps RB at or below {RB_MAX:g} ohm")
 
     cg = COX * quad_w * QUAD_L + C_GATE_WIRING
     points = []
     for name, corner in corners.items():
         fit = nmos_fits[name]
         (short_l, short_r), (long_l, long_r) = shift_r[name]
-        rb = short_r + (long_r - short_r) / (long_l - short_l) * (shift_l - short_l)
+        rb = SHIFT_SEGMENTS * (short_r + (long_r - short_r) / (long_l - short_l) * (shift_l - short_l))
         cap_scale = {"wcs": 1.1, "bcs": 0.9}.get(corner.cap, 1.0)
         cu = CAP_AREA * cap_scale * side**2 + CAP_EDGE * 4 * side
         k = fit.k_prime * ratio
@@ -233,7 +238,8 @@ def sizing_record(sizing):
                                      "inp inn outp outn vcmfb vtail vcasn vcasp vtune vcast vdd vss".split()) + "]"]
     for group, (w, l, ng) in groups.items():
         lines += ["", f"[device.{group}]", f"w_um = {float(_um(w))!r}", f"l_um = {float(_um(l))!r}", f"ng = {ng}"]
-    lines += ["", "[resistor.shift]", f"w_um = {float(_um(SHIFT_W))!r}", f"l_um = {float(_um(sizing.shift_l))!r}"]
+    lines += ["", "[resistor.shift]", f'device = "{SHIFT_DEVICE}"', f"w_um = {float(_um(SHIFT_W))!r}",
+              f"l_um = {float(_um(sizing.shift_l))!r}", f"segments = {SHIFT_SEGMENTS}"]
     return "\n".join(lines) + "\n"
 
 
@@ -243,7 +249,12 @@ def bench_parameters(sizing):
     for group, (w, l, ng) in groups.items():
         text = f".param {group}_w={_um(w)}u {group}_l={_um(l)}u"
         lines.append(text + (f" {group}_ng={ng}" if ng else ""))
-    lines.append(f".param shift_w={_um(SHIFT_W)}u shift_l={_um(sizing.shift_l)}u")
+    lines += ["", "* SHIFT RESISTOR AS THE CELL DRAWS IT", ".subckt shift_resistor top bottom bn"]
+    for index in range(SHIFT_SEGMENTS):
+        upper = "top" if index == 0 else f"s{index}"
+        lower = "bottom" if index == SHIFT_SEGMENTS - 1 else f"s{index + 1}"
+        lines.append(f"XR{index + 1} {upper} {lower} bn {SHIFT_DEVICE} w={_um(SHIFT_W)}u l={_um(sizing.shift_l)}u")
+    lines += [".ends shift_resistor", ""]
     lines.append(f".param vov0={VOV0:g} nk={sizing.nk:.4g} ic={sizing.ic:.4g} nv={sizing.nv:.4g} "
                  f"dq={DQ:g} dp={DP:g} ds={DS:g}")
     return "\n".join(lines) + "\n"
@@ -256,7 +267,8 @@ def vb_range(sizing):
 def report(sizing):
     lines = [
         f"xquad sizing for g0 = {G0 * 1e6:g} uA/V at fc = {FC / 1e6:g} MHz",
-        f"  quad W/L {_um(sizing.quad_w)}/{_um(QUAD_L)} um, shift rhigh {_um(SHIFT_W)}/{_um(sizing.shift_l)} um, "
+        f"  quad W/L {_um(sizing.quad_w)}/{_um(QUAD_L)} um, shift {SHIFT_DEVICE} {SHIFT_SEGMENTS} x "
+        f"{_um(SHIFT_W)}/{_um(sizing.shift_l)} um, "
         f"cap_cmim unit {_um(sizing.cu_side)} x {_um(sizing.cu_side)} um",
         f"  tail law nk {sizing.nk:.3g}, ic {sizing.ic:.3g} uA, nv {sizing.nv:.3g} uA/V; "
         f"VB range {sizing.vb_min:.3f} to {sizing.vb_max:.3f} V",
@@ -287,7 +299,7 @@ def write(sizing, root):
 
 # STEP
 
-SHIFT_L_PROBES = (10e-6, 20e-6)  # m, two rhigh lengths whose line gives RB at any length
+SHIFT_L_PROBES = (20e-6, 30e-6)  # m, two segment lengths whose line gives RB at any length
 
 
 def fit_inputs(corners, workdir, kit=KIT, jobs=2):
@@ -296,8 +308,8 @@ def fit_inputs(corners, workdir, kit=KIT, jobs=2):
     nmos = devices.fit_corners("sg13_lv_nmos", corners=corners, workdir=f"{workdir}/nmos", jobs=jobs, kit=kit, **fit)
     probes = {}
     for length in SHIFT_L_PROBES:
-        probes[length] = devices.resistances("rhigh", SHIFT_W, length, corners, workdir=f"{workdir}/rhigh",
-                                             jobs=jobs, kit=kit)
+        probes[length] = devices.resistances(SHIFT_DEVICE, SHIFT_W, length, corners,
+                                             workdir=f"{workdir}/{SHIFT_DEVICE}", jobs=jobs, kit=kit)
     shift = {corner.name: tuple((length, probes[length][corner.name]) for length in SHIFT_L_PROBES)
              for corner in corners}
     return nmos, shift

@@ -74,13 +74,23 @@ def test_size_change_reaches_netlist(tmp_path):
     after = cell_netlist(edited(tmp_path, change)).splitlines()
 
     changed = {line.split()[0] for line, old in zip(after[1:], before[1:]) if line != old}
-    assert changed == {*QUAD, "XRA", "XRB"}
+    shift = {f"X{side}{index}" for side in ("RA", "RB") for index in range(1, 5)}
+    assert changed == {*QUAD, *shift}
     for line in after:
         if line.split()[0] in QUAD:
             assert line.endswith(" sg13_lv_nmos w=1.25u l=2.5u ng=3")
     for line in after:
-        if line.split()[0] in ("XRA", "XRB"):
+        if line.split()[0] in shift:
             assert line.endswith(" l=21u")
+
+
+def test_shift_resistor_chain(tmp_path):
+    path = edited(tmp_path, lambda record: record["resistor"]["shift"].update(segments=2, device="rhigh", l_um=10.0))
+    lines = [line for line in cell_netlist(path).splitlines() if line.startswith(("XRA", "XRB"))]
+    assert lines == [
+        "XRA1 inp ra1 vss rhigh w=0.5u l=10u", "XRA2 ra1 shp vss rhigh w=0.5u l=10u",
+        "XRB1 inn rb1 vss rhigh w=0.5u l=10u", "XRB2 rb1 shn vss rhigh w=0.5u l=10u",
+    ]
 
 
 @pytest.mark.parametrize("value, text", [
@@ -140,6 +150,9 @@ def _set(value, *keys):
     (_set("4", "device", "pcas", "ng"), r"device\.pcas\.ng = '4' is not a positive integer"),
     (_set(2, "device", "quad", "m"), r"unknown key device\.quad\.m"),
     (_set(1, "resistor", "shift", "ng"), r"unknown key resistor\.shift\.ng"),
+    (_set("nokit_res", "resistor", "shift", "device"), r"resistor\.shift\.device = 'nokit_res' is not one of"),
+    (_set(0, "resistor", "shift", "segments"), r"resistor\.shift\.segments = 0 is not a positive integer"),
+    (_drop("resistor", "shift", "device"), r"resistor\.shift\.device is missing"),
     (_set(1.0, "device", "mirror", "w_um"), r"unknown key device\.mirror"),
     (_set(5.0, "bias", "current_ua"), r"unknown key bias"),
     (_set("xquad2", "cell", "name"), r"cell\.name = 'xquad2'"),

@@ -15,11 +15,11 @@ FITS = {
     "fast_cold": (463.5e-6, 0.235), "fast_hot": (177.6e-6, 0.101), "sf_cold": (435.4e-6, 0.311),
     "fs_cold": (453.7e-6, 0.260),
 }
-# rhigh 0.5 um wide at 10 um and 20 um, ohms
+# one rppd segment 0.5 um wide at 20 um and 30 um, ohms
 SHIFT = {
-    "tt": (32701, 65082), "slow_hot": (32424, 64593), "slow_cold": (47467, 94563),
-    "fast_cold": (28629, 56887), "fast_hot": (19556, 38857), "sf_cold": (38048, 75725),
-    "fs_cold": (38048, 75725),
+    "tt": (10296, 15374), "slow_hot": (11528, 17228), "slow_cold": (11214, 16746),
+    "fast_cold": (9202, 13728), "fast_hot": (9455, 14119), "sf_cold": (10208, 15237),
+    "fs_cold": (10208, 15237),
 }
 
 
@@ -31,7 +31,7 @@ def fits(**changes):
 
 
 def shift():
-    return {name: ((10e-6, short), (20e-6, long)) for name, (short, long) in SHIFT.items()}
+    return {name: ((20e-6, short), (30e-6, long)) for name, (short, long) in SHIFT.items()}
 
 
 # EQUATIONS BY HAND
@@ -48,7 +48,7 @@ def test_input_range_takes_half_the_tail():
     point = next(point for point in sizing.points if point.name == "tt")
     assert point.input_range == pytest.approx(tc.input_range(point.tail / 2, point.k, point.vb))
     assert point.input_range < tc.input_range(point.tail, point.k, point.vb)
-    assert tail == pytest.approx(2 * k * 0.15**2 + 4 * 4e-6 * 0.15 + 2 * 4e-6 * vb + 1.6e-6)
+    assert tail == pytest.approx(2 * k * 0.18**2 + 4 * 4e-6 * 0.18 + 2 * 4e-6 * vb)
 
 
 def test_input_range_just_past_its_end():
@@ -67,10 +67,10 @@ def test_input_range_refuses_non_positive(iss, k, vb):
 
 
 def test_law_coefficients_by_hand():
-    # (0.225 / 0.75)^2 = 0.09, so nk = 4 * 0.15^2 / 0.09 = 1
+    # (0.225 / 0.75)^2 = 0.09, so nk = 4 * 0.18^2 / 0.09 = 1.44
     nk, ic, nv = tc.law_coefficients()
-    assert nk == pytest.approx(1.0)
-    assert ic == pytest.approx(4 * 4 * 0.15 + 1.6)
+    assert nk == pytest.approx(1.44)
+    assert ic == pytest.approx(4 * 4 * 0.18)
     assert nv == pytest.approx(8.0)
 
 
@@ -83,7 +83,7 @@ def test_unit_capacitor_by_hand():
 
 def test_phase_lead_by_hand():
     # 2 pi 1 MHz * 50 kohm * 10 fF * 0.15 / 0.1
-    assert tc.phase_lead(50e3, 10e-15, 0.1) == pytest.approx(4.712e-3, rel=1e-3)
+    assert tc.phase_lead(50e3, 10e-15, 0.1, v3=0.15) == pytest.approx(4.712e-3, rel=1e-3)
 
 
 def test_vb_ceiling_by_hand():
@@ -132,8 +132,9 @@ def test_size_puts_tt_at_its_target():
 def test_size_keeps_rb_within_its_limit():
     sizing = tc.size(fits(), shift(), CORNERS)
     tt = next(point for point in sizing.points if point.name == "tt")
+    # one more grid step on each of the four segments would pass the limit
     assert tt.rb <= tc.RB_MAX
-    assert tt.rb + (SHIFT["tt"][1] - SHIFT["tt"][0]) / 10e-6 * tc.SHIFT_STEP > tc.RB_MAX
+    assert tt.rb + tc.SHIFT_SEGMENTS * (SHIFT["tt"][1] - SHIFT["tt"][0]) / 10e-6 * tc.SHIFT_STEP > tc.RB_MAX
 
 
 def test_size_refuses_a_corner_outside_the_range():

@@ -1,8 +1,9 @@
 import argparse
 import sys
+from pathlib import Path
 import tempfile
 
-from . import devices, kit, netlist, transconductor
+from . import devices, kit, margins, netlist, transconductor
 from .kit import KitError
 from .spice import SpiceError
 
@@ -13,10 +14,6 @@ FITS = {
     "sg13_lv_pmos": dict(w=2e-6, l=2e-6, vsb=0.0, vds=0.5),
 }
 ID_MIN, ID_MAX = 1e-6, 8e-6  # A
-
-
-class CommandError(RuntimeError):
-    pass
 
 
 # COMMANDS
@@ -46,6 +43,18 @@ def _fit(arguments):
     return 0
 
 
+def _margins(arguments):
+    for name in arguments.corner:
+        kit.corner(name)
+    text = margins.table(margins.run(arguments.corner))
+    if arguments.out:
+        Path(arguments.out).write_text(text)
+        print(f"wrote {arguments.out}")
+    else:
+        print(text, end="")
+    return 0
+
+
 # ARGUMENTS
 
 def _parser():
@@ -66,6 +75,11 @@ def _parser():
     command.add_argument("--corner", metavar="NAME", action="append",
                          help="sign-off corner to fit, repeatable (default: every corner)")
     command.set_defaults(run=_fit)
+    command = commands.add_parser("margins", help="saturation margin and gm/gds of every xquad device")
+    command.add_argument("--corner", metavar="NAME", action="append",
+                         help="sign-off corner, repeatable (default: slow_cold and fast_hot)")
+    command.add_argument("--out", metavar="FILE", help="write the reStructuredText table to FILE")
+    command.set_defaults(run=_margins)
     return parser
 
 
@@ -74,10 +88,12 @@ def main(argv=None):
         arguments = _parser().parse_args(argv)
     except SystemExit as exit:
         return exit.code
+    if getattr(arguments, "run", None) is _margins and not arguments.corner:
+        arguments.corner = ["slow_cold", "fast_hot"]
 
     try:
         return arguments.run(arguments)
-    except (KitError, SpiceError, CommandError, ValueError, OSError) as error:
+    except (KitError, SpiceError, margins.MarginError, ValueError, OSError) as error:
         # ngspice failures carry their log below the first line, and it is kept
         first, *log = str(error).splitlines() or [type(error).__name__]
         print(f"lavgyro: error: {first}", file=sys.stderr)

@@ -29,7 +29,8 @@ ROW_SIDE = 600
 RAIL_SIDE = 300
 RESISTOR_PITCH = 3 * PITCH  # implants of stacked rhigh must either merge or keep 0.31 um apart
 RESISTOR_GAP = 600
-SUPPLY_PAD = (250, 150)  # half sizes of the Metal2 pad in a rail's via stack, for the minimum area
+SUPPLY_PAD = (250, 150)
+SHORT_STRIP_PAD = (160, 150)  # half sizes; a dogbone strip with only its via pad is below the Metal1 minimum area  # half sizes of the Metal2 pad in a rail's via stack, for the minimum area
 SPACE = {"Metal1": 180, "Metal2": 210, "Metal3": 210}
 
 
@@ -161,7 +162,8 @@ class Row:
             top = found.active.y1 - found.active.y0
             for strip, net in zip(found.strips, nets):
                 a, b = local(strip)
-                self.strips.append({"x": (a + b) // 2, "net": net, "top": top, "middle": strip.yc - found.active.y0, "block": block})
+                self.strips.append({"x": (a + b) // 2, "net": net, "top": top, "middle": strip.yc - found.active.y0, "block": block,
+                                    "area": (strip.x1 - strip.x0) * (strip.y1 - strip.y0)})
             for gate, finger in zip(found.gates, block.fingers):
                 a, b = local(gate)
                 self.heads.append({"x0": a, "x1": b, "x": (a + b) // 2, "top": top, "net": finger.gate, "block": block})
@@ -241,6 +243,8 @@ class Row:
             if net in self.body:
                 y = frame.y(self.body[net])
                 canvas.via("via1", frame.x(xc), y, net)
+                if strip["area"] < tech.METAL1_MIN_AREA:
+                    canvas.rect("Metal1", Box(frame.x(xc) - SHORT_STRIP_PAD[0], y - SHORT_STRIP_PAD[1], frame.x(xc) + SHORT_STRIP_PAD[0], y + SHORT_STRIP_PAD[1]), net)
                 canvas.lane(net, y, frame.x(xc))
             else:
                 lane = drain_lanes[net]
@@ -267,66 +271,80 @@ def _vertical(x, y0, y1):
 @dataclass
 class Resistor:
     device: str
+    kind: str
     left: str
     right: str
     w: int
     l: int
     mirror: bool = False
 
+    def footprint(self):
+        return TEMPLATES[self.kind].footprint(self.params)
+
+    @property
+    def params(self):
+        return {"w": self.w, "l": self.l}
+
 
 class Resistors:
-    """Lines of rhigh laid on their side, one lane a terminal along each line."""
+    """Lines of poly resistors laid on their side. Ends of the nets in joined meet by Metal1 between
+    neighbouring lines; every other end has a lane along its line."""
 
     flip = False
 
-    def __init__(self, name, lines):
-        self.name, self.lines = name, lines
+    def __init__(self, name, lines, joined=()):
+        self.name, self.lines, self.joined = name, lines, set(joined)
         self.frame = None
-        self.widths = []
-        for line in lines:
-            sizes = [self._footprint(r).bbox for r in line]
-            self.widths.append(sum(b.x1 - b.x0 for b in sizes) + RESISTOR_GAP * (len(line) - 1))
+        self.widths = [sum(r.footprint().bbox.x1 - r.footprint().bbox.x0 for r in line) + RESISTOR_GAP * (len(line) - 1) for line in lines]
         self.width = max(self.widths)
         self.body = {}
-
-    @staticmethod
-    def _footprint(resistor):
-        return TEMPLATES["rhigh"].footprint({"w": resistor.w, "l": resistor.l})
 
     def top_terms(self):
         return []
 
     bottom_terms = top_terms
 
+    def _centre(self):
+        pads = self.lines[0][0].footprint().pads
+        return (pads[0].y0 + pads[0].y1) // 2
+
     def extents(self):
-        found = self._footprint(self.lines[0][0])
-        centre = (found.pads[0].y0 + found.pads[0].y1) // 2
+        found, centre = self.lines[0][0].footprint(), self._centre()
         top = (len(self.lines) - 1) * RESISTOR_PITCH
-        return -centre + min(p.y0 for p in found.pads), top + max(p.y1 for p in found.pads) - centre, \
-            found.bbox.y0 - centre, top + found.bbox.y1 - centre
+        return (min(p.y0 for p in found.pads) - centre, top + max(p.y1 for p in found.pads) - centre,
+                found.bbox.y0 - centre, top + found.bbox.y1 - centre)
 
     def residue(self):
         return 0
 
     def draw(self, canvas, below, above):
-        frame = self.frame
+        frame, ends = self.frame, {}
         for k, (line, width) in enumerate(zip(self.lines, self.widths)):
             x = (self.width - width) // 2
+            y = frame.y(k * RESISTOR_PITCH)
             for resistor in line:
-                found = self._footprint(resistor)
+                found = resistor.footprint()
                 b = found.bbox
-                centre = (found.pads[0].y0 + found.pads[0].y1) // 2
-                y = k * RESISTOR_PITCH - centre
                 origin = x + b.x1 if resistor.mirror else x - b.x0
-                canvas.device("rhigh", {"w": resistor.w, "l": resistor.l}, frame.x(origin), frame.y(y), "MY" if resistor.mirror else "R0")
-                pads = sorted(found.pads, key=lambda p: p.x0)
-                for pad, net in zip(pads, (resistor.left, resistor.right)):
-                    px = origin - pad.xc if resistor.mirror else origin + pad.xc
-                    canvas.via("via1", frame.x(px), frame.y(k * RESISTOR_PITCH), net)
-                    canvas.lane(net, frame.y(k * RESISTOR_PITCH), frame.x(px))
-                    canvas.shapes.append(("Metal1", Box(frame.x(px) - 130, frame.y(k * RESISTOR_PITCH) - 230,
-                                                        frame.x(px) + 130, frame.y(k * RESISTOR_PITCH) + 230), net))
+                canvas.device(resistor.kind, resistor.params, frame.x(origin), y - self._centre(), "MY" if resistor.mirror else "R0")
+                for pad, net in zip(sorted(found.pads, key=lambda p: p.x0), (resistor.left, resistor.right)):
+                    a, c = (origin - pad.x1, origin - pad.x0) if resistor.mirror else (origin + pad.x0, origin + pad.x1)
+                    box = Box(frame.x(a), y - (pad.y1 - pad.y0) // 2, frame.x(c), y + (pad.y1 - pad.y0) // 2)
+                    canvas.shapes.append(("Metal1", box, net))
+                    ends.setdefault(net, []).append((k, box))
                 x += b.x1 - b.x0 + RESISTOR_GAP
+
+        for net, pads in ends.items():
+            pads.sort(key=lambda pad: pad[0])
+            if net in self.joined:
+                if len(pads) != 2 or pads[1][0] != pads[0][0] + 1 or (pads[0][1].x0, pads[0][1].x1) != (pads[1][1].x0, pads[1][1].x1):
+                    raise LayoutError(f"{self.name}: the ends of {net} are not one above the other")
+                a, b = pads[0][1], pads[1][1]
+                canvas.rect("Metal1", Box(a.x0, a.yc, a.x1, b.yc), net)
+                continue
+            for _, box in pads:
+                canvas.via("via1", box.xc, box.yc, net)
+                canvas.lane(net, box.yc, box.xc)
 
 
 # RAILS

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from sg13g2 import MODELS, nm
 
-TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "rhigh": ("plus", "minus", "bulk")}
+TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "rhigh": ("plus", "minus", "bulk"), "rppd": ("plus", "minus", "bulk")}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 
@@ -18,7 +18,7 @@ class SchematicError(ValueError):
 @dataclass(frozen=True)
 class Device:
     name: str
-    kind: str  # nmos, pmos or rhigh
+    kind: str  # nmos, pmos, rhigh or rppd
     model: str
     nets: dict  # terminal: net
     w: int  # nm, all fingers together

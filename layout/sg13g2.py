@@ -44,12 +44,14 @@ VIA_ENDCAP = 50  # metal past a via along the wire
 METAL1_PAD = (210, 290)  # on a vertical Metal1 wire
 METAL2_WIDTH = 200
 METAL3_WIDTH = 200
-METAL2_MIN_AREA = 144_000  # nm2
+METAL1_MIN_AREA = 90_000  # nm2
+METAL2_MIN_AREA = 144_000
 PITCH = 480  # Metal2 lanes and Metal3 risers; two pads on one wire still clear Metal1 spacing
 FINGER_MIN = 150
 FINGER_CONTACTS = 300  # the PCells drop the contacts of a narrower finger unless it is on the 10 nm grid
 
-MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rhigh": "rhigh"}
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rhigh": "rhigh", "rppd": "rppd"}
+RESISTORS = ("rhigh", "rppd")
 
 
 class KitError(RuntimeError):
@@ -234,6 +236,7 @@ TEMPLATES = {
     "nmos": KitTemplate("nmos"),
     "pmos": KitTemplate("pmos"),
     "rhigh": KitTemplate("rhigh", rotation=1),
+    "rppd": KitTemplate("rppd", rotation=1),
     "ptap1": KitTemplate("ptap1"),
     "ntap1": KitTemplate("ntap1"),
     "via1": ViaTemplate("via1"),

@@ -3,6 +3,7 @@
 import argparse
 import sys
 import time
+from dataclasses import dataclass
 from itertools import cycle
 from pathlib import Path
 
@@ -13,32 +14,96 @@ from rows import Block, Finger, Floorplan, Rail, Resistor, Resistors, Row, dummy
 from schematic import SchematicError, read  # noqa: E402
 
 CELL = "xquad"
-ROLES = {
-    "XM1": "nmos", "XM2": "nmos", "XM3": "nmos", "XM4": "nmos",
-    "XMT": "nmos",
-    "XMCA": "nmos", "XMCB": "nmos",
-    "XMPCA": "pmos", "XMPCB": "pmos",
-    "XMPLA": "pmos", "XMPLB": "pmos",
-    "XRA": "rhigh", "XRB": "rhigh",
-    "XMSCA": "nmos", "XMSCB": "nmos",
-    "XMSA": "nmos", "XMSB": "nmos",
-}
+PORTS = ("inp", "inn", "outp", "outn", "vcmfb", "vtail", "vcasn", "vcasp", "vtune", "vcast", "vdd", "vss")
 PTAP_DEPTH = 780
 NTAP_DEPTH = 1000  # nBuLay under an ntap1 must be 1 um wide (NBL.a)
 WELL_EDGE = 720  # ptap to ntap across the NWell edge: NW.f, and nBuLay to P+ Activ (NBL.f)
 
 
-def check_roles(cell):
-    missing = [name for name in ROLES if name not in cell.devices]
-    if missing:
-        raise tech.LayoutError(f"{cell.name} lacks {', '.join(missing)}; the floorplan has a place for each of {', '.join(ROLES)}")
-    extra = [name for name in cell.devices if name not in ROLES]
-    if extra:
-        raise tech.LayoutError(f"{cell.name} has {', '.join(extra)}, which the floorplan has no place for")
-    for name, kind in ROLES.items():
-        if cell.devices[name].kind != kind:
-            raise tech.LayoutError(f"{name} is {cell.devices[name].model}, where the floorplan expects {kind}")
+@dataclass
+class Roles:
+    """The schematic's devices by what they do; pairs are (inp side, inn side)."""
 
+    quad: list  # M1 to M4
+    tail: object
+    cascodes: tuple
+    pmos_cascodes: tuple
+    loads: tuple
+    shift_cascodes: tuple
+    sinks: tuple
+    chains: tuple  # resistors in order from each input to its shifted node
+    ports: dict  # role in PORTS: the schematic's net
+    probed: list
+
+
+# ROLES
+
+def find_roles(cell):
+    if len(cell.ports) != len(PORTS):
+        raise tech.LayoutError(f"{cell.name} has {len(cell.ports)} ports; the layout expects {len(PORTS)}: {' '.join(PORTS)}")
+    net = dict(zip(PORTS, cell.ports))
+    left = dict(cell.devices)
+
+    def take(kind, gate, count):
+        found = [d for d in left.values() if d.kind == kind and d.nets["g"] == gate]
+        if len(found) != count:
+            raise tech.LayoutError(f"{cell.name}: expected {count} {kind} gated by {gate}, found {len(found)}")
+        for device in found:
+            del left[device.name]
+        return found
+
+    def split(devices, terminal, a_net, role):
+        a = [d for d in devices if d.nets[terminal] == a_net]
+        if len(a) != 1:
+            raise tech.LayoutError(f"{cell.name}: no {role} with its {terminal} on {a_net}")
+        return a[0], next(d for d in devices if d is not a[0])
+
+    (tail,) = take("nmos", net["vtail"], 1)
+    tail_net = tail.nets["d"]
+    quad = [d for d in left.values() if d.kind == "nmos" and d.nets["s"] == tail_net]
+    if len(quad) != 4:
+        raise tech.LayoutError(f"{cell.name}: expected four nmos with their source on {tail_net}, found {len(quad)}")
+    for device in quad:
+        del left[device.name]
+    m1 = split(quad, "g", net["inp"], "quad device")[0]
+    m2 = split(quad, "g", net["inn"], "quad device")[0]
+    m4 = [d for d in quad if d not in (m1, m2) and d.nets["d"] == m1.nets["d"]]
+    m3 = [d for d in quad if d not in (m1, m2) and d.nets["d"] == m2.nets["d"]]
+    if len(m3) != 1 or len(m4) != 1:
+        raise tech.LayoutError(f"{cell.name}: the quad's shifted devices do not cross over to the drains of {m1.name} and {m2.name}")
+
+    cascodes = split(take("nmos", net["vcasn"], 2), "s", m1.nets["d"], "nmos cascode")
+    pmos_cascodes = split(take("pmos", net["vcasp"], 2), "d", cascodes[0].nets["d"], "pmos cascode")
+    loads = split(take("pmos", net["vcmfb"], 2), "d", pmos_cascodes[0].nets["s"], "pmos load")
+    chains = (chain(cell, left, net["inp"]), chain(cell, left, net["inn"]))
+    shift_cascodes = split(take("nmos", net["vcast"], 2), "d", chains[0][-1][2], "shift-current cascode")
+    sinks = split(take("nmos", net["vtune"], 2), "d", shift_cascodes[0].nets["s"], "shift-current sink")
+    if left:
+        raise tech.LayoutError(f"{cell.name}: {', '.join(left)} has no place in the floorplan")
+    probed = [tail_net, chains[0][-1][2], chains[1][-1][2]]
+    return Roles([m1, m2, m3[0], m4[0]], tail, cascodes, pmos_cascodes, loads, shift_cascodes, sinks, chains, net, probed)
+
+
+def chain(cell, left, start):
+    """Resistors in series from start: [(device, near net, far net), ...]."""
+    found, here = [], start
+    while True:
+        step = [d for d in left.values() if d.kind in tech.RESISTORS and here in (d.nets["plus"], d.nets["minus"])]
+        if not step:
+            break
+        if len(step) > 1:
+            raise tech.LayoutError(f"{cell.name}: {here} branches into {', '.join(d.name for d in step)}")
+        device = step[0]
+        del left[device.name]
+        far = device.nets["minus"] if device.nets["plus"] == here else device.nets["plus"]
+        found.append((device, here, far))
+        here = far
+    if not found:
+        raise tech.LayoutError(f"{cell.name}: no shift resistor starts at {start}")
+    return found
+
+
+# BLOCKS
 
 def finger_width(device, fingers):
     if device.w % fingers:
@@ -57,22 +122,21 @@ def block(device, mirror=False):
     return Block(device.kind, device.l, finger_width(device, device.ng), [finger(device)] * device.ng, mirror)
 
 
-def matched(devices):
+def matched(*devices):
     first = devices[0]
     for other in devices[1:]:
-        if (other.w, other.l, other.ng) != (first.w, first.l, first.ng):
+        if (other.kind, other.w, other.l, other.ng) != (first.kind, first.w, first.l, first.ng):
             raise tech.LayoutError(f"{first.name} and {other.name} are matched in the layout but sized differently in the schematic")
 
 
 # ROWS
 
-def quad_rows(cell, tie):
+def quad_rows(quad, tie):
     """Two rows of the quad, the second reversed, so that each device's centroid lies at the centre of the array."""
-    devices = [cell.devices[name] for name in ("XM1", "XM2", "XM3", "XM4")]
-    matched(devices)
-    first = devices[0]
+    matched(*quad)
+    first = quad[0]
     width = finger_width(first, 2 * first.ng)
-    order = [finger(device) for device in devices] * first.ng
+    order = [finger(device) for device in quad] * first.ng
     rows = []
     for name, fingers, flip in (("quad_low", order, True), ("quad_high", order[::-1], False)):
         ends = [dummy(first.kind, first.l, width, tie), dummy(first.kind, first.l, width, tie)]
@@ -83,7 +147,7 @@ def quad_rows(cell, tie):
 
 def load_rows(a, b):
     """Interdigitated loads, ABBA in one row and BAAB in the other."""
-    matched([a, b])
+    matched(a, b)
     count = a.ng if a.ng > 1 else 2
     width = finger_width(a, count)
     first = [x for x, _ in zip(cycle((a, b, b, a)), range(count))]
@@ -92,68 +156,83 @@ def load_rows(a, b):
             Row("loads_high", [Block(a.kind, a.l, width, [finger(x) for x in second])])]
 
 
-def pair_row(name, a, b, inner=()):
-    """A mirrored pair, with further pairs inside it: a ... inner ... b."""
-    matched([a, b])
-    blocks = [block(a)] + [block(x) for x, _ in inner] + [block(y, mirror=True) for _, y in reversed(inner)] + [block(b, mirror=True)]
-    return Row(name, blocks)
+def pair_row(name, *pairs):
+    """Mirrored pairs, the first outermost: a1 a2 ... b2 b1."""
+    for a, b in pairs:
+        matched(a, b)
+    return Row(name, [block(a) for a, _ in pairs] + [block(b, mirror=True) for _, b in reversed(pairs)])
 
 
-def resistor_lines(cell, tie):
-    a, b = cell.devices["XRA"], cell.devices["XRB"]
-    matched([a, b])
+def sink_row(roles):
+    (sa, sb), (ca, cb) = roles.sinks, roles.shift_cascodes
+    matched(sa, sb)
+    matched(ca, cb)
+    return Row("sinks", [block(ca), block(sa), block(roles.tail), block(sb, mirror=True), block(cb, mirror=True)])
 
-    def spare(mirror):
-        return Resistor("", tie, tie, a.w, a.l, mirror)
 
-    active = [Resistor(a.name, a.nets["plus"], a.nets["minus"], a.w, a.l),
-              Resistor(b.name, b.nets["plus"], b.nets["minus"], b.w, b.l, mirror=True)]
-    return Resistors("resistors", [[spare(False), spare(True)], active, [spare(False), spare(True)]])
+def resistor_lines(roles, tie):
+    """Each chain folds line by line on its own half, the inn side mirrored; a line of dummies above and below."""
+    a, b = roles.chains
+    if len(a) != len(b):
+        raise tech.LayoutError(f"the shift resistors are {len(a)} in series on one side and {len(b)} on the other")
+    matched(*[device for device, _, _ in a + b])
+    unit = a[0][0]
+    lines, joined = [], set()
+
+    def spare():
+        return [Resistor("", unit.kind, tie, tie, unit.w, unit.l), Resistor("", unit.kind, tie, tie, unit.w, unit.l, mirror=True)]
+
+    lines.append(spare())
+    for k, ((ra, near_a, far_a), (rb, near_b, far_b)) in enumerate(zip(a, b)):
+        turn = k % 2
+        ends_a = (far_a, near_a) if turn else (near_a, far_a)
+        ends_b = (far_b, near_b) if turn else (near_b, far_b)
+        lines.append([Resistor(ra.name, ra.kind, *ends_a, ra.w, ra.l), Resistor(rb.name, rb.kind, *ends_b, rb.w, rb.l, mirror=True)])
+        if k:
+            joined |= {near_a, near_b}
+    lines.append(spare())
+    return Resistors("resistors", lines, joined)
 
 
 def floorplan(cell):
-    check_roles(cell)
-    d = cell.devices
-    vss, vdd = d["XM1"].nets["b"], d["XMPLA"].nets["b"]
-    for name, device in d.items():
+    roles = find_roles(cell)
+    vss, vdd = roles.ports["vss"], roles.ports["vdd"]
+    for device in cell.devices.values():
         body = device.nets.get("b", device.nets.get("bulk"))
         wanted = vdd if device.kind == "pmos" else vss
         if body != wanted:
-            raise tech.LayoutError(f"{name} has its body on {body}, but every {device.kind} body here is tied to {wanted}")
+            raise tech.LayoutError(f"{device.name} has its body on {body}, but every {device.kind} body here is tied to {wanted}")
 
-    sinks = Row("sinks", [block(d["XMSCA"]), block(d["XMSA"]), block(d["XMT"]), block(d["XMSB"], mirror=True), block(d["XMSCB"], mirror=True)])
-    matched([d["XMSCA"], d["XMSCB"]])
-    matched([d["XMSA"], d["XMSB"]])
     items = [
         Rail("ptap_low", "ptap1", vss, PTAP_DEPTH),
-        sinks,
-        *quad_rows(cell, vss),
-        pair_row("cascodes", d["XMCA"], d["XMCB"]),
-        resistor_lines(cell, vss),
+        sink_row(roles),
+        *quad_rows(roles.quad, vss),
+        pair_row("cascodes", roles.cascodes),
+        resistor_lines(roles, vss),
         Rail("ptap_mid", "ptap1", vss, PTAP_DEPTH),
         Rail("ntap_low", "ntap1", vdd, NTAP_DEPTH),
-        pair_row("pmos_cascodes", d["XMPCA"], d["XMPCB"]),
-        *load_rows(d["XMPLA"], d["XMPLB"]),
+        pair_row("pmos_cascodes", roles.pmos_cascodes),
+        *load_rows(*roles.loads),
         Rail("ntap_high", "ntap1", vdd, NTAP_DEPTH),
     ]
 
-    def sides(a, b, terminal):
-        return d[a].nets[terminal], d[b].nets[terminal]
+    def sides(pair, terminal):
+        return pair[0].nets[terminal], pair[1].nets[terminal]
 
-    # Pairs of riser columns, from the centre outwards. Each resistor's far end must lie outside its near end.
-    pairs = [sides("XMCA", "XMCB", "s"), sides("XRA", "XRB", "minus"), sides("XMCA", "XMCB", "d"),
-             sides("XMSA", "XMSB", "d"), sides("XMPLA", "XMPLB", "d"), sides("XRA", "XRB", "plus")]
-    centre = [d["XM1"].nets["s"], d["XMPLA"].nets["g"]]
-    return Floorplan(cell.name, items, {vss: 1, vdd: 1}, pairs, centre,
-                     wells=[("ntap_low", "ntap_high")], gaps={"ntap_low": WELL_EDGE})
+    # Riser columns of the pairs, from the centre outwards
+    shifted = (roles.chains[0][-1][2], roles.chains[1][-1][2])
+    pairs = [sides(roles.cascodes, "s"), shifted, sides(roles.cascodes, "d"),
+             sides(roles.sinks, "d"), sides(roles.loads, "d"), (roles.ports["inp"], roles.ports["inn"])]
+    centre = [roles.tail.nets["d"], roles.ports["vcmfb"]]
+    plan = Floorplan(cell.name, items, {vss: 1, vdd: 1}, pairs, centre, wells=[("ntap_low", "ntap_high")], gaps={"ntap_low": WELL_EDGE})
+    return plan, roles
 
 
 def generate(netlist, out):
     cell = read(netlist, CELL)
-    plan = floorplan(cell)
+    plan, roles = floorplan(cell)
     canvas = plan.build()
-    probed = [cell.devices["XM1"].nets["s"], cell.devices["XRA"].nets["minus"], cell.devices["XRB"].nets["minus"]]
-    plan.write_labels(canvas, list(cell.ports) + [net for net in probed if net not in cell.ports])
+    plan.write_labels(canvas, list(cell.ports) + [net for net in roles.probed if net not in cell.ports])
     tech.write_gds(canvas.design, out)
     return plan.cell_width, plan.height
 

@@ -3,6 +3,10 @@
 .include $ROOT/design/xquad_bench.spice
 .param ib=3u rhold=1e12 link=0
 
+* The shunt of 1e15 ohm on every node lets op converge at every step of the tuning on the
+* extracted netlist; it is six decades above the highest node impedance.
+.option rshunt=1e15
+
 * SUPPLIES AND INPUT
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -86,10 +90,32 @@ Bcmfb vcmfb 0 v=max(min(v(ncmi),{vdd}),0)
 set num_threads=1
 
 * TUNING
+* An upward scan finds the first IB whose gm reaches the unit integrator, then bisection refines it.
+* A bisection over the whole span could land past the gm peak, where M3 and M4 cut off.
+* search vectors live in the const plot, made before the first analysis, so they outlast each one
 let lo = 0.2u
-let hi = 12u
+let step = 0.4u
+let hi = lo
+let mid = lo
 let k = 0
-while k < 18
+while k < 30
+  let hi = lo+step
+  alterparam ib = $&hi
+  reset
+  ac lin 1 1meg 1meg
+  let mag = abs(v(outp)-v(outn))
+  if mag >= 1
+    break
+  end
+  let lo = hi
+  let k = k + 1
+end
+if k >= 30
+  echo error: tuning found no IB up to 12.2 uA that reaches 1.00 MHz
+  let ib_not_reached = tuning_target_not_reached
+end
+let k = 0
+while k < 12
   let mid = (lo+hi)/2
   alterparam ib = $&mid
   reset

@@ -1,10 +1,4 @@
-"""Rows of SG13G2 devices, joined by Metal2 lanes and Metal3 risers.
-
-Gates leave a row on one side and sources and drains either on Metal2 lanes laid over the
-channels (body lanes) or, where a row is too narrow for them, on the other side. Between two
-rows, a channel holds one lane a net. Nets that reach more than one lane climb on a Metal3
-riser in a column of their own.
-"""
+"""Rows of SG13G2 devices joined by Metal2 lanes and Metal3 risers."""
 
 from dataclasses import dataclass
 
@@ -15,10 +9,11 @@ import sg13g2 as tech
 from sg13g2 import PITCH, TEMPLATES, Box, LayoutError
 
 # GEOMETRY (nm)
-HEAD_POLY = 480  # poly head above the active edge
-HEAD_CONT = (250, 410)
-HEAD_PAD = (200, 460)
+HEAD_CONT = (tech.GATE_EXTENSION + tech.CONT_POLY_ENCLOSURE, tech.GATE_EXTENSION + tech.CONT_POLY_ENCLOSURE + tech.CONT)
+HEAD_POLY = HEAD_CONT[1] + tech.CONT_POLY_ENCLOSURE  # gate contact head above the active edge
+HEAD_PAD = (HEAD_CONT[0] - 50, HEAD_CONT[1] + 50)
 HEAD_WIDTH = 300
+HEAD_PAD_HALF = 130
 STUB = 160
 FIRST_LANE = 150  # lowest body lane above the active edge
 LANE_REACH = 145  # a via pad's half height
@@ -27,10 +22,11 @@ ITEM_CLEARANCE = 480  # between any layers of two items
 BLOCK_GAP = 300
 ROW_SIDE = 600
 RAIL_SIDE = 300
-RESISTOR_PITCH = 3 * PITCH  # implants of stacked rhigh must either merge or keep 0.31 um apart
+RESISTOR_PITCH = 3 * PITCH  # implant and EXTBlock of stacked poly resistors must merge or keep 0.31 um apart
 RESISTOR_GAP = 600
-SUPPLY_PAD = (250, 150)
-SHORT_STRIP_PAD = (160, 150)  # half sizes; a dogbone strip with only its via pad is below the Metal1 minimum area  # half sizes of the Metal2 pad in a rail's via stack, for the minimum area
+WELL_MARGIN = 300
+SUPPLY_PAD = (250, 150)  # half sizes of the Metal2 pad in a rail's via stack, for the Metal2 minimum area
+SHORT_STRIP_PAD = (160, 150)  # half sizes; a dogbone strip with only a via pad is under the Metal1 minimum area
 SPACE = {"Metal1": 180, "Metal2": 210, "Metal3": 210}
 
 
@@ -179,7 +175,7 @@ class Row:
         for strip in self.strips:
             tops[strip["net"]] = min(tops.get(strip["net"], strip["top"]), strip["top"])
         ties = {strip["net"] for strip in self.strips if strip["block"].dummy}
-        wanted = sorted(tops, key=lambda net: (tops[net], min(s["x"] for s in self.strips if s["net"] == net)))
+        wanted = sorted(tops, key=lambda net: (tops[net], min(s["x"] for s in self.strips if s["net"] == net), net))
 
         def fits(nets):
             return all(FIRST_LANE + k * PITCH + LANE_REACH <= tops[net] for k, net in enumerate(nets))
@@ -228,7 +224,7 @@ class Row:
             net = head["net"]
             canvas.rect("GatPoly", frame.box(xc - half, top, xc + half, top + HEAD_POLY), net)
             canvas.rect("Cont", frame.box(xc - tech.CONT // 2, top + HEAD_CONT[0], xc + tech.CONT // 2, top + HEAD_CONT[1]), net)
-            canvas.rect("Metal1", frame.box(xc - 130, top + HEAD_PAD[0], xc + 130, top + HEAD_PAD[1]), net)
+            canvas.rect("Metal1", frame.box(xc - HEAD_PAD_HALF, top + HEAD_PAD[0], xc + HEAD_PAD_HALF, top + HEAD_PAD[1]), net)
             if head["block"].dummy:
                 self._tie(canvas, head)
                 continue
@@ -239,13 +235,13 @@ class Row:
 
         for strip in self.strips:
             net, xc = strip["net"], strip["x"]
-            canvas.shapes.append(("Metal1", frame.box(xc - 80, 0, xc + 80, strip["top"]), net))
+            canvas.shapes.append(("Metal1", frame.box(xc - STUB // 2, 0, xc + STUB // 2, strip["top"]), net))
             if net in self.body:
-                y = frame.y(self.body[net])
-                canvas.via("via1", frame.x(xc), y, net)
+                x, y = frame.x(xc), frame.y(self.body[net])
+                canvas.via("via1", x, y, net)
                 if strip["area"] < tech.METAL1_MIN_AREA:
-                    canvas.rect("Metal1", Box(frame.x(xc) - SHORT_STRIP_PAD[0], y - SHORT_STRIP_PAD[1], frame.x(xc) + SHORT_STRIP_PAD[0], y + SHORT_STRIP_PAD[1]), net)
-                canvas.lane(net, y, frame.x(xc))
+                    canvas.rect("Metal1", Box(x - SHORT_STRIP_PAD[0], y - SHORT_STRIP_PAD[1], x + SHORT_STRIP_PAD[0], y + SHORT_STRIP_PAD[1]), net)
+                canvas.lane(net, y, x)
             else:
                 lane = drain_lanes[net]
                 canvas.rect("Metal1", _vertical(frame.x(xc), frame.y(strip["middle"]), lane), net)
@@ -258,8 +254,8 @@ class Row:
         strips = [s for s in self.strips if s["block"] is head["block"]]
         outer = max(strips, key=lambda s: abs(s["x"] - self.width // 2))
         x0, x1 = sorted((outer["x"], head["x"]))
-        canvas.rect("Metal1", frame.box(x0 - 80, top + HEAD_PAD[0], x1 + 130, top + HEAD_PAD[1]), head["net"])
-        canvas.rect("Metal1", frame.box(outer["x"] - 80, 0, outer["x"] + 80, top + HEAD_PAD[1]), head["net"])
+        canvas.rect("Metal1", frame.box(x0 - STUB // 2, top + HEAD_PAD[0], x1 + HEAD_PAD_HALF, top + HEAD_PAD[1]), head["net"])
+        canvas.rect("Metal1", frame.box(outer["x"] - STUB // 2, 0, outer["x"] + STUB // 2, top + HEAD_PAD[1]), head["net"])
 
 
 def _vertical(x, y0, y1):
@@ -277,6 +273,7 @@ class Resistor:
     w: int
     l: int
     mirror: bool = False
+    offset: int = 0
 
     def footprint(self):
         return TEMPLATES[self.kind].footprint(self.params)
@@ -287,17 +284,17 @@ class Resistor:
 
 
 class Resistors:
-    """Lines of poly resistors laid on their side. Ends of the nets in joined meet by Metal1 between
-    neighbouring lines; every other end has a lane along its line."""
+    """Lines of poly resistors laid on their side. The two ends of a net in joined, one above the other,
+    meet by a Metal1 strap across the lines between; every other end has a lane along its line."""
 
     flip = False
 
     def __init__(self, name, lines, joined=()):
         self.name, self.lines, self.joined = name, lines, set(joined)
         self.frame = None
-        self.widths = [sum(r.footprint().bbox.x1 - r.footprint().bbox.x0 for r in line) + RESISTOR_GAP * (len(line) - 1) for line in lines]
+        self.widths = [sum(r.footprint().bbox.x1 - r.footprint().bbox.x0 + r.offset for r in line) + RESISTOR_GAP * (len(line) - 1)
+                       for line in lines]
         self.width = max(self.widths)
-        self.body = {}
 
     def top_terms(self):
         return []
@@ -325,6 +322,7 @@ class Resistors:
             for resistor in line:
                 found = resistor.footprint()
                 b = found.bbox
+                x += resistor.offset
                 origin = x + b.x1 if resistor.mirror else x - b.x0
                 canvas.device(resistor.kind, resistor.params, frame.x(origin), y - self._centre(), "MY" if resistor.mirror else "R0")
                 for pad, net in zip(sorted(found.pads, key=lambda p: p.x0), (resistor.left, resistor.right)):
@@ -337,7 +335,7 @@ class Resistors:
         for net, pads in ends.items():
             pads.sort(key=lambda pad: pad[0])
             if net in self.joined:
-                if len(pads) != 2 or pads[1][0] != pads[0][0] + 1 or (pads[0][1].x0, pads[0][1].x1) != (pads[1][1].x0, pads[1][1].x1):
+                if len(pads) != 2 or (pads[0][1].x0, pads[0][1].x1) != (pads[1][1].x0, pads[1][1].x1):
                     raise LayoutError(f"{self.name}: the ends of {net} are not one above the other")
                 a, b = pads[0][1], pads[1][1]
                 canvas.rect("Metal1", Box(a.x0, a.yc, a.x1, b.yc), net)
@@ -359,7 +357,6 @@ class Rail:
         self.frame = None
         self.width = 0
         self.length = None
-        self.body = {}
 
     def params(self):
         return {"w": self.length, "l": self.depth}
@@ -406,7 +403,12 @@ def _ceil(value, step=PITCH, residue=0):
 
 
 class Floorplan:
-    """Items stacked bottom to top, with a channel of lanes between each two."""
+    """Items stacked bottom to top, with a channel between each two.
+
+    Gates leave a row on one side; sources and drains take lanes laid over the channels of the
+    row, or, where its fingers are too narrow, leave on the other side. A channel holds one
+    lane a net, and a net with more than one lane climbs on a Metal3 riser in its own column.
+    """
 
     def __init__(self, name, items, supplies, pairs, centre, wells=(), gaps=None):
         self.name, self.items = name, items
@@ -483,15 +485,15 @@ class Floorplan:
             xs = [x for name, x in terms if name == net]
             return sum(xs) / len(xs)
 
-        order = sorted(up - down, key=lambda net: spread(below.top_terms(), net))
+        order = sorted(up - down, key=lambda net: (spread(below.top_terms(), net), net))
         order += sorted(up & down)
-        order += sorted(down - up, key=lambda net: spread(above.bottom_terms(), net))
+        order += sorted(down - up, key=lambda net: (spread(above.bottom_terms(), net), net))
         return dict.fromkeys(order, 0)
 
     def _wells(self, canvas, width):
         names = {item.name: item for item in self.items}
         for low, high in self.wells:
-            bottom = names[low].any_span[0] - 300
+            bottom = names[low].any_span[0] - WELL_MARGIN
             top = names[high].any_span[1]
             canvas.rect("NWell", Box(0, bottom, width, top))
 
@@ -537,7 +539,8 @@ class Floorplan:
                 canvas.design.append(wire)
                 reach = tech.VIA // 2 + tech.VIA_ENDCAP
                 canvas.shapes.append(("Metal3", Box(m * PITCH - 100, min(ns) * PITCH - reach, m * PITCH + 100, max(ns) * PITCH + reach), net))
-                canvas.label(net, "Metal3", m * PITCH, (min(ns) + max(ns)) * PITCH // 2, replace=canvas.labels.get(net, ("",))[0] != "Metal3")
+                if canvas.labels.get(net, ("",))[0] != "Metal3":
+                    canvas.label(net, "Metal3", m * PITCH, (min(ns) + max(ns)) * PITCH // 2, replace=True)
 
     def _check(self, canvas):
         """Shapes of different nets on one metal must keep their spacing; a failure here is a generator bug."""

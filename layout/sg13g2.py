@@ -6,7 +6,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
-import laygo2
 import numpy as np
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin
@@ -36,7 +35,6 @@ LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 GRID = 5
 CONT = 160
 CONT_POLY_ENCLOSURE = 70
-CONT_POLY_TO_ACTIV = 140
 GATE_EXTENSION = 180  # poly past the channel, as the PCells draw it
 METAL1_SPACE = 180
 VIA = 190
@@ -298,6 +296,7 @@ def write_gds(design, path):
             # Freeze the variant, so that the GDS does not depend on the kit's Python code.
             made = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
             layout.delete_cell(proxy.cell_index())
+            made.name = "sg13_" + "_".join([inst.cellname] + [f"{key}{value}" for key, value in sorted(inst.params.items())])
         else:
             made = layout.create_cell(inst.cellname)
             for layer, b in TEMPLATES[inst.cellname].shapes():

@@ -18,6 +18,7 @@ PORTS = ("inp", "inn", "outp", "outn", "vcmfb", "vtail", "vcasn", "vcasp", "vtun
 PTAP_DEPTH = 780
 NTAP_DEPTH = 1000  # nBuLay under an ntap1 must be 1 um wide (NBL.a)
 WELL_EDGE = 720  # ptap to ntap across the NWell edge: NW.f, and nBuLay to P+ Activ (NBL.f)
+RESISTOR_SHIFT = 960
 
 
 @dataclass
@@ -47,7 +48,7 @@ def find_roles(cell):
     def take(kind, gate, count):
         found = [d for d in left.values() if d.kind == kind and d.nets["g"] == gate]
         if len(found) != count:
-            raise tech.LayoutError(f"{cell.name}: expected {count} {kind} gated by {gate}, found {len(found)}")
+            raise tech.LayoutError(f"expected {count} {kind} gated by {gate}, found {len(found)}")
         for device in found:
             del left[device.name]
         return found
@@ -55,14 +56,14 @@ def find_roles(cell):
     def split(devices, terminal, a_net, role):
         a = [d for d in devices if d.nets[terminal] == a_net]
         if len(a) != 1:
-            raise tech.LayoutError(f"{cell.name}: no {role} with its {terminal} on {a_net}")
+            raise tech.LayoutError(f"no {role} with its {terminal} on {a_net}")
         return a[0], next(d for d in devices if d is not a[0])
 
     (tail,) = take("nmos", net["vtail"], 1)
     tail_net = tail.nets["d"]
     quad = [d for d in left.values() if d.kind == "nmos" and d.nets["s"] == tail_net]
     if len(quad) != 4:
-        raise tech.LayoutError(f"{cell.name}: expected four nmos with their source on {tail_net}, found {len(quad)}")
+        raise tech.LayoutError(f"expected four nmos with their source on {tail_net}, found {len(quad)}")
     for device in quad:
         del left[device.name]
     m1 = split(quad, "g", net["inp"], "quad device")[0]
@@ -70,7 +71,7 @@ def find_roles(cell):
     m4 = [d for d in quad if d not in (m1, m2) and d.nets["d"] == m1.nets["d"]]
     m3 = [d for d in quad if d not in (m1, m2) and d.nets["d"] == m2.nets["d"]]
     if len(m3) != 1 or len(m4) != 1:
-        raise tech.LayoutError(f"{cell.name}: the quad's shifted devices do not cross over to the drains of {m1.name} and {m2.name}")
+        raise tech.LayoutError(f"the quad's shifted devices do not cross over to the drains of {m1.name} and {m2.name}")
 
     cascodes = split(take("nmos", net["vcasn"], 2), "s", m1.nets["d"], "nmos cascode")
     pmos_cascodes = split(take("pmos", net["vcasp"], 2), "d", cascodes[0].nets["d"], "pmos cascode")
@@ -79,7 +80,7 @@ def find_roles(cell):
     shift_cascodes = split(take("nmos", net["vcast"], 2), "d", chains[0][-1][2], "shift-current cascode")
     sinks = split(take("nmos", net["vtune"], 2), "d", shift_cascodes[0].nets["s"], "shift-current sink")
     if left:
-        raise tech.LayoutError(f"{cell.name}: {', '.join(left)} has no place in the floorplan")
+        raise tech.LayoutError(f"{', '.join(left)} has no place in the floorplan")
     probed = [tail_net, chains[0][-1][2], chains[1][-1][2]]
     return Roles([m1, m2, m3[0], m4[0]], tail, cascodes, pmos_cascodes, loads, shift_cascodes, sinks, chains, net, probed)
 
@@ -92,14 +93,14 @@ def chain(cell, left, start):
         if not step:
             break
         if len(step) > 1:
-            raise tech.LayoutError(f"{cell.name}: {here} branches into {', '.join(d.name for d in step)}")
+            raise tech.LayoutError(f"{here} branches into {', '.join(d.name for d in step)}")
         device = step[0]
         del left[device.name]
         far = device.nets["minus"] if device.nets["plus"] == here else device.nets["plus"]
         found.append((device, here, far))
         here = far
     if not found:
-        raise tech.LayoutError(f"{cell.name}: no shift resistor starts at {start}")
+        raise tech.LayoutError(f"no shift resistor starts at {start}")
     return found
 
 
@@ -146,14 +147,15 @@ def quad_rows(quad, tie):
 
 
 def load_rows(a, b):
-    """Interdigitated loads, ABBA in one row and BAAB in the other."""
+    """Interdigitated loads, ABBA in one row and BAAB in the other. The rows face each other with their
+    gates, since a source or drain strip of one lies over a strip of another net in the other."""
     matched(a, b)
     count = a.ng if a.ng > 1 else 2
     width = finger_width(a, count)
     first = [x for x, _ in zip(cycle((a, b, b, a)), range(count))]
     second = [b if x is a else a for x in first]
-    return [Row("loads_low", [Block(a.kind, a.l, width, [finger(x) for x in first])], flip=True),
-            Row("loads_high", [Block(a.kind, a.l, width, [finger(x) for x in second])])]
+    return [Row("loads_low", [Block(a.kind, a.l, width, [finger(x) for x in first])]),
+            Row("loads_high", [Block(a.kind, a.l, width, [finger(x) for x in second])], flip=True)]
 
 
 def pair_row(name, *pairs):
@@ -171,26 +173,26 @@ def sink_row(roles):
 
 
 def resistor_lines(roles, tie):
-    """Each chain folds line by line on its own half, the inn side mirrored; a line of dummies above and below."""
-    a, b = roles.chains
-    if len(a) != len(b):
-        raise tech.LayoutError(f"the shift resistors are {len(a)} in series on one side and {len(b)} on the other")
-    matched(*[device for device, _, _ in a + b])
-    unit = a[0][0]
-    lines, joined = [], set()
-
-    def spare():
-        return [Resistor("", unit.kind, tie, tie, unit.w, unit.l), Resistor("", unit.kind, tie, tie, unit.w, unit.l, mirror=True)]
-
-    lines.append(spare())
-    for k, ((ra, near_a, far_a), (rb, near_b, far_b)) in enumerate(zip(a, b)):
-        turn = k % 2
-        ends_a = (far_a, near_a) if turn else (near_a, far_a)
-        ends_b = (far_b, near_b) if turn else (near_b, far_b)
-        lines.append([Resistor(ra.name, ra.kind, *ends_a, ra.w, ra.l), Resistor(rb.name, rb.kind, *ends_b, rb.w, rb.l, mirror=True)])
+    """Both chains in one column, line by line in the order ABBA, with a line of dummies above and below.
+    A chain folds back at every line, and its strap skips the other chain's lines, which sit one pitch
+    to the right so that their ends clear the strap. The inp chain starts on the left and the inn chain
+    on the right, as their risers do, so that the two lanes of a line never overlap."""
+    chains = roles.chains
+    if len(chains[0]) != len(chains[1]):
+        raise tech.LayoutError(f"the shift resistors are {len(chains[0])} in series on one side and {len(chains[1])} on the other")
+    matched(*[device for device, _, _ in chains[0] + chains[1]])
+    unit = chains[0][0][0]
+    spare = [Resistor("", unit.kind, tie, tie, unit.w, unit.l)]
+    lines, joined, taken = [spare], set(), [0, 0]
+    for side, _ in zip(cycle((0, 1, 1, 0)), range(2 * len(chains[0]))):
+        k = taken[side]
+        device, near, far = chains[side][k]
+        ends = (far, near) if (k + side) % 2 else (near, far)
+        lines.append([Resistor(device.name, device.kind, *ends, device.w, device.l, offset=side * RESISTOR_SHIFT)])
         if k:
-            joined |= {near_a, near_b}
-    lines.append(spare())
+            joined.add(near)
+        taken[side] += 1
+    lines.append(spare)
     return Resistors("resistors", lines, joined)
 
 

@@ -1,0 +1,149 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERATOR = ROOT / "layout" / "xquad.py"
+sys.path.insert(0, str(ROOT / "layout"))
+
+import rows  # noqa: E402
+import schematic  # noqa: E402
+import xquad  # noqa: E402
+
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+needs_kit = pytest.mark.skipif(not KIT.is_dir(), reason="the IHP SG13G2 kit is required")
+LABEL_LAYERS = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
+PROBED = {"shp", "shn", "tail"}
+
+# A small cut of the cell, with two-segment shift resistors, independent of the sizing in cells/
+SCHEMATIC = """\
+* xquad cut for the layout tests
+.subckt xquad inp inn outp outn vcmfb vtail vcasn vcasp vtune vcast vdd vss
+XM1 da inp tail vss sg13_lv_nmos w=0.4u l=2u ng=1
+XM2 db inn tail vss sg13_lv_nmos w=0.4u l=2u ng=1
+XM3 db shp tail vss sg13_lv_nmos w=0.4u l=2u ng=1
+XM4 da shn tail vss sg13_lv_nmos w=0.4u l=2u ng=1
+XMT tail vtail vss vss sg13_lv_nmos w=8u l=1u ng=2
+XMCA outn vcasn da vss sg13_lv_nmos w=8u l=2u ng=2
+XMCB outp vcasn db vss sg13_lv_nmos w=8u l=2u ng=2
+XMPCA outn vcasp pa vdd sg13_lv_pmos w=16u l=1u ng=4
++ m=1
+XMPCB outp vcasp pb vdd sg13_lv_pmos w=16u l=1u ng=4
+XMPLA pa vcmfb vdd vdd sg13_lv_pmos w=24u l=2u ng=4
+XMPLB pb vcmfb vdd vdd sg13_lv_pmos w=24u l=2u ng=4
+XRA1 inp ra1 vss rppd w=0.5u l=8u
+XRA2 ra1 shp vss rppd w=0.5u l=8u
+XRB1 inn rb1 vss rppd w=0.5u l=8u
+XRB2 rb1 shn vss rppd w=0.5u l=8u
+XMSCA shp vcast sa vss sg13_lv_nmos w=4u l=2u ng=1
+XMSCB shn vcast sb vss sg13_lv_nmos w=4u l=2u ng=1
+XMSA sa vtune vss vss sg13_lv_nmos w=4u l=4u ng=1
+XMSB sb vtune vss vss sg13_lv_nmos w=4u l=4u ng=1
+.ends xquad
+"""
+PORTS = SCHEMATIC.splitlines()[1].split()[2:]
+
+
+def run(netlist, out, kit="ihp-sg13g2"):
+    env = dict(os.environ, PDK=kit)
+    return subprocess.run([sys.executable, str(GENERATOR), "--netlist", str(netlist), "--out", str(out)],
+                          capture_output=True, text=True, env=env, timeout=120)
+
+
+def labels(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("xquad")
+    found = {}
+    for (number, kind), metal in LABEL_LAYERS.items():
+        index = layout.find_layer(number, kind)
+        if index is None:
+            continue
+        shapes = db.Region(top.begin_shapes_rec(layout.layer(*metal)))
+        for text in top.shapes(index).each():
+            point = text.text.trans.disp
+            found[text.text.string] = shapes.interacting(db.Region(db.Box(point, point).enlarged(1))).count() > 0
+    return found
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "xquad.spice"
+    path.write_text(SCHEMATIC)
+    return path
+
+
+# GENERATOR
+
+@needs_kit
+def test_every_port_and_probe_is_labelled_on_metal(netlist, tmp_path):
+    result = run(netlist, tmp_path / "gds" / "xquad.gds")
+    assert result.returncode == 0, result.stderr
+    found = labels(tmp_path / "gds" / "xquad.gds")
+    assert set(PORTS) | PROBED <= set(found)
+    assert all(found.values()), [name for name, on_metal in found.items() if not on_metal]
+
+
+@needs_kit
+def test_committed_schematic_lays_out(tmp_path):
+    result = run(ROOT / "cells" / "xquad.spice", tmp_path / "xquad.gds")
+    assert result.returncode == 0, result.stderr
+    assert set(labels(tmp_path / "xquad.gds")) >= set(schematic.read(ROOT / "cells" / "xquad.spice", "xquad").ports)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda text: text.replace("w=8u l=1u ng=2", "w=abc l=1u ng=2"), "cannot read the value 'abc'"),
+    (lambda text: text.replace("XMT tail vtail vss vss", "XMT tail vtail"), "XMT (sg13_lv_nmos) has 2 nets, not 4"),
+    (lambda text: text.replace(".subckt", "* .subckt"), "no .subckt"),
+    (lambda text: text.replace("XMSA sa vtune vss vss sg13_lv_nmos", "XMSA sa vtune vss vss sg13_hv_nmos"),
+     "XMSA uses sg13_hv_nmos, which the layout cannot draw"),
+    (lambda text: text.replace(".ends", "XMX spare spare vss vss sg13_lv_nmos w=1u l=1u\n.ends"), "XMX has no place"),
+    (lambda text: text.replace("XRB1 inn rb1", "XRB1 inn shn").replace("XRB2 rb1 shn vss rppd w=0.5u l=8u\n", ""),
+     "2 in series on one side and 1 on the other"),
+])
+def test_bad_schematic_fails_with_a_clear_error(netlist, tmp_path, edit, says):
+    netlist.write_text(edit(SCHEMATIC))
+    result = run(netlist, tmp_path / "xquad.gds")
+    assert result.returncode == 1
+    assert says in result.stderr
+    assert not (tmp_path / "xquad.gds").exists()
+
+
+def test_missing_schematic_fails_with_a_clear_error(tmp_path):
+    result = run(tmp_path / "absent.spice", tmp_path / "xquad.gds")
+    assert result.returncode == 1
+    assert "absent.spice: no such schematic" in result.stderr
+
+
+def test_other_kit_is_refused(netlist, tmp_path):
+    result = run(netlist, tmp_path / "xquad.gds", kit="nokit")
+    assert result.returncode == 1
+    assert "PDK is nokit" in result.stderr
+
+
+# FLOORPLAN
+
+@needs_kit
+def test_quad_and_loads_share_their_centroids(netlist, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    plan, _ = xquad.floorplan(schematic.read(netlist, "xquad"))
+    for names in (("quad_low", "quad_high"), ("loads_low", "loads_high")):
+        places = {}
+        for row in (item for item in plan.items if item.name in names):
+            fingers = [finger for block in row.blocks if not block.dummy for finger in block.fingers]
+            heads = [head for head in row.heads if not head["block"].dummy]
+            for finger, head in zip(fingers, heads):
+                places.setdefault(finger.device, []).append(head["x"] - row.width / 2)
+        centroids = {device: sum(xs) / len(xs) for device, xs in places.items()}
+        assert len(centroids) == (4 if names[0] == "quad_low" else 2)
+        assert all(abs(x) < 5 for x in centroids.values()), centroids
+
+
+def test_fingers_must_share_diffusion():
+    block = rows.Block("nmos", 1000, 1000, [rows.Finger("XA", "a", "g", "s1"), rows.Finger("XB", "b", "g", "s2")])
+    with pytest.raises(rows.LayoutError, match="share no diffusion"):
+        block.strip_nets()

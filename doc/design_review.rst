@@ -62,7 +62,7 @@ Findings
      - The plain cell's low gm·Ro and the phase lead of a large shift resistor break the filter's stop-band.
      - serious
      - Cascoded NMOS and PMOS outputs, RB of 50 kΩ or less, and a gain row of gm·Ro ≥ 50 (34 dB) at the tuned VB, derived from the ladder's nodal analysis. Network and pre-warping use the gm zero and the Ro of each corner.
-     - Built here: the cascoded outputs, RB within 50 kΩ and the xquad gain row over seven corners in ``signoff run signoff/xquad.toml``. Not built yet: the network test against an ngspice AC of the same network (engine: network and pre-warping), and the lpf5 pass-band and stop-band rows (lpf5).
+     - Built here: the cascoded outputs, RB within 50 kΩ and the xquad gain row over seven corners in ``signoff run signoff/xquad.toml``. The row is met at six corners and still open at fast_hot (``xquad:spec:gain`` in ``signoff/pending``, see the xquad notes). Not built yet: the network test against an ngspice AC of the same network (engine: network and pre-warping), and the lpf5 pass-band and stop-band rows (lpf5).
    * - R6
      - Pre-warping ran before the steps that produce Ro, parasitic capacitance and the gm zero.
      - serious
@@ -72,7 +72,7 @@ Findings
      - A fixed tail current leaves no window between HD3 failing cold and the tail sink in triode hot.
      - serious
      - A constant-overdrive tail, whose current follows K through a replica, and node common mode of 0.70 to 0.75 V. Cell figures are taken at the VB each corner needs.
-     - Built here: the constant-overdrive tail in the cell bench's bias, the cell bench run at slow_cold and fast_hot before layout (see the xquad closing figures), and ``signoff run signoff/xquad.toml`` over seven corners.
+     - Built here: the constant-overdrive tail in the cell bench's bias, the operating points at slow_cold and fast_hot from ``lavgyro margins`` before layout (see the xquad notes), and ``signoff run signoff/xquad.toml`` over seven corners. At slow_hot the tail sink still sits 8 mV inside triode, because VB there is 0.28 V. No row measures the cell's common-mode gain, so this stays open for the filter's CMFB part.
    * - R8
      - The Monte Carlo corner sits at the top of the VB range, and about half the samples fall outside it.
      - serious
@@ -121,10 +121,10 @@ Findings
    * - S1
      - The ladder's loss budget left out the shift-current sinks that load each node.
      - serious
-     - The xquad sinks are cascoded on their own bias line (``vcast``). The cell bench loads each output with a next-cell input, a shift resistor and cascoded sink at the tuned IB, so the gain row includes that conductance. Adding the input conductance to network and pre-warping waits for that part.
-     - Built here: the xquad gain row in ``signoff run signoff/xquad.toml``. Not built yet: network and pre-warping with the input conductance (engine: network and pre-warping).
+     - The xquad sinks are cascoded on their own bias line (``vcast``), with sizes chosen for output resistance. The gain row keeps the cell's own gm·Ro, as the specification defines it. The cell bench also prints ``node_gain_db``, the gain with the next cell's input (its shift resistor and cascoded sink at the tuned IB) on each output, which is the loss the ladder sees. It lies 4 to 6 dB below the cell's own gain. Adding the input conductance to network and pre-warping waits for that part.
+     - Built here: ``node_gain_db`` of the cell bench, printed by ``signoff run signoff/xquad.toml``. Not built yet: network and pre-warping with the input conductance (engine: network and pre-warping).
    * - S2
      - The cell was to be signed off at a third of the PMOS load current it carries in the filter.
      - serious
-     - The cell bench draws the tuned IB from each output through the next-cell input. Each load then carries half the tail current plus IB, as in the filter, and every row is measured in that state.
+     - The cell bench draws the tuned IB from each output, so each PMOS load carries half the tail current plus IB, as in the filter, and every row is measured in that state. The PMOS stack was resized for that load (wider and longer devices), and the shift resistor became rppd, whose flat temperature coefficient keeps IB from rising by 40 % at the hot corners.
      - Built here: every row of ``signoff run signoff/xquad.toml``.

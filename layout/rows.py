@@ -139,8 +139,8 @@ class Canvas:
 class Row:
     """Blocks side by side. Gates leave on top, or at the bottom if the row is flipped."""
 
-    def __init__(self, name, blocks, flip=False):
-        self.name, self.blocks, self.flip = name, blocks, flip
+    def __init__(self, name, blocks, flip=False, shift=0):
+        self.name, self.blocks, self.flip, self.shift = name, blocks, flip, shift
         self.frame = None
         self.strips, self.heads, self.places = [], [], []
         x = 0
@@ -418,7 +418,7 @@ class Floorplan:
 
     def build(self):
         canvas = Canvas(self.name)
-        width = max(item.width for item in self.items) + 2 * ROW_SIDE
+        width = max(item.width + 2 * abs(getattr(item, "shift", 0)) for item in self.items) + 2 * ROW_SIDE
         width = -(-width // (2 * PITCH)) * 2 * PITCH
         self.cell_width = width
         for item in self.items:
@@ -453,7 +453,7 @@ class Floorplan:
         previous = None
         y_top_m1 = y_top_any = None
         for n, item in enumerate(self.items):
-            x0 = RAIL_SIDE if isinstance(item, Rail) else (width - item.width) // 2 // tech.GRID * tech.GRID
+            x0 = RAIL_SIDE if isinstance(item, Rail) else (width - item.width) // 2 // tech.GRID * tech.GRID + getattr(item, "shift", 0)
             item.frame = Frame(x0, 0, item.flip)
             m1_low, m1_high, any_low, any_high = item.extents()
             if item.flip:
@@ -485,10 +485,17 @@ class Floorplan:
             xs = [x for name, x in terms if name == net]
             return sum(xs) / len(xs)
 
-        order = sorted(up - down, key=lambda net: (spread(below.top_terms(), net), net))
-        order += sorted(up & down)
-        order += sorted(down - up, key=lambda net: (spread(above.bottom_terms(), net), net))
+        order = self._nested(up - down, lambda net: spread(below.top_terms(), net))
+        order += self._nested(up & down, lambda net: net)
+        order += self._nested(down - up, lambda net: spread(above.bottom_terms(), net))
         return dict.fromkeys(order, 0)
+
+    def _nested(self, nets, key):
+        """Unpaired nets, then the pairs nested as a2 a1 b1 b2, so that each side of a pair has mirrored neighbours."""
+        paired = [(left, right) for left, right in self.pairs if left in nets and right in nets]
+        inner = {net for pair in paired for net in pair}
+        singles = sorted(nets - inner, key=lambda net: (key(net), net))
+        return singles + [left for left, _ in reversed(paired)] + [right for _, right in paired]
 
     def _wells(self, canvas, width):
         names = {item.name: item for item in self.items}

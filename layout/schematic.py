@@ -6,7 +6,9 @@ from pathlib import Path
 
 from sg13g2 import MODELS, nm
 
-TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "rhigh": ("plus", "minus", "bulk"), "rppd": ("plus", "minus", "bulk")}
+RESISTOR_TERMINALS = ("plus", "minus", "bulk")
+TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "rhigh": RESISTOR_TERMINALS, "rppd": RESISTOR_TERMINALS}
+SIZES = ("w", "l", "ng", "m", "b")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 
@@ -32,9 +34,6 @@ class Subcircuit:
     ports: tuple
     devices: dict  # name: Device
 
-    def net(self, device, terminal):
-        return self.devices[device].nets[terminal]
-
 
 def number(text):
     match = NUMBER.match(text.strip().lower())
@@ -51,16 +50,16 @@ def _lines(path):
     except (OSError, UnicodeDecodeError) as error:
         raise SchematicError(f"{path}: cannot read it ({error})") from None
     lines = []
-    for number_, line in enumerate(raw.splitlines(), 1):
+    for line_number, line in enumerate(raw.splitlines(), 1):
         line = line.split(";")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
-                raise SchematicError(f"{path}:{number_}: a continuation line with nothing to continue")
+                raise SchematicError(f"{path}:{line_number}: a continuation line with nothing to continue")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
         else:
-            lines.append((number_, line))
+            lines.append((line_number, line))
     return lines
 
 
@@ -80,7 +79,7 @@ def read(path, cell=None):
     lines = _lines(path)
     params, found, body = {}, None, []
     for line_number, line in lines:
-        words = line.split()
+        words = re.sub(r"\s*=\s*", "=", line).split()
         head = words[0].lower()
         where = f"{path}:{line_number}"
         if head == ".param":
@@ -131,14 +130,18 @@ def _device(words, params, where):
     values = {}
     for setting in settings:
         key, _, text = setting.partition("=")
+        if key.lower() not in SIZES:
+            continue
         if not text:
             raise SchematicError(f"{where}: {name} has an empty value for {key}")
         values[key.lower()] = _value(text, params, where)
     for key in ("w", "l"):
         if key not in values:
             raise SchematicError(f"{where}: {name} has no {key}")
-        if values[key] <= 0:
-            raise SchematicError(f"{where}: {name} has {key} <= 0")
+        if not 1e-8 <= values[key] <= 1e-3:
+            raise SchematicError(f"{where}: {name} has {key}={values[key]:g} m, which is no size for a device on a chip")
+    if terminals is RESISTOR_TERMINALS and values.get("b", 0):
+        raise SchematicError(f"{where}: {name} is bent (b={values['b']:g}); the layout draws straight resistors only")
     if values.get("m", 1) != 1:
         raise SchematicError(f"{where}: {name} has m={values['m']:g}; draw it as fingers (ng) instead")
     ng = values.get("ng", 1)

@@ -1,7 +1,8 @@
-"""laygo2 technology for IHP SG13G2: layers, rules, grids, kit PCell templates and GDS export."""
+"""laygo2 technology for IHP SG13G2."""
 
 import os
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -97,7 +98,15 @@ def kit_library():
     for path in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.append(str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev with klayout.db
+    # The kit writes preprocessed copies of some PCell modules to the temp folder under fixed names and
+    # deletes them again, so two generators started at once would race there; each gets a folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pcells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev with klayout.db
+        finally:
+            tempfile.tempdir = shared
 
     _library = db.Library.library_by_name(KIT_LIBRARY)
     if _library is None:
@@ -210,7 +219,7 @@ class KitTemplate(ParameterizedInstanceTemplate):
 
 
 class ViaTemplate(NativeInstanceTemplate):
-    """A single cut with its pads: the lower metal runs vertically, the upper one horizontally, or the reverse."""
+    """A single cut with its pads, Metal2 along x and Metal1 and Metal3 along y, as lanes and risers run."""
 
     CUTS = {"via1": ("Metal1", "Via1", "Metal2"), "via2": ("Metal2", "Via2", "Metal3")}
 

@@ -76,7 +76,7 @@ def find_roles(cell):
     cascodes = split(take("nmos", net["vcasn"], 2), "s", m1.nets["d"], "nmos cascode")
     pmos_cascodes = split(take("pmos", net["vcasp"], 2), "d", cascodes[0].nets["d"], "pmos cascode")
     loads = split(take("pmos", net["vcmfb"], 2), "d", pmos_cascodes[0].nets["s"], "pmos load")
-    chains = (chain(cell, left, net["inp"]), chain(cell, left, net["inn"]))
+    chains = (chain(left, net["inp"]), chain(left, net["inn"]))
     shift_cascodes = split(take("nmos", net["vcast"], 2), "d", chains[0][-1][2], "shift-current cascode")
     sinks = split(take("nmos", net["vtune"], 2), "d", shift_cascodes[0].nets["s"], "shift-current sink")
     if left:
@@ -85,7 +85,7 @@ def find_roles(cell):
     return Roles([m1, m2, m3[0], m4[0]], tail, cascodes, pmos_cascodes, loads, shift_cascodes, sinks, chains, net, probed)
 
 
-def chain(cell, left, start):
+def chain(left, start):
     """Resistors in series from start: [(device, near net, far net), ...]."""
     found, here = [], start
     while True:
@@ -133,16 +133,23 @@ def matched(*devices):
 # ROWS
 
 def quad_rows(quad, tie):
-    """Two rows of the quad, the second reversed, so that each device's centroid lies at the centre of the array."""
+    """The quad as ABBA over BAAB (M1 M2 M3 M4 over M2 M1 M4 M3). M1 and M2 share a centroid, and so
+    do M3 and M4, so that a linear gradient cancels from each output; the two rows end on opposite
+    drains, which keeps the diffusion of da and db equal. Both rows bring their drains to the channel
+    between them, where a strip of one would meet a strip of the other net, so the rows are staggered
+    by half a finger pitch."""
     matched(*quad)
     first = quad[0]
+    m1, m2, m3, m4 = (finger(device) for device in quad)
     width = finger_width(first, 2 * first.ng)
-    order = [finger(device) for device in quad] * first.ng
+    strips = tech.TEMPLATES[first.kind].footprint({"w": 2 * width, "l": first.l, "ng": 2}).strips
+    stagger = (strips[1].xc - strips[0].xc) // 4 // tech.GRID * tech.GRID
     rows = []
-    for name, fingers, flip in (("quad_low", order, True), ("quad_high", order[::-1], False)):
+    for name, fingers, flip, shift in (("quad_low", [m1, m2, m3, m4] * first.ng, True, -stagger),
+                                       ("quad_high", [m2, m1, m4, m3] * first.ng, False, stagger)):
         ends = [dummy(first.kind, first.l, width, tie), dummy(first.kind, first.l, width, tie)]
         ends[1].mirror = True
-        rows.append(Row(name, [ends[0], Block(first.kind, first.l, width, fingers), ends[1]], flip=flip))
+        rows.append(Row(name, [ends[0], Block(first.kind, first.l, width, fingers), ends[1]], flip=flip, shift=shift))
     return rows
 
 

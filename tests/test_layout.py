@@ -130,17 +130,32 @@ def test_other_kit_is_refused(netlist, tmp_path):
 @needs_kit
 def test_quad_and_loads_share_their_centroids(netlist, monkeypatch):
     monkeypatch.setenv("PDK", "ihp-sg13g2")
-    plan, _ = xquad.floorplan(schematic.read(netlist, "xquad"))
-    for names in (("quad_low", "quad_high"), ("loads_low", "loads_high")):
+    plan, roles = xquad.floorplan(schematic.read(netlist, "xquad"))
+    plan.build()
+
+    def centroids(names):
         places = {}
         for row in (item for item in plan.items if item.name in names):
             fingers = [finger for block in row.blocks if not block.dummy for finger in block.fingers]
             heads = [head for head in row.heads if not head["block"].dummy]
             for finger, head in zip(fingers, heads):
-                places.setdefault(finger.device, []).append(head["x"] - row.width / 2)
-        centroids = {device: sum(xs) / len(xs) for device, xs in places.items()}
-        assert len(centroids) == (4 if names[0] == "quad_low" else 2)
-        assert all(abs(x) < 5 for x in centroids.values()), centroids
+                places.setdefault(finger.device, []).append(row.frame.x(head["x"]) - plan.cell_width / 2)
+        return {device: sum(xs) / len(xs) for device, xs in places.items()}
+
+    m1, m2, m3, m4 = (device.name for device in roles.quad)
+    quad = centroids(("quad_low", "quad_high"))
+    assert quad[m1] == pytest.approx(quad[m2], abs=5) and quad[m3] == pytest.approx(quad[m4], abs=5)
+    assert quad[m1] + quad[m4] == pytest.approx(0, abs=5)
+    assert all(abs(x) < 5 for x in centroids(("loads_low", "loads_high")).values())
+
+
+@needs_kit
+def test_quad_drains_have_equal_diffusion(netlist, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    plan, roles = xquad.floorplan(schematic.read(netlist, "xquad"))
+    strips = [strip["net"] for item in plan.items if item.name.startswith("quad") for strip in item.strips if not strip["block"].dummy]
+    drains = [device.nets["d"] for device in roles.quad[:2]]
+    assert strips.count(drains[0]) == strips.count(drains[1])
 
 
 def test_fingers_must_share_diffusion():

@@ -19,6 +19,17 @@ make test    # unit tests, netlists and layouts from source, signoff run on ever
 
 `make layout` generates the layouts into `build/`, which is never committed. The Makefile exports `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1`, so every deck finds the kit and ngspice runs on one thread whatever the shell has set.
 
+## Commands
+
+| Command | What it does |
+|---|---|
+| `lavgyro design [--out DIR]` | fits the kit's NMOS and the shift resistor at the seven corners, sizes `xquad` and writes `design/` (sizing record, bench parameters, VB range) |
+| `lavgyro netlist [--out DIR]` | renders `cells/xquad.spice` from the sizing record |
+| `lavgyro fit [--corner NAME]` | square-law fit of sg13_lv_nmos and sg13_lv_pmos per corner |
+| `lavgyro margins [--corner NAME] [--out FILE]` | saturation margin and gm/gds of every `xquad` device from the cell bench (default slow_cold and fast_hot) |
+
+Run them as `.venv/bin/lavgyro` or `.venv/bin/python -m lavgyro` after `make`. The committed files under `design/` and `cells/` are generated. `make test` regenerates them into `build/` and sign-off checks that the two copies are equal.
+
 ## Sign-off
 
 `signoff` is the machine's sign-off command and a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, one row each. `make test` prints that file at the end.

@@ -1,7 +1,7 @@
 * xquad cell bench: unit integrator tuned to 1.00 MHz
 .include $ROOT/design/vb_range.spice
 .include $ROOT/design/xquad_bench.spice
-.param ib=3u rhold=1e12 link=0
+.param ib=3u rhold=1 link=0
 
 * The shunt of 1e15 ohm on every node lets op converge at every step of the tuning on the
 * extracted netlist; it is six decades above the highest node impedance.
@@ -19,8 +19,12 @@ En inn vcm vid 0 -0.5
 XDUT inp inn outp outn vcmfb vtail vcasn vcasp vtune vcast vdd vss xquad
 
 * UNIT INTEGRATOR AND HOLD
+* Rhp and Rhn hold the outputs at the common mode while rhold is 1 ohm. A second unit, driven
+* alone, gives the capacitor's value at the corner.
 Vcs outp cp 0
 XCU cp outn cap_cmim w={cu_w} l={cu_l}
+Vcr cr 0 dc 0 ac 1
+XCR cr 0 cap_cmim w={cu_w} l={cu_l}
 Rhp outp hp {rhold}
 Rhn outn hn {rhold}
 Vhp hp vcm 0
@@ -89,22 +93,30 @@ Bcmfb vcmfb 0 v=max(min(v(ncmi),{vdd}),0)
 .control
 set num_threads=1
 
-* TUNING
-* An upward scan finds the first IB whose gm reaches the unit integrator, then bisection refines it.
-* A bisection over the whole span could land past the gm peak, where M3 and M4 cut off.
+* UNIT CAPACITOR
 * search vectors live in the const plot, made before the first analysis, so they outlast each one
+let target = 0
 let lo = 0.2u
 let step = 0.4u
 let hi = lo
 let mid = lo
 let k = 0
+ac lin 1 1meg 1meg
+let target = abs(i(vcr))
+let cu = 1e15*target/(2*pi*1e6)
+echo cu_ff = $&cu
+
+* TUNING
+* The held outputs' current per volt of input is set to 2 pi 1 MHz times the unit. An upward scan
+* finds the first IB that reaches it, then bisection refines it. A bisection over the whole span
+* could land past the gm peak, where M3 and M4 cut off.
 while k < 30
   let hi = lo+step
   alterparam ib = $&hi
   reset
   ac lin 1 1meg 1meg
-  let mag = abs(v(outp)-v(outn))
-  if mag >= 1
+  let held = abs(i(vhp)-i(vhn))/2
+  if held >= target
     break
   end
   let lo = hi
@@ -120,8 +132,8 @@ while k < 12
   alterparam ib = $&mid
   reset
   ac lin 1 1meg 1meg
-  let mag = abs(v(outp)-v(outn))
-  if mag < 1
+  let held = abs(i(vhp)-i(vhn))/2
+  if held < target
     let lo = mid
   else
     let hi = mid
@@ -132,6 +144,7 @@ let ibt = (lo+hi)/2
 let ibu = 1e6*ibt
 echo ib_ua = $&ibu
 alterparam ib = $&ibt
+alterparam rhold = 1e12
 reset
 
 * OPERATING POINT

@@ -56,8 +56,8 @@ Vvbmax nvbmax 0 {vb_max}
 * at every corner and VB. The K term comes from a delta-VGS loop on two quad replicas, the VB term
 * from a shift-resistor replica carrying IB.
 Vbias vbias 0 2
-XMRA nra nra vss vss sg13_lv_nmos w={quad_w} l={quad_l} ng=1
-XMRB nrb nrb vss vss sg13_lv_nmos w={16*quad_w} l={quad_l} ng=1
+XMRA nra nra vss vss sg13_lv_nmos w={quad_w} l={quad_l} ng={quad_ng}
+XMRB nrb nrb vss vss sg13_lv_nmos w={16*quad_w} l={quad_l} ng={quad_ng}
 Bra vbias nra i=max(v(nir),0)*1e-6
 Brb vbias nrb i=max(v(nir),0)*1e-6
 Bir 0 nir i=1e-4*({vov0}-v(nra)+v(nrb))

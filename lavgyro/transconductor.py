@@ -16,6 +16,7 @@ CAP_STEP = 0.1e-6  # m, MIM side grid
 
 # QUAD AND ITS BIAS
 QUAD_L = 2e-6
+QUAD_NG = 2  # one finger of each device in each row of the common-centroid layout
 VB_TT = 0.133  # V at tt; the slack of the range is spent at slow_hot, where the mismatch samples run
 VCM = 0.74  # V, common mode of every node
 V3 = 0.18  # V, overdrive the tail law holds on M3 and M4
@@ -232,7 +233,7 @@ def _um(value):
 
 
 def sizing_record(sizing):
-    groups = {"quad": (sizing.quad_w, QUAD_L, 1), **FIXED}
+    groups = {"quad": (sizing.quad_w, QUAD_L, QUAD_NG), **FIXED}
     lines = [f"# {GENERATED}", "[cell]", 'name = "xquad"',
              "ports = [" + ", ".join(f'"{port}"' for port in
                                      "inp inn outp outn vcmfb vtail vcasn vcasp vtune vcast vdd vss".split()) + "]"]
@@ -244,11 +245,11 @@ def sizing_record(sizing):
 
 
 def bench_parameters(sizing):
-    groups = {"quad": (sizing.quad_w, QUAD_L, None), **FIXED}
+    groups = {"quad": (sizing.quad_w, QUAD_L, QUAD_NG), **FIXED}
     lines = [f"* {GENERATED}", f".param cu_w={_um(sizing.cu_side)}u cu_l={_um(sizing.cu_side)}u", f".param vcm={VCM:g}"]
     for group, (w, l, ng) in groups.items():
         text = f".param {group}_w={_um(w)}u {group}_l={_um(l)}u"
-        lines.append(text + (f" {group}_ng={ng}" if ng else ""))
+        lines.append(f"{text} {group}_ng={ng}")
     lines += ["", "* SHIFT RESISTOR AS THE CELL DRAWS IT", ".subckt shift_resistor top bottom bn"]
     for index in range(SHIFT_SEGMENTS):
         upper = "top" if index == 0 else f"s{index}"

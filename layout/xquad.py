@@ -140,13 +140,16 @@ def quad_rows(quad, tie):
     by half a finger pitch."""
     matched(*quad)
     first = quad[0]
+    if first.ng % 2:
+        raise tech.LayoutError(f"{first.name}: ng={first.ng}; the quad needs an even ng, half its fingers in each row")
     m1, m2, m3, m4 = (finger(device) for device in quad)
-    width = finger_width(first, 2 * first.ng)
+    width = finger_width(first, first.ng)
     strips = tech.TEMPLATES[first.kind].footprint({"w": 2 * width, "l": first.l, "ng": 2}).strips
     stagger = (strips[1].xc - strips[0].xc) // 4 // tech.GRID * tech.GRID
     rows = []
-    for name, fingers, flip, shift in (("quad_low", [m1, m2, m3, m4] * first.ng, True, -stagger),
-                                       ("quad_high", [m2, m1, m4, m3] * first.ng, False, stagger)):
+    half = first.ng // 2
+    for name, fingers, flip, shift in (("quad_low", [m1, m2, m3, m4] * half, True, -stagger),
+                                       ("quad_high", [m2, m1, m4, m3] * half, False, stagger)):
         ends = [dummy(first.kind, first.l, width, tie), dummy(first.kind, first.l, width, tie)]
         ends[1].mirror = True
         rows.append(Row(name, [ends[0], Block(first.kind, first.l, width, fingers), ends[1]], flip=flip, shift=shift))

@@ -23,10 +23,10 @@ PROBED = {"shp", "shn", "tail"}
 SCHEMATIC = """\
 * xquad cut for the layout tests
 .subckt xquad inp inn outp outn vcmfb vtail vcasn vcasp vtune vcast vdd vss
-XM1 da inp tail vss sg13_lv_nmos w=0.4u l=2u ng=1
-XM2 db inn tail vss sg13_lv_nmos w=0.4u l=2u ng=1
-XM3 db shp tail vss sg13_lv_nmos w=0.4u l=2u ng=1
-XM4 da shn tail vss sg13_lv_nmos w=0.4u l=2u ng=1
+XM1 da inp tail vss sg13_lv_nmos w=0.4u l=2u ng=2
+XM2 db inn tail vss sg13_lv_nmos w=0.4u l=2u ng=2
+XM3 db shp tail vss sg13_lv_nmos w=0.4u l=2u ng=2
+XM4 da shn tail vss sg13_lv_nmos w=0.4u l=2u ng=2
 XMT tail vtail vss vss sg13_lv_nmos w=8u l=1u ng=2
 XMCA outn vcasn da vss sg13_lv_nmos w=8u l=2u ng=2
 XMCB outp vcasn db vss sg13_lv_nmos w=8u l=2u ng=2
@@ -104,6 +104,7 @@ def test_committed_schematic_lays_out(tmp_path):
     (lambda text: text.replace(".ends", "XMX spare spare vss vss sg13_lv_nmos w=1u l=1u\n.ends"), "XMX has no place"),
     (lambda text: text.replace("XRB1 inn rb1", "XRB1 inn shn").replace("XRB2 rb1 shn vss rppd w=0.5u l=8u\n", ""),
      "2 in series on one side and 1 on the other"),
+    (lambda text: text.replace("w=0.4u l=2u ng=2", "w=0.4u l=2u ng=1"), "the quad needs an even ng"),
 ])
 def test_bad_schematic_fails_with_a_clear_error(netlist, tmp_path, edit, says):
     netlist.write_text(edit(SCHEMATIC))

@@ -72,7 +72,7 @@ Findings
      - A fixed tail current leaves no window between HD3 failing cold and the tail sink in triode hot.
      - serious
      - A constant-overdrive tail, whose current follows K through a replica, and node common mode of 0.70 to 0.75 V. Cell figures are taken at the VB each corner needs.
-     - Built here: the constant-overdrive tail in the cell bench's bias, the operating points at slow_cold and fast_hot from ``lavgyro margins`` before layout (see the xquad notes), and ``signoff run signoff/xquad.toml`` over seven corners. At slow_hot the tail sink still sits 8 mV inside triode, because VB there is 0.28 V. No row measures the cell's common-mode gain, so this stays open for the filter's CMFB part.
+     - Built here: the constant-overdrive tail in the cell bench's bias, the operating points at slow_cold and fast_hot from ``lavgyro margins`` before layout (see the xquad notes), and ``signoff run signoff/xquad.toml`` over seven corners. At slow_hot the tail sink still sits 5 mV inside triode, because VB there is 0.26 V. No row measures the cell's common-mode gain, so this stays open for the filter's CMFB part.
    * - R8
      - The Monte Carlo corner sits at the top of the VB range, and about half the samples fall outside it.
      - serious
@@ -121,7 +121,7 @@ Findings
    * - S1
      - The ladder's loss budget left out the shift-current sinks that load each node.
      - serious
-     - The xquad sinks are cascoded on their own bias line (``vcast``), with sizes chosen for output resistance. The gain row keeps the cell's own gm·Ro, as the specification defines it. The cell bench also prints ``node_gain_db``, the gain with the next cell's input (its shift resistor and cascoded sink at the tuned IB) on each output, which is the loss the ladder sees. It lies 4 to 6 dB below the cell's own gain. Adding the input conductance to network and pre-warping waits for that part.
+     - The xquad sinks are cascoded on their own bias line (``vcast``), with sizes chosen for output resistance. The gain row keeps the cell's own gm·Ro, as the specification defines it. The cell bench also prints ``node_gain_db``, the gain with the next cell's input (its shift resistor and cascoded sink at the tuned IB) on each output, which is the loss the ladder sees. It lies 3.4 to 7.0 dB below the cell's own gain (see the xquad notes). Adding the input conductance to network and pre-warping waits for that part.
      - Built here: ``node_gain_db`` of the cell bench, printed by ``signoff run signoff/xquad.toml``. Not built yet: network and pre-warping with the input conductance (engine: network and pre-warping).
    * - S2
      - The cell was to be signed off at a third of the PMOS load current it carries in the filter.

@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -180,3 +182,20 @@ def test_design_rebuilds_the_committed_files(tmp_path):
     tc.design(out=tmp_path)
     for name in ("xquad_sizing.toml", "xquad_bench.spice", "vb_range.spice"):
         assert (tmp_path / "design" / name).read_text() == (ROOT / "design" / name).read_text(), name
+
+
+# SECOND SIMULATION
+
+@pytest.mark.ngspice
+@pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is required")
+def test_prediction_against_the_cell_bench(tmp_path):
+    # the tool's VB and unit capacitor at tt against the tuned cell bench on the schematic
+    tt = [corner for corner in CORNERS if corner.name == "tt"]
+    nmos, shift_r = tc.fit_inputs(tt, tmp_path)
+    predicted = tc.size(nmos, shift_r, tt).points[0]
+    result = subprocess.run(["signoff", "sim", "signoff/xquad.toml", "cell", "--schematic", "--corner", "tt"],
+                            cwd=ROOT, capture_output=True, text=True)
+    line = next(line for line in result.stdout.splitlines() if line.startswith("cell tt:"))
+    figures = dict(item.split("=") for item in line.split(":", 1)[1].replace(" ", "").split(","))
+    assert float(figures["cu_ff"]) == pytest.approx(predicted.cu * 1e15, rel=0.005)
+    assert float(figures["vb_v"]) == pytest.approx(predicted.vb, rel=0.10)

@@ -1,0 +1,244 @@
+xquad: offset-biased cross-quad transconductor
+==============================================
+
+``xquad`` is the unit cell of the filter and of the tuning master. Four sg13_lv_nmos devices M1 to M4 share the source net ``tail``. M1 and M2 take the inputs, and M3 and M4 take copies of the inputs shifted down by VB, so that the drains of M1 and M4 (``outn``) and of M2 and M3 (``outp``) carry a differential current of K·VB times the input. The transconductance of each output is gm = (K/2)·VB (gyrator filter paper, section II, equations 5 and 6). VB is IB·RB, made by a poly resistor from each input to its shifted node and a cascoded NMOS sink carrying the tuning current IB. Both outputs are cascoded with NMOS devices on the quad drains and cascoded PMOS loads, whose gate line ``vcmfb`` comes from the node's common-mode loop.
+
+Every size comes from ``lavgyro design``, which fits the kit's NMOS and the shift resistor at the seven sign-off corners and writes ``design/xquad_sizing.toml``. ``lavgyro netlist`` renders ``cells/xquad.spice`` from it, and ``layout/xquad.py`` draws the layout from that netlist.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp, inn
+     - input
+     - differential input, gates of M1 and M2 and top of the shift resistors
+   * - outp, outn
+     - output
+     - differential output current
+   * - vcmfb
+     - input
+     - gate line of the PMOS loads, from the node's CMFB
+   * - vtail
+     - input
+     - gate line of the tail sink
+   * - vcasn, vcasp
+     - input
+     - gate lines of the NMOS and PMOS cascodes
+   * - vtune
+     - input
+     - gate line of the shift-current sinks
+   * - vcast
+     - input
+     - gate line of the shift-current sink cascodes
+   * - vdd, vss
+     - supply
+     - 1.2 V supply and ground
+
+The nets ``shp``, ``shn`` and ``tail`` are labelled in the top cell so that a bench can probe them on the layout.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Kind
+     - W/L (µm), fingers
+     - Reason
+   * - M1 to M4
+     - sg13_lv_nmos
+     - 0.4/2, 2
+     - W/L from VB = 0.133 V at tt; one finger of each device in each row of the common-centroid layout
+   * - MT (tail)
+     - sg13_lv_nmos
+     - 16/1, 4
+     - weak inversion, least saturation voltage
+   * - MCA, MCB
+     - sg13_lv_nmos
+     - 32/4, 4
+     - long for output resistance, wide for headroom
+   * - MPCA, MPCB
+     - sg13_lv_pmos
+     - 64/2, 8
+     - carry half the tail plus IB at 0.34 V of headroom
+   * - MPLA, MPLB
+     - sg13_lv_pmos
+     - 96/2, 16
+     - as above
+   * - MSCA, MSCB
+     - sg13_lv_nmos
+     - 16/4, 2
+     - sink cascodes on their own line ``vcast``
+   * - MSA, MSB
+     - sg13_lv_nmos
+     - 24/4, 2
+     - tuning sinks
+   * - RA, RB
+     - rppd
+     - 4 × 0.5/24.3 in series
+     - RB = 49.9 kΩ at tt; straight segments, no bends
+
+rppd was chosen over rhigh because its resistance moves by less than 10 % from −40 °C to 125 °C. With rhigh, RB falls to 30 kΩ at fast_hot and IB rises by 40 % there, all of which the PMOS loads must carry at the corners with the least headroom.
+
+Bias
+----
+
+The cell bench makes every bias line from replicas and ideal sources, which stand in for the filter's bias cell. The tail current follows
+
+  I_tail = 2K·v3² + 4·g0·v3 + 2·g0·VB
+
+with v3 = 0.18 V and g0 = 4 µA/V. In square law this holds the overdrive of M3 and M4 at v3 at every corner and VB. The K term comes from a ΔVGS loop on two quad replicas (1:16, 0.225 V), the VB term from a shift-resistor replica carrying IB. The plan's constant-overdrive tail holds only the K term, which starves M3 and M4 at slow_hot, where VB is largest. The filter's bias cell must therefore provide the VB term as well. The common mode is 0.74 V, and the cascode lines sit 0.17 V from the common mode (NMOS) and from the supply (PMOS).
+
+The tool states the VB range as 0.038 V to 0.300 V. The bottom is where the phase lead of the gm zero reaches 15 mrad at the corner of highest K, and the top leaves the tail sink four thermal voltages at the corner of lowest K (slow_hot) with M3 at 0.10 V of overdrive.
+
+Cell bench
+----------
+
+``benches/xquad_cell.sp`` loads the outputs with one cap_cmim unit (20.5 µm square) and draws the tuned IB from each output, as the next cell's input does in the filter. With the outputs held at the common mode, an upward scan and a bisection of IB set the output current per volt of input to 2π·1.00 MHz times the unit's capacitance, which a second, separately driven unit measures at each corner. The bench then prints VB and its margin inside the stated range, the supply current, the gain of one output (gm·Ro, with an ideal sink drawing IB), the gain with the next cell's shift resistor and cascoded sink on each output (``node_gain_db``, no row), gm at 100 kHz and HD3 for 200 mVpp differential at 100 kHz (``benches/xquad_hd3.py`` reads the fourier table).
+
+Figures
+-------
+
+``signoff run signoff/xquad.toml`` on the extracted layout at commit 4e50f9e (SIGNOFF OPEN, drc, lvs and pex pass):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cu (fF)
+     - IB (µA)
+     - VB (V)
+     - VB margin (mV)
+     - HD3 (dBc)
+     - Gain (dB)
+     - Node gain (dB)
+     - gm (µA/V)
+     - IDD (µA)
+   * - tt
+     - 633.7
+     - 2.55
+     - 0.130
+     - 92
+     - −52.2
+     - 42.6
+     - 35.6
+     - 3.98
+     - 18.2
+   * - slow_hot
+     - 697.0
+     - 4.55
+     - 0.259
+     - 41
+     - −52.7
+     - 34.9
+     - 29.4
+     - 4.38
+     - 22.3
+   * - slow_cold
+     - 696.5
+     - 1.98
+     - 0.105
+     - 67
+     - −48.8
+     - 44.6
+     - 38.3
+     - 4.38
+     - 15.2
+   * - fast_cold
+     - 570.5
+     - 1.69
+     - 0.077
+     - 39
+     - −52.2
+     - 39.5
+     - 35.6
+     - 3.58
+     - 20.2
+   * - fast_hot
+     - 570.8
+     - 4.57
+     - 0.227
+     - 73
+     - −47.2
+     - 27.5
+     - 24.1
+     - 3.59
+     - 25.1
+   * - sf_cold
+     - 633.5
+     - 1.89
+     - 0.092
+     - 54
+     - −50.2
+     - 42.6
+     - 37.2
+     - 3.98
+     - 16.1
+   * - fs_cold
+     - 633.5
+     - 1.74
+     - 0.087
+     - 49
+     - −52.4
+     - 40.0
+     - 36.0
+     - 3.98
+     - 18.6
+
+The limits are a VB margin of at least 0, HD3 of at most −46 dBc and a gain of at least 34 dB. The gain row fails at fast_hot only, and the row stands in ``signoff/pending``. The stretch rows are missed: the supply current at tt is 18.2 µA against 16 µA, and the cell's bounding box is 3,474 µm² against 400 µm², set by the PMOS loads and the long cascodes.
+
+The tool's predictions at tt (``lavgyro design``) are VB = 0.133 V and Cu = 633.7 fF, against 0.130 V and 633.7 fF in the table above. A test compares both with the schematic bench.
+
+Gain at fast_hot
+----------------
+
+At fast_hot (1.08 V, 125 °C, fast devices) the threshold of the quad is about 0.12 V and the NMOS cascode needs about 0.155 V across it to stay saturated. The inputs and outputs of the cell sit at the same common mode, because in the ladder they are the same nodes. M1 is saturated only while its drain stays above roughly the gate voltage minus VT, and the cascode only while the drain stays 0.155 V below the output, which leaves a window of about 9 mV for the quad drain. The operating points below show M1 32 mV inside triode with a gm/gds of 7. A larger quad (lower VB) moves the tail up by as much as it lowers the overdrive, so the window does not open. We therefore list the row as out of reach for this topology at 1.08 V and 125 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - fast_hot gain (dB)
+     - slow_hot gain (dB)
+   * - 1
+     - first cut: quad W/L 0.35 (0.7/2, one finger), rhigh 0.5/17, NMOS cascodes 8/2, PMOS 16/1 over 48/2; gain taken with the next cell's input on each output
+     - 21.5
+     - 29.9
+   * - 2
+     - quad W/L 0.2 (tt VB 0.136 V), PMOS 64/2 over 96/2, NMOS cascodes 32/4, sinks 24/4 under 16/4 cascodes, rhigh 0.5/15.3; the cell's own gain
+     - 26.4
+     - 33.1
+   * - 3
+     - rppd shift resistor, tail law with v3 = 0.18 V, quad as one 0.4 µm finger
+     - 30.3
+     - 34.8
+   * - 4
+     - quad as two 0.2 µm fingers (the design above); quad W 0.5 and 0.6 µm; NMOS cascode line 0.16 and 0.15 V below the common mode
+     - 27.5 to 27.9
+     - 34.5 to 36.2
+
+All attempts ran the cell bench on the schematic with ``signoff sim signoff/xquad.toml cell --schematic`` over the seven corners. The first attempt's gain included the next cell's input, which lowers it by 3.4 to 7.0 dB, so its figures compare only roughly with the others.
+
+Operating points
+----------------
+
+``lavgyro margins`` prints the operating point of every device from the cell bench on the schematic at the tuned IB. The margin is VDS minus PSP's saturation voltage. At slow_cold every device has at least 66 mV of margin and the least gm/gds is 24 (the tail sink). At fast_hot M1 and M2 are in triode as explained above, the PMOS cascodes have 9 mV and the NMOS cascodes 21 mV. At slow_hot (``lavgyro margins --corner slow_hot``) the tail sink is 5 mV inside triode, because VB there is 0.26 V. That costs common-mode rejection, which no row of the cell measures.
+
+.. include:: xquad_margins.rst
+
+Layout
+------
+
+``make layout`` runs ``layout/xquad.py`` on ``cells/xquad.spice``. The quad is a common-centroid pair of rows (M1 M2 M3 M4 over M2 M1 M4 M3) with dummies, the NMOS and PMOS cascodes are mirrored pairs, the loads are interdigitated, and the shift resistors are interleaved segment by segment with dummy lines. Substrate and NWell taps tie every well inside the cell. The extraction of the run above holds 329 fF of wiring capacitance. The inputs and the shifted nets are not quite symmetric (summed wiring capacitance of ``inp`` 4.9 fF against ``inn`` 6.2 fF, ``shp`` 13.5 fF against ``shn`` 11.6 fF, and 0.64 fF from ``inn`` to ``shp`` against 0.03 fF from ``inp`` to ``shn``), because the vertical connectors of the quad's two halves are placed mirror-wise.
+
+Timing
+------
+
+One cell bench run at slow_hot on the extracted netlist (``signoff sim signoff/xquad.toml cell --corner slow_hot``) takes 12.5 s, extraction included. The whole ``signoff run signoff/xquad.toml`` takes about 20 s and ``make test`` about 50 s on an eight-core machine.

@@ -121,7 +121,7 @@ Findings
    * - S1
      - The ladder's loss budget left out the shift-current sinks that load each node.
      - serious
-     - The xquad sinks are cascoded on their own bias line (``vcast``), with sizes chosen for output resistance. The gain row keeps the cell's own gm·Ro, as the specification defines it. The cell bench also prints ``node_gain_db``, the gain with the next cell's input (its shift resistor and cascoded sink at the tuned IB) on each output, which is the loss the ladder sees. It lies 3.4 to 7.0 dB below the cell's own gain (see the xquad notes). Adding the input conductance to network and pre-warping waits for that part.
+     - The xquad sinks are cascoded on their own bias line (``vcast``), with sizes chosen for output resistance. The gain row keeps the cell's own gm·Ro, as the specification defines it. The cell bench also prints ``node_gain_db``, the gain with the next cell's input (its shift resistor and cascoded sink at the tuned IB) on each output, which is the loss the ladder sees. It lies 3.4 to 7.0 dB below the cell's own gain (see the xquad notes). From the two gains, two inputs on a node load it with 0.012 to 0.040 of g0 (slow_cold to fast_hot), against the 0.14 of the case with plain sinks, and two cell outputs with 0.012 to 0.085. Adding the input conductance to network and pre-warping waits for that part.
      - Built here: ``node_gain_db`` of the cell bench, printed by ``signoff run signoff/xquad.toml``. Not built yet: network and pre-warping with the input conductance (engine: network and pre-warping).
    * - S2
      - The cell was to be signed off at a third of the PMOS load current it carries in the filter.

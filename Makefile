@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 CELLS := xquad
-BLOCKS := xquad
+BLOCKS := xquad lpf5
 
 .PHONY: all env design netlists layout test unit signoff clean
 

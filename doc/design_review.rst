@@ -47,7 +47,7 @@ Findings
      - A swap of the impedance and frequency scaling factors leaves every capacitor unchanged.
      - serious
      - Scaling returns L' = L·Sz/Sf in henries, and the gyrator step computes C = L'·gm² with gm taken from the specification. A swap then moves C2 and C4.
-     - The capacitor test against the gyrator filter paper (section IV), and the fault ``tests/faults/swap_scaling.patch`` in ``signoff/lpf5.toml``, which must fail it. Not built yet (engine: prototype, scaling, gyrator).
+     - Built: ``test_paper_capacitors`` reproduces the uncompensated capacitors of the gyrator filter paper (section IV, Table 2) within 0.2 %, and the fault ``tests/faults/swap_scaling.patch`` in ``signoff/lpf5.toml`` fails it (``signoff run signoff/lpf5.toml``, faults check). Swapped, C2 and C4 become 12.56 pF.
    * - R3
      - A cut C3 is hidden by the bench's re-tuning of the corner.
      - serious

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 import tempfile
 
-from . import devices, kit, margins, netlist, transconductor
+from . import devices, filter, kit, margins, netlist, spec, transconductor
 from .kit import KitError
 from .spice import SpiceError
 
@@ -25,7 +25,12 @@ def _netlist(arguments):
 
 
 def _design(arguments):
-    print(transconductor.design(out=arguments.out))
+    chosen = spec.load(arguments.spec)
+    table = filter.element_table(chosen)
+    print(table)
+    if chosen.cell == "xquad":
+        print()
+        print(transconductor.design(out=arguments.out, gm=chosen.gm, fc=chosen.fc))
     return 0
 
 
@@ -66,7 +71,9 @@ def _parser():
                          help="write DIR/cells/xquad.spice (default: the committed copy)")
     command.set_defaults(run=_netlist)
 
-    command = commands.add_parser("design", help="size the transconductor and print the element table")
+    command = commands.add_parser("design", help="print the element table and size the filter's cell")
+    command.add_argument("spec", metavar="SPEC", nargs="?", default=spec.DEFAULT,
+                         help="filter specification in TOML (default: specs/lpf5.toml)")
     command.add_argument("--out", metavar="DIR", default=kit.ROOT,
                          help="write DIR/design/ (default: the committed copies)")
     command.set_defaults(run=_design)

@@ -83,6 +83,8 @@ class CornerPoint:
 
 @dataclass
 class Sizing:
+    gm: float
+    fc: float
     quad_w: float
     shift_l: float
     cu_side: float
@@ -222,7 +224,7 @@ def size(nmos_fits, shift_r, corners, gm=G0, fc=FC):
                          f"outside {vb_min:.3f} to {vb_max:.3f} V")
 
     nk, ic, nv = law_coefficients(gm)
-    return Sizing(quad_w=quad_w, shift_l=shift_l, cu_side=side, nk=nk, ic=ic, nv=nv,
+    return Sizing(gm=gm, fc=fc, quad_w=quad_w, shift_l=shift_l, cu_side=side, nk=nk, ic=ic, nv=nv,
                   vb_min=vb_min, vb_max=vb_max, points=points)
 
 
@@ -267,7 +269,7 @@ def vb_range(sizing):
 
 def report(sizing):
     lines = [
-        f"xquad sizing for g0 = {G0 * 1e6:g} uA/V at fc = {FC / 1e6:g} MHz",
+        f"xquad sizing for g0 = {sizing.gm * 1e6:g} uA/V at fc = {sizing.fc / 1e6:g} MHz",
         f"  quad W/L {_um(sizing.quad_w)}/{_um(QUAD_L)} um, shift {SHIFT_DEVICE} {SHIFT_SEGMENTS} x "
         f"{_um(SHIFT_W)}/{_um(sizing.shift_l)} um, "
         f"cap_cmim unit {_um(sizing.cu_side)} x {_um(sizing.cu_side)} um",
@@ -316,11 +318,11 @@ def fit_inputs(corners, workdir, kit=KIT, jobs=2):
     return nmos, shift
 
 
-def design(out=kits.ROOT, kit=KIT, jobs=2):
+def design(out=kits.ROOT, kit=KIT, jobs=2, gm=G0, fc=FC):
     """Fit, size and write the design files under out; returns the report."""
     corners = kits.corners()
     with tempfile.TemporaryDirectory(prefix="lavgyro-design-") as workdir:
         nmos, shift = fit_inputs(corners, workdir, kit=kit, jobs=jobs)
-    sizing = size(nmos, shift, corners)
+    sizing = size(nmos, shift, corners, gm=gm, fc=fc)
     written = write(sizing, out)
     return report(sizing) + "\n\n" + "\n".join(f"wrote {path}" for path in written)

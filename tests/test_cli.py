@@ -53,13 +53,15 @@ def test_unknown_command_fails(capsys):
 
 
 def test_design_prints_table(monkeypatch, capsys, tmp_path):
-    monkeypatch.setattr(transconductor, "design", lambda out: f"element table for {out}")
+    monkeypatch.setattr(transconductor, "design", lambda out, gm, fc: f"sizing for {gm * 1e6:g} uA/V into {out}")
     assert main(["design", "--out", str(tmp_path)]) == 0
-    assert capsys.readouterr().out == f"element table for {tmp_path}\n"
+    out = capsys.readouterr().out
+    assert out.startswith("lpf5: fifth-order Butterworth low-pass, fc 1 MHz, gm 4 uA/V")
+    assert out.endswith(f"sizing for 4 uA/V into {tmp_path}\n")
 
 
 def test_design_error_is_one_line(monkeypatch, capsys):
-    def refuse(out):
+    def refuse(out, gm, fc):
         raise transconductor.RangeError("slow_hot: predicted VB 0.31 V lies outside 0.031 to 0.300 V")
     monkeypatch.setattr(transconductor, "design", refuse)
     assert main(["design"]) == 1

@@ -1,0 +1,96 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import ROOT
+
+DEFAULT = ROOT / "specs" / "lpf5.toml"
+FAMILIES = ("butterworth",)
+CELLS = ("xquad",)
+REQUIRED = ("name", "family", "order", "fc_hz", "gm_ua_v")
+OPTIONAL = ("cell",)
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class FilterSpec:
+    name: str
+    family: str
+    order: int
+    fc: float  # Hz
+    gm: float  # A/V
+    cell: str | None
+    path: Path
+
+
+def _shown(path):
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(ROOT).as_posix()
+    except ValueError:
+        return str(path)
+
+
+def _positive(table, key, where):
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpecError(f"{where}: filter.{key} = {value!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise SpecError(f"{where}: filter.{key} = {value!r} must be positive")
+    return float(value)
+
+
+def _text(table, key, choices, where):
+    value = table[key]
+    if not isinstance(value, str):
+        raise SpecError(f"{where}: filter.{key} = {value!r} is not a string")
+    if choices and value not in choices:
+        raise SpecError(f"{where}: filter.{key} = {value!r} is not one of {', '.join(choices)}")
+    return value
+
+
+def load(path=DEFAULT):
+    """Filter specification, every key checked before anything is computed."""
+    where = _shown(path)
+    try:
+        with open(path, "rb") as handle:
+            document = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SpecError(f"{where}: no such file") from None
+    except IsADirectoryError:
+        raise SpecError(f"{where}: is a folder, not a specification") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{where}: not valid TOML: {error}") from None
+
+    unknown = sorted(set(document) - {"filter"})
+    if unknown:
+        raise SpecError(f"{where}: unknown key {', '.join(unknown)}")
+    table = document.get("filter")
+    if not isinstance(table, dict):
+        raise SpecError(f"{where}: no [filter] table")
+    unknown = sorted(set(table) - set(REQUIRED) - set(OPTIONAL))
+    if unknown:
+        raise SpecError(f"{where}: unknown key {', '.join(f'filter.{key}' for key in unknown)}")
+    for key in REQUIRED:
+        if key not in table:
+            raise SpecError(f"{where}: filter.{key} is missing")
+
+    order = table["order"]
+    if isinstance(order, bool) or not isinstance(order, int):
+        raise SpecError(f"{where}: filter.order = {order!r} is not a whole number")
+    if order < 1:
+        raise SpecError(f"{where}: filter.order = {order} must be 1 or more")
+
+    return FilterSpec(
+        name=_text(table, "name", (), where),
+        family=_text(table, "family", FAMILIES, where),
+        order=order,
+        fc=_positive(table, "fc_hz", where),
+        gm=_positive(table, "gm_ua_v", where) * 1e-6,
+        cell=_text(table, "cell", CELLS, where) if "cell" in table else None,
+        path=Path(path),
+    )

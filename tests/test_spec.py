@@ -1,0 +1,78 @@
+import pytest
+
+from lavgyro import spec as specs
+from lavgyro import transconductor
+from lavgyro.cli import main
+from lavgyro.kit import ROOT
+
+GOOD = """[filter]
+name = "trial"
+family = "butterworth"
+order = 5
+fc_hz = 1.0e6
+gm_ua_v = 4.0
+"""
+
+
+def written(tmp_path, text):
+    path = tmp_path / "trial.toml"
+    path.write_text(text)
+    return path
+
+
+def test_builtin_specifications():
+    lpf5 = specs.load()
+    assert (lpf5.order, lpf5.fc, lpf5.gm, lpf5.cell) == (5, 1.0e6, pytest.approx(4e-6), "xquad")
+    paper = specs.load(ROOT / "specs" / "gyrator_paper.toml")
+    assert (paper.order, paper.fc, paper.gm, paper.cell) == (5, 200e3, pytest.approx(1.835e-6), None)
+
+
+def test_lpf5_uses_the_sizing_unit():
+    lpf5 = specs.load()
+    assert lpf5.gm == pytest.approx(transconductor.G0) and lpf5.fc == pytest.approx(transconductor.FC)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[filter\nname = ", "not valid TOML"),
+    (GOOD.replace("order = 5", "order = 5\nripple_db = 3"), "unknown key filter.ripple_db"),
+    (GOOD + "[extra]\n", "unknown key extra"),
+    (GOOD.replace("order = 5", "order = 0"), "filter.order = 0 must be 1 or more"),
+    (GOOD.replace("order = 5", "order = -2"), "filter.order = -2 must be 1 or more"),
+    (GOOD.replace("order = 5", "order = 2.5"), "filter.order = 2.5 is not a whole number"),
+    (GOOD.replace("order = 5", "order = true"), "filter.order = True is not a whole number"),
+    (GOOD.replace("fc_hz = 1.0e6", "fc_hz = 0.0"), "filter.fc_hz = 0.0 must be positive"),
+    (GOOD.replace("fc_hz = 1.0e6", "fc_hz = -1.0e6"), "filter.fc_hz = -1000000.0 must be positive"),
+    (GOOD.replace("fc_hz = 1.0e6", 'fc_hz = "1 MHz"'), "filter.fc_hz = '1 MHz' is not a number"),
+    (GOOD.replace("gm_ua_v = 4.0", "gm_ua_v = 0"), "filter.gm_ua_v = 0 must be positive"),
+    (GOOD.replace("gm_ua_v = 4.0", "gm_ua_v = -4.0"), "filter.gm_ua_v = -4.0 must be positive"),
+    (GOOD.replace("gm_ua_v = 4.0", "gm_ua_v = nan"), "filter.gm_ua_v = nan must be positive"),
+    (GOOD.replace("gm_ua_v = 4.0\n", ""), "filter.gm_ua_v is missing"),
+    (GOOD.replace('"butterworth"', '"chebyshev"'), "filter.family = 'chebyshev' is not one of butterworth"),
+    (GOOD + 'cell = "nocell"\n', "filter.cell = 'nocell' is not one of xquad"),
+    ("name = 'trial'\n", "unknown key name"),
+    ("", "no [filter] table"),
+])
+def test_bad_specification_fails(tmp_path, text, message):
+    with pytest.raises(specs.SpecError, match=message.replace("[", r"\[").replace("(", r"\(")):
+        specs.load(written(tmp_path, text))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(specs.SpecError, match="no such file"):
+        specs.load(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("edit, key", [
+    (lambda text: text.replace("order = 5", "order = 0"), "filter.order"),
+    (lambda text: text.replace("fc_hz = 1.0e6", "fc_hz = -1.0"), "filter.fc_hz"),
+    (lambda text: text.replace("gm_ua_v = 4.0", "gm_ua_v = 0.0"), "filter.gm_ua_v"),
+    (lambda text: text + "ripple_db = 3\n", "filter.ripple_db"),
+    (lambda text: "[filter\n" + text, "not valid TOML"),
+])
+def test_design_refuses_bad_input_and_writes_nothing(tmp_path, capsys, edit, key):
+    path = written(tmp_path, edit(GOOD + 'cell = "xquad"\n'))
+    out = tmp_path / "out"
+    assert main(["design", str(path), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("lavgyro: error: ") and key in error
+    assert not out.exists()

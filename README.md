@@ -23,7 +23,7 @@ make test    # unit tests, netlists and layouts from source, signoff run on ever
 
 | Command | What it does |
 |---|---|
-| `lavgyro design [--out DIR]` | fits the kit's NMOS and the shift resistor at the seven corners, sizes `xquad` and writes `design/` (sizing record, bench parameters, VB range) |
+| `lavgyro design [SPEC] [--out DIR]` | prints the element table of a filter specification (default `specs/lpf5.toml`, also `specs/gyrator_paper.toml`); for a specification that names its cell, fits the kit's NMOS and the shift resistor at the seven corners, sizes `xquad` and writes `design/` |
 | `lavgyro netlist [--out DIR]` | renders `cells/xquad.spice` from the sizing record |
 | `lavgyro fit [--corner NAME]` | square-law fit of sg13_lv_nmos and sg13_lv_pmos per corner |
 | `lavgyro margins [--corner NAME] [--out FILE]` | saturation margin and gm/gds of every `xquad` device from the cell bench (default slow_cold and fast_hot) |

@@ -1,7 +1,7 @@
 * xquad cell bench: unit integrator tuned to 1.00 MHz
 .include $ROOT/design/vb_range.spice
 .include $ROOT/design/xquad_bench.spice
-.param ib=3u rhold=1 link=0
+.param ib=3u rhold=1 link=0 drive_in=1 drive_out=0
 
 * The shunt of 1e15 ohm on every node lets op converge at every step of the tuning on the
 * extracted netlist; it is six decades above the highest node impedance.
@@ -11,7 +11,7 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}
-Vid vid 0 dc 0 ac 1 sin(0 0.1 100k)
+Vid vid 0 dc 0 ac {drive_in} sin(0 0.1 100k)
 Ep inp vcm vid 0 0.5
 En inn vcm vid 0 -0.5
 
@@ -27,8 +27,8 @@ Vcr cr 0 dc 0 ac 1
 XCR cr 0 cap_cmim w={cu_w} l={cu_l}
 Rhp outp hp {rhold}
 Rhn outn hn {rhold}
-Vhp hp vcm 0
-Vhn hn vcm 0
+Vhp hp vcm dc 0 ac {drive_out}
+Vhn hn vcm dc 0 ac {-drive_out}
 
 * NEXT-CELL INPUT ON EACH OUTPUT
 * The tuned IB leaves each output as it does in the filter. With link = 0 it leaves through an ideal
@@ -144,6 +144,28 @@ let ibt = (lo+hi)/2
 let ibu = 1e6*ibt
 echo ib_ua = $&ibu
 alterparam ib = $&ibt
+reset
+
+* PHASE OF GM AT 1 MHZ
+* the held current's phase against the input, folded to the nearest multiple of pi
+ac lin 1 1meg 1meg
+let turn = ph(i(vhp)-i(vhn))
+let lead = 1000*(turn-pi*floor(turn/pi+0.5))
+echo gm_phase_mrad = $&lead
+let cin = 1e15*abs(imag(i(ep)))/(2*pi*1e6*abs(v(inp)-v(vcm)))
+echo cin_ff = $&cin
+
+* OUTPUT CAPACITANCE
+* The outputs are driven in antiphase through their hold sources, which leaves the common-mode
+* loop still. The unit's current, read in its sense source, is taken from the total.
+alterparam drive_in = 0
+alterparam drive_out = 1
+reset
+ac lin 1 1meg 1meg
+let cout = 1e15*(abs(imag(i(vhp)))-abs(imag(i(vcs))))/(2*pi*1e6)
+echo cout_ff = $&cout
+alterparam drive_in = 1
+alterparam drive_out = 0
 alterparam rhold = 1e12
 reset
 
@@ -168,6 +190,11 @@ echo outp_v = $&v(outp)
 ac lin 1 10 10
 let gain = db(abs(v(outp)-v(outn))/2)
 echo gain_db = $&gain
+
+* INPUT-REFERRED NOISE
+noise v(outp,outn) vid lin 1 100k 100k
+let density = 1e9*inoise_spectrum
+echo noise_nv_rthz = $&density
 
 * GAIN WITH THE NEXT CELL'S INPUT
 alterparam link = 1

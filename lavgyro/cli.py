@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 import tempfile
 
-from . import devices, filter, kit, margins, netlist, spec, transconductor
+from . import devices, filter, kit, margins, model, netlist, spec, transconductor
 from .kit import KitError
 from .spice import SpiceError
 
@@ -48,6 +48,11 @@ def _fit(arguments):
     return 0
 
 
+def _model(arguments):
+    print("\n\n".join(model.report(model.cell(name, vb=arguments.vb)) for name in arguments.corner))
+    return 0
+
+
 def _margins(arguments):
     for name in arguments.corner:
         kit.corner(name)
@@ -82,6 +87,12 @@ def _parser():
     command.add_argument("--corner", metavar="NAME", action="append",
                          help="sign-off corner to fit, repeatable (default: every corner)")
     command.set_defaults(run=_fit)
+    command = commands.add_parser("model", help="predicted gm, Ro, phase, noise and capacitance of xquad")
+    command.add_argument("--corner", metavar="NAME", action="append", default=None,
+                         help="sign-off corner, repeatable (default: tt)")
+    command.add_argument("--vb", metavar="VOLTS", type=float, help="VB to predict at (default: the tool's)")
+    command.set_defaults(run=_model)
+
     command = commands.add_parser("margins", help="saturation margin and gm/gds of every xquad device")
     command.add_argument("--corner", metavar="NAME", action="append",
                          help="sign-off corner, repeatable (default: slow_cold and fast_hot)")
@@ -97,6 +108,8 @@ def main(argv=None):
         return exit.code
     if getattr(arguments, "run", None) is _margins and not arguments.corner:
         arguments.corner = ["slow_cold", "fast_hot"]
+    if getattr(arguments, "run", None) is _model and not arguments.corner:
+        arguments.corner = ["tt"]
 
     try:
         return arguments.run(arguments)

@@ -1,0 +1,273 @@
+import math
+import tempfile
+import tomllib
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import kit as kits
+from . import transconductor as tc
+from .kit import KIT, KitError
+from .spice import Deck, run_decks
+
+TEMPLATE = "oppoint_mos.sp.j2"
+QUANTITIES = ("ids", "gm", "gds", "gmb", "sid", "sfl", "cgg", "cgs", "cdd", "cjd", "cjs", "cgsol", "cgdol", "vdss")
+INNER = {"sg13_lv_nmos": ("nsg13_lv_nmos", False), "sg13_lv_pmos": ("nsg13_lv_pmos", True)}
+VGS_STEP = 0.002
+SATURATION_MARGIN = 0.01  # V above PSP's vdss
+BOLTZMANN = 1.380649e-23
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class OpPoint:
+    vgs: float
+    ids: float
+    gm: float
+    gds: float
+    gmb: float
+    sid: float  # A2/Hz, channel thermal noise
+    sfl: float  # A2/Hz at 1 Hz, flicker noise
+    cgg: float
+    cgs: float
+    cdd: float
+    cjd: float
+    cjs: float
+    cgsol: float  # gate-source overlap
+    cgdol: float  # gate-drain overlap
+    vdss: float
+
+    @property
+    def gate(self):
+        return self.cgg + self.cgsol + self.cgdol
+
+    def noise(self, frequency):
+        return self.sid + self.sfl / frequency
+
+
+@dataclass(frozen=True)
+class Bias:
+    device: str
+    w: float
+    l: float
+    ng: int
+    current: float
+    vds: float
+    vsb: float
+
+
+@dataclass(frozen=True)
+class Prediction:
+    corner: str
+    vb: float
+    ib: float
+    rb: float
+    gm: float  # A/V of one output, (K/2) VB
+    ro: float  # ohm of one output
+    gain_db: float
+    phase: float  # rad at fc, lead positive
+    lead: float  # rad, the zero of the shift resistor
+    lag: float  # rad, the pole at the quad drains
+    noise: float  # V/sqrt(Hz), input-referred, differential, at NOISE_FREQUENCY
+    c_in: float  # F on each input
+    c_out: float  # F on each output, wiring left out
+    c_shift: float  # F of the shift resistor to the substrate
+    points: dict
+    edges: dict  # device: VDS minus VDSAT, where below SATURATION_MARGIN
+
+
+NOISE_FREQUENCY = 100e3
+
+
+# OPERATING POINTS
+
+def _deck(name, bias, corner):
+    if bias.device not in INNER:
+        raise KitError(f"{bias.device!r} is not a device lavgyro models, only {', '.join(INNER)}")
+    if not (bias.w > 0 and bias.l > 0 and bias.ng >= 1 and bias.current > 0 and bias.vds > 0 and bias.vsb >= 0):
+        raise ModelError(f"{name}: bias {bias} is not physical")
+    inner, pmos = INNER[bias.device]
+    libraries = [(file, section) for file, section in corner.libraries() if file.startswith("cornerMOS")]
+    start, stop = 0.0, corner.vdd
+    rows = int(round((stop - start) / VGS_STEP)) + 1
+    context = dict(device=bias.device, inner=inner, pmos=pmos, w=bias.w, l=bias.l, ng=bias.ng, corner=corner.name,
+                   temp=corner.temp, vdd=corner.vdd, vsb=bias.vsb, vds=bias.vds, vgs_start=start, vgs_stop=stop,
+                   vgs_step=VGS_STEP, libraries=libraries, quantities=QUANTITIES)
+    return Deck(name=name, template=TEMPLATE, context=context, columns=("v-sweep",) + QUANTITIES, rows=rows)
+
+
+def at_current(table, current, name="device"):
+    """Operating point where the drain current reaches the target, in saturation."""
+    ids = np.asarray(table["ids"], dtype=float)
+    if not np.isfinite(ids).all():
+        raise ModelError(f"{name}: sweep holds NaN or infinite currents")
+    if current <= ids.min() or current >= ids.max():
+        raise ModelError(f"{name}: {current * 1e6:.3g} uA lies outside the sweep's {ids.min() * 1e6:.3g} to "
+                         f"{ids.max() * 1e6:.3g} uA")
+    if (np.diff(ids) <= 0).any():
+        raise ModelError(f"{name}: current does not rise through the sweep")
+    position = np.interp(math.log(current), np.log(np.maximum(ids, 1e-30)), np.arange(ids.size))
+    low = int(math.floor(position))
+    fraction = position - low
+    high = min(low + 1, ids.size - 1)
+    values = {key: float(table[key][low] * (1 - fraction) + table[key][high] * fraction)
+              for key in ("v-sweep",) + QUANTITIES}
+    values["ids"] = current
+    point = OpPoint(vgs=values.pop("v-sweep"), **values)
+    return point
+
+
+def operating_points(biases, corner, *, workdir, jobs=4, kit=KIT, strict=True):
+    """Operating point of each named bias at one corner; strict refuses one outside saturation."""
+    kits.kit_root(kit)
+    names = list(biases)
+    decks = [_deck(f"{name}_{corner.name}", biases[name], corner) for name in names]
+    tables = run_decks(decks, workdir, jobs=jobs, kit=kit)
+    points = {}
+    for name, table in zip(names, tables):
+        point = at_current(table, biases[name].current, name)
+        if strict and biases[name].vds < point.vdss + SATURATION_MARGIN:
+            raise ModelError(f"{name} at {corner.name}: outside saturation, VDS {biases[name].vds:.3f} V against "
+                             f"VDSAT {point.vdss:.3f} V")
+        points[name] = point
+    return points
+
+
+# SHIFT RESISTOR
+
+def shift_capacitance(corner, *, workdir, kit=KIT, frequency=1e6):
+    """Capacitance of the shift resistor to the substrate, from an AC run of the chain alone."""
+    with open(kits.ROOT / "design" / "xquad_sizing.toml", "rb") as handle:
+        shift = tomllib.load(handle)["resistor"]["shift"]
+    libraries = [(file, section) for file, section in corner.libraries() if file == "cornerRES.lib"]
+    context = dict(device=shift["device"], segments=shift["segments"], w=shift["w_um"] * 1e-6,
+                   l=shift["l_um"] * 1e-6, corner=corner.name, temp=corner.temp, libraries=libraries,
+                   vdc=tc.VCM, frequency=frequency)
+    deck = Deck(name=f"shift_{corner.name}", template="shift_chain.sp.j2", context=context,
+                columns=("frequency", "capacitance"), rows=1)
+    value = float(run_decks([deck], workdir, jobs=1, kit=kit)[0]["capacitance"][0])
+    if not value > 0:
+        raise ModelError(f"shift resistor capacitance {value:g} F is not positive")
+    return value
+
+
+# CELL
+
+def read_sizes(path=kits.ROOT / "design" / "xquad_sizing.toml"):
+    with open(path, "rb") as handle:
+        record = tomllib.load(handle)
+    sizes = {}
+    for group, size in record["device"].items():
+        sizes[group] = (size["w_um"] * 1e-6, size["l_um"] * 1e-6, size["ng"])
+    return sizes
+
+
+def quad_overdrive(k, vb, tail):
+    """Overdrive a of M1 and M2 from the tail current in square law."""
+    inside = 2 * tail / k - vb**2
+    if inside <= 0:
+        raise ModelError(f"tail {tail * 1e6:.3g} uA cannot hold VB {vb:.3f} V at K {k * 1e6:.3g} uA/V2")
+    return (vb + math.sqrt(inside)) / 2
+
+
+def biases(fit, vb, ib, corner, sizes):
+    """Bias of every distinct device of the cell, from the square law and the bench's bias offsets."""
+    w, l, ng = sizes["quad"]
+    k = fit.k_prime * w / l
+    tail = tc.tail_current(k, vb)
+    a = quad_overdrive(k, vb, tail)
+    i1, i3 = k / 2 * a**2, k / 2 * (a - vb) ** 2
+    tail_v = tc.VCM - fit.vt - a
+    drain = tc.VCM - tc.DQ
+    if tail_v <= 0:
+        raise ModelError(f"{corner.name}: the tail would sit at {tail_v:.3f} V")
+    load = tail / 2 + ib
+
+    def bias(group, device, current, vds, vsb):
+        gw, gl, gng = sizes[group]
+        return Bias(device, gw, gl, gng, current, vds, vsb)
+
+    return {
+        "m1": bias("quad", "sg13_lv_nmos", i1, drain - tail_v, tail_v),
+        "m3": bias("quad", "sg13_lv_nmos", i3, drain - tail_v, tail_v),
+        "ncas": bias("ncas", "sg13_lv_nmos", tail / 2, tc.VCM - drain, drain),
+        "pcas": bias("pcas", "sg13_lv_pmos", load, corner.vdd - tc.DP - tc.VCM, tc.DP),
+        "load": bias("load", "sg13_lv_pmos", load, tc.DP, 0.0),
+        "sinkcas": bias("sinkcas", "sg13_lv_nmos", ib, tc.VCM - vb - tc.DS, tc.DS),
+        "sink": bias("sink", "sg13_lv_nmos", ib, tc.DS, 0.0),
+    }
+
+
+def predict(fit, vb, rb, corner, points, c_shift, *, fc=tc.FC, biases=None):
+    """gm, output resistance, phase at fc, input noise and node capacitance of one cell."""
+    w, l, _ = read_sizes()["quad"]
+    k = fit.k_prime * w / l
+    gm = k / 2 * vb
+    m1, m3, ncas, pcas, load, sinkcas, sink = (points[name] for name in
+                                              ("m1", "m3", "ncas", "pcas", "load", "sinkcas", "sink"))
+
+    # output resistance through the cascodes
+    quad_r = 1 / (m1.gds + m3.gds)
+    ncas_r = 1 / ncas.gds
+    pcas_r = 1 / pcas.gds
+    r_n = ncas_r + (1 + (ncas.gm + ncas.gmb) * ncas_r) * quad_r
+    r_p = pcas_r + (1 + (pcas.gm + pcas.gmb) * pcas_r) * (1 / load.gds)
+    ro = r_n * r_p / (r_n + r_p)
+
+    # zero of the shift resistor and pole at the quad drains
+    # The resistor's own capacitance is spread along it; half of it is taken to sit at the shifted end.
+    omega = 2 * math.pi * fc
+    c_shifted = m3.gate + sinkcas.cjd + sinkcas.cgdol
+    tau = rb * (c_shifted + c_shift / 2)
+    lead = math.atan(omega * tau * m3.gm / (m1.gm - m3.gm))
+    c_drain = ncas.cgs + ncas.cgsol + ncas.cjs + m1.cjd + m1.cgdol + m3.cjd + m3.cgdol
+    lag = math.atan(omega * c_drain / (ncas.gm + ncas.gmb))
+
+    # noise of one output, then referred to the differential input
+    f = NOISE_FREQUENCY
+    kt4 = 4 * BOLTZMANN * (corner.temp + 273.15)
+    shifted = m3.gm**2 * (kt4 * rb + rb**2 * sink.noise(f))
+    node = m1.noise(f) + m3.noise(f) + load.noise(f) + shifted
+    noise = math.sqrt(node / (2 * gm**2))
+
+    return Prediction(
+        corner=corner.name, vb=vb, ib=vb / rb, rb=rb, gm=gm, ro=ro, gain_db=20 * math.log10(gm * ro),
+        phase=lead - lag, lead=lead, lag=lag, noise=noise,
+        c_in=m1.gate + c_shifted + c_shift, c_out=ncas.cjd + ncas.cgdol + pcas.cjd + pcas.cgdol,
+        c_shift=c_shift, points=points,
+        edges={name: biases[name].vds - point.vdss for name, point in points.items()
+               if biases and biases[name].vds - point.vdss < SATURATION_MARGIN},
+    )
+
+
+def cell(corner_name="tt", vb=None, *, kit=KIT, jobs=4):
+    """The cell's model at one corner, at the tool's VB or at a given one."""
+    corner = kits.corner(corner_name)
+    corners = kits.corners()
+    with tempfile.TemporaryDirectory(prefix="lavgyro-model-") as workdir:
+        nmos, shift = tc.fit_inputs(corners, f"{workdir}/fit", kit=kit, jobs=jobs)
+        sizing = tc.size(nmos, shift, corners)
+        point = next(point for point in sizing.points if point.name == corner.name)
+        vb = point.vb if vb is None else vb
+        ib = vb / point.rb
+        sizes = read_sizes()
+        bias = biases(nmos[corner.name], vb, ib, corner, sizes)
+        points = operating_points(bias, corner, workdir=f"{workdir}/points", jobs=jobs, kit=kit, strict=False)
+        c_shift = shift_capacitance(corner, workdir=f"{workdir}/shift", kit=kit)
+    return predict(nmos[corner.name], vb, point.rb, corner, points, c_shift, biases=bias)
+
+
+def report(prediction):
+    p = prediction
+    return "\n".join([
+        f"xquad model at {p.corner}, VB {p.vb:.4f} V, IB {p.ib * 1e6:.3f} uA, RB {p.rb / 1e3:.1f} kohm",
+        f"  gm {p.gm * 1e6:.3f} uA/V, Ro {p.ro / 1e6:.1f} Mohm, gain {p.gain_db:.2f} dB",
+        f"  phase at 1 MHz {p.phase * 1e3:.2f} mrad (zero {p.lead * 1e3:+.2f}, drain pole {-p.lag * 1e3:+.2f})",
+        f"  input noise at {NOISE_FREQUENCY / 1e3:g} kHz {p.noise * 1e9:.1f} nV/rtHz",
+        f"  capacitance on each input {p.c_in * 1e15:.1f} fF (shift resistor {p.c_shift * 1e15:.1f} fF), "
+        f"on each output {p.c_out * 1e15:.1f} fF (no wiring)",
+    ] + ([f"  near or past the edge of saturation, so Ro and the phase are rough: "
+          + ", ".join(f"{name} {margin * 1e3:+.0f} mV" for name, margin in p.edges.items())] if p.edges else []))

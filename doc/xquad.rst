@@ -195,6 +195,86 @@ The limits are a VB margin of at least 0, HD3 of at most −46 dBc and a gain of
 
 The tool's predictions at tt (``lavgyro design``) are VB = 0.133 V and Cu = 633.7 fF, against 0.130 V and 633.7 fF in the table above. A test compares both with the schematic bench.
 
+The same run prints figures that no row judges. The phase of gm at 1 MHz is taken with the outputs held, the input noise density at 100 kHz with the outputs open, and the capacitances at 1 MHz, the output one with the outputs driven in antiphase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase at 1 MHz (mrad)
+     - Input noise (nV/√Hz)
+     - Input capacitance (fF)
+     - Output capacitance (fF)
+   * - tt
+     - −17.7
+     - 397
+     - 60.9
+     - 91.0
+   * - slow_hot
+     - −36.9
+     - 370
+     - 64.5
+     - 109.8
+   * - slow_cold
+     - −14.0
+     - 330
+     - 59.4
+     - 96.5
+   * - fast_cold
+     - +0.6
+     - 487
+     - 59.9
+     - 89.2
+   * - fast_hot
+     - −29.2
+     - 485
+     - 65.6
+     - 109.2
+   * - sf_cold
+     - −10.3
+     - 377
+     - 59.5
+     - 94.8
+   * - fs_cold
+     - −3.4
+     - 419
+     - 59.7
+     - 98.2
+
+The phase is a lag at every corner but fast_cold. The zero of the shift resistor leads by 4 to 13 mrad, and the pole at the quad drains, made by the gate capacitance of the long NMOS cascodes (about 0.4 pF each), lags by 23 to 39 mrad. The capacitance that one cell adds to a node is large: on the extracted layout an input adds 60 fF and an output 91 fF to each net at tt. Node 1 of the ladder, with three outputs and two inputs, then carries about 0.2 pF across the pair against a C1 of 0.393 pF. The network and pre-warping steps must take both from the cell, and the filter may need a larger unit capacitor.
+
+Model against simulation
+------------------------
+
+``lavgyro model`` predicts the cell from the device fit and the sizes. It takes the operating point of each distinct device from a sweep of that device alone, at the current and voltages that the square law and the bias offsets give, and composes the cell from them: gm = (K/2)·VB, the output resistance through both cascodes, the zero of the shift resistor and the pole at the quad drains, the input noise from the quad, the PMOS load, the shift resistor and its sink, and the capacitance of each input and output. At tt and the bench's VB (``lavgyro model --vb 0.129942`` against ``signoff sim signoff/xquad.toml cell --schematic --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Bench, schematic
+   * - gm (µA/V)
+     - 3.906
+     - 3.981
+   * - Output resistance (MΩ)
+     - 31.0
+     - 33.9 (from gain_db and gm)
+   * - Phase at 1 MHz (mrad)
+     - −20.4
+     - −21.0
+   * - Input noise at 100 kHz (nV/√Hz)
+     - 429
+     - 397
+   * - Input capacitance (fF)
+     - 33.8
+     - 39.6
+   * - Output capacitance (fF)
+     - 56.9
+     - 74.9
+
+``tests/test_model.py`` holds each of these within 5 % (gm), 25 % (resistance, noise) or 30 % (phase, capacitance) of the bench. The model leaves out wiring. Where a device sits within 10 mV of saturation or past it, the model still predicts and names the device, as it does for the PMOS cascode at slow_hot and for M1 at fast_hot.
+
 Gain at fast_hot
 ----------------
 

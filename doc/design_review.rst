@@ -87,7 +87,7 @@ Findings
      - The noise budget was too optimistic for eleven cells at the planned g0.
      - serious
      - None in the design. Meeting the stretch row would take far more current than the supply row allows. The supply and HD3 budgets therefore set g0, and the row is printed as unmet. The tool's noise formula is checked once against ``.noise`` at tt.
-     - The noise comparison test. Not built yet (engine: device fit and transconductor model). The printed stretch row (lpf5).
+     - Built: ``lavgyro model`` predicts the input noise at 100 kHz from the device operating points, and ``tests/test_model.py`` holds it within 25 % of ``.noise`` in the cell bench at tt (429 against 397 nV/√Hz). The printed stretch row waits for the filter bench (lpf5).
    * - M1
      - HD3 measured at the top of the range put M3 in weak inversion at the cold corners.
      - minor

@@ -35,16 +35,25 @@ def _design(arguments):
 
 
 def _fit(arguments):
-    chosen = [kit.corner(name) for name in arguments.corner] if arguments.corner else kit.corners()
-    tables = []
+    from . import fitreport
+
+    every = kit.corners()
+    chosen = [kit.corner(name) for name in arguments.corner] if arguments.corner else every
     with tempfile.TemporaryDirectory(prefix="lavgyro-fit-") as workdir:
-        for device, sweep in FITS.items():
-            fits = devices.fit_corners(device, corners=chosen, id_min=ID_MIN, id_max=ID_MAX,
-                                       workdir=f"{workdir}/{device}", **sweep)
-            heading = (f"{device}  W {sweep['w'] * 1e6:g} um  L {sweep['l'] * 1e6:g} um  vsb {sweep['vsb']:g} V  "
-                       f"vds {sweep['vds']:g} V  id {ID_MIN * 1e6:g} to {ID_MAX * 1e6:g} uA")
-            tables.append(f"{heading}\n{devices.format_table(fits)}")
+        fits = fitreport.measure(chosen, FITS, id_min=ID_MIN, id_max=ID_MAX, workdir=workdir)
+
+    tables = []
+    for device, sweep in FITS.items():
+        own = {corner.name: fits.square[device][fitreport.own_point(corner)] for corner in chosen}
+        heading = (f"{device}  W {sweep['w'] * 1e6:g} um  L {sweep['l'] * 1e6:g} um  vsb {sweep['vsb']:g} V  "
+                   f"vds {sweep['vds']:g} V  id {ID_MIN * 1e6:g} to {ID_MAX * 1e6:g} uA")
+        tables.append(f"{heading}\n{devices.format_table(own)}")
     print("\n\n".join(tables))
+
+    # the summary table stands for the seven corners together, so a partial run leaves it alone
+    complete = {corner.name for corner in chosen} == {corner.name for corner in every}
+    for path in fitreport.write(fits, arguments.out, doc=fitreport.DOC if complete else None):
+        print(f"wrote {path}")
     return 0
 
 
@@ -83,9 +92,13 @@ def _parser():
                          help="write DIR/design/ (default: the committed copies)")
     command.set_defaults(run=_design)
 
-    command = commands.add_parser("fit", help="fit the square law of the kit's NMOS and PMOS over corners")
+    command = commands.add_parser("fit", help="fit the kit's NMOS and PMOS and the cross quad over corners and "
+                                               "temperatures")
     command.add_argument("--corner", metavar="NAME", action="append",
-                         help="sign-off corner to fit, repeatable (default: every corner)")
+                         help="sign-off corner to fit, repeatable (default: every corner, which also writes "
+                              "doc/device_fit.rst)")
+    command.add_argument("--out", metavar="DIR", default=str(kit.ROOT / "build" / "fit"),
+                         help="write the report and one figure per corner to DIR (default: build/fit)")
     command.set_defaults(run=_fit)
     command = commands.add_parser("model", help="predicted gm, Ro, phase, noise and capacitance of xquad")
     command.add_argument("--corner", metavar="NAME", action="append", default=None,

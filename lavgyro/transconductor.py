@@ -98,8 +98,12 @@ class Sizing:
 
 # EQUATIONS
 
-def unit_capacitance(side):
-    return CAP_AREA * side**2 + CAP_EDGE * 4 * side
+CAP_CORNERS = {"wcs": 1.1, "bcs": 0.9}  # cap_cmim area capacitance at the capacitor corners
+
+
+def unit_capacitance(side, corner=None):
+    scale = CAP_CORNERS.get(corner.cap, 1.0) if corner is not None else 1.0
+    return CAP_AREA * scale * side**2 + CAP_EDGE * 4 * side
 
 
 def unit_side(capacitance):
@@ -196,8 +200,7 @@ def size(nmos_fits, shift_r, corners, gm=G0, fc=FC):
         fit = nmos_fits[name]
         (short_l, short_r), (long_l, long_r) = shift_r[name]
         rb = SHIFT_SEGMENTS * (short_r + (long_r - short_r) / (long_l - short_l) * (shift_l - short_l))
-        cap_scale = {"wcs": 1.1, "bcs": 0.9}.get(corner.cap, 1.0)
-        cu = CAP_AREA * cap_scale * side**2 + CAP_EDGE * 4 * side
+        cu = unit_capacitance(side, corner)
         k = fit.k_prime * ratio
         vb = 2 * gm * (cu / cu_tt) / k
         tail = tail_current(k, vb, gm)

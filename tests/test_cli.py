@@ -74,8 +74,8 @@ def test_fit_unknown_corner(capsys):
 
 
 @pytest.mark.ngspice
-def test_fit_one_corner(capsys):
-    assert main(["fit", "--corner", "tt"]) == 0
+def test_fit_one_corner(capsys, tmp_path):
+    assert main(["fit", "--corner", "tt", "--out", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in lines if line.startswith(("sg13", "tt"))] == [
         "sg13_lv_nmos", "tt", "sg13_lv_pmos", "tt"]

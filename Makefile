@@ -28,7 +28,6 @@ design: env
 # rebuilt from the fits, compared with the committed copies by signoff
 netlists: env
 	$(PY) -m lavgyro design --out $(BUILD)
-	$(PY) -m lavgyro netlist --out $(BUILD)
 
 layout: env netlists
 	$(PY) layout/xquad.py --netlist cells/xquad.spice --out $(BUILD)/gds/xquad.gds

@@ -62,12 +62,12 @@ Findings
      - The plain cell's low gm·Ro and the phase lead of a large shift resistor break the filter's stop-band.
      - serious
      - Cascoded NMOS and PMOS outputs, RB of 50 kΩ or less, and a gain row of gm·Ro ≥ 50 (34 dB) at the tuned VB, derived from the ladder's nodal analysis. Network and pre-warping use the gm zero and the Ro of each corner.
-     - Built here: the cascoded outputs, RB within 50 kΩ and the xquad gain row over seven corners in ``signoff run signoff/xquad.toml``. The row is met at six corners and still open at fast_hot (``xquad:spec:gain`` in ``signoff/pending``, see the xquad notes). Not built yet: the network test against an ngspice AC of the same network (engine: network and pre-warping), and the lpf5 pass-band and stop-band rows (lpf5).
+     - Built here: the cascoded outputs, RB within 50 kΩ and the xquad gain row over seven corners in ``signoff run signoff/xquad.toml``. The row is met at six corners and still open at fast_hot (``xquad:spec:gain`` in ``signoff/pending``, see the xquad notes). Built: ``tests/test_network.py`` holds the corner shift of the nodal analysis within 1 % of an ngspice AC of the same network at three values of gm·Ro, and ``lavgyro design`` pre-warps with the fitted Ro, gm zero and drain pole of every corner. Not built yet: the lpf5 pass-band and stop-band rows (lpf5).
    * - R6
      - Pre-warping ran before the steps that produce Ro, parasitic capacitance and the gm zero.
      - serious
      - The steps run as prototype, scaling, gyrator, devices, transconductor, network, prewarp, netlist.
-     - A test that ``lavgyro design`` passes the fitted Ro into pre-warping. Not built yet (engine: network and pre-warping).
+     - Built: ``test_design_passes_the_fitted_ro_into_prewarping`` in ``tests/test_prewarp.py``, and ``lavgyro design`` runs the steps in that order (``test_design_runs_every_step``).
    * - R7
      - A fixed tail current leaves no window between HD3 failing cold and the tail sink in triode hot.
      - serious
@@ -107,7 +107,7 @@ Findings
      - Parasitic capacitance on node 1 was taken as a few percent of C1, where it is 10 to 12 %.
      - minor
      - The tool subtracts its estimate from each capacitor before rounding to MIM units, and replaces the estimate with the extracted node capacitance once a layout exists.
-     - Pre-warping tests (engine: network and pre-warping) and the extracted lpf5 runs (lpf5). Not built yet.
+     - Built: pre-warping subtracts the cells' own capacitance, taken from ``lavgyro model``, before the capacitors are set (``tests/test_prewarp.py``). Not built yet: the extracted node capacitance in place of the estimate (lpf5).
    * - M5
      - The CI time budget left out the faults and the qosc Monte Carlo.
      - minor
@@ -121,8 +121,8 @@ Findings
    * - S1
      - The ladder's loss budget left out the shift-current sinks that load each node.
      - serious
-     - The xquad sinks are cascoded on their own bias line (``vcast``), with sizes chosen for output resistance. The gain row keeps the cell's own gm·Ro, as the specification defines it. The cell bench also prints ``node_gain_db``, the gain with the next cell's input (its shift resistor and cascoded sink at the tuned IB) on each output, which is the loss the ladder sees. It lies 3.4 to 7.0 dB below the cell's own gain (see the xquad notes). From the two gains, two inputs on a node load it with 0.012 to 0.040 of g0 (slow_cold to fast_hot), against the 0.14 of the case with plain sinks, and two cell outputs with 0.012 to 0.085. Adding the input conductance to network and pre-warping waits for that part.
-     - Built here: ``node_gain_db`` of the cell bench, printed by ``signoff run signoff/xquad.toml``. Not built yet: network and pre-warping with the input conductance (engine: network and pre-warping).
+     - The xquad sinks are cascoded on their own bias line (``vcast``), with sizes chosen for output resistance. The gain row keeps the cell's own gm·Ro, as the specification defines it. The cell bench also prints ``node_gain_db``, the gain with the next cell's input (its shift resistor and cascoded sink at the tuned IB) on each output, which is the loss the ladder sees. It lies 3.4 to 7.0 dB below the cell's own gain (see the xquad notes). From the two gains, two inputs on a node load it with 0.012 to 0.040 of g0 (slow_cold to fast_hot), against the 0.14 of the case with plain sinks, and two cell outputs with 0.012 to 0.085. Network and pre-warping count the input conductance and capacitance of every cell input on a node, from ``lavgyro model``.
+     - Built: ``node_gain_db`` of the cell bench, printed by ``signoff run signoff/xquad.toml``, and the input conductance in ``lavgyro design`` (model 38 nS per input at tt against 36 nS from the two gains of the bench).
    * - S2
      - The cell was to be signed off at a third of the PMOS load current it carries in the filter.
      - serious

@@ -26,11 +26,22 @@ def _netlist(arguments):
 
 def _design(arguments):
     chosen = spec.load(arguments.spec)
-    table = filter.element_table(chosen)
-    print(table)
+    print(filter.element_table(chosen))
+    if chosen.ro is not None:
+        print()
+        print(filter.ideal_cell_lines(chosen))
     if chosen.cell == "xquad":
+        # devices and transconductor, then network and pre-warping from the fitted cell, then the netlist
         print()
         print(transconductor.design(out=arguments.out, gm=chosen.gm, fc=chosen.fc))
+        predictions = model.cells(gm=chosen.gm, fc=chosen.fc)
+        warp, rows = filter.corner_rows(chosen, predictions)
+        print()
+        print(filter.corner_table(chosen, warp, rows))
+        target = Path(arguments.out) / "design" / f"{chosen.name}_capacitors.spice"
+        target.write_text(filter.capacitors_file(chosen, warp))
+        print(f"wrote {target}")
+        print(f"wrote {netlist.write_cell(arguments.out, Path(arguments.out) / 'design' / 'xquad_sizing.toml')}")
     return 0
 
 

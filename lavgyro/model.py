@@ -75,6 +75,7 @@ class Prediction:
     c_in: float  # F on each input
     c_out: float  # F on each output, wiring left out
     c_shift: float  # F of the shift resistor to the substrate
+    g_in: float  # S drawn by each input through its cascoded sink
     points: dict
     edges: dict  # device: VDS minus VDSAT, where below SATURATION_MARGIN
 
@@ -237,27 +238,37 @@ def predict(fit, vb, rb, corner, points, c_shift, *, fc=tc.FC, biases=None):
         corner=corner.name, vb=vb, ib=vb / rb, rb=rb, gm=gm, ro=ro, gain_db=20 * math.log10(gm * ro),
         phase=lead - lag, lead=lead, lag=lag, noise=noise,
         c_in=m1.gate + c_shifted + c_shift, c_out=ncas.cjd + ncas.cgdol + pcas.cjd + pcas.cgdol,
-        c_shift=c_shift, points=points,
+        c_shift=c_shift, g_in=sink.gds * sinkcas.gds / (sinkcas.gm + sinkcas.gmb + sinkcas.gds), points=points,
         edges={name: biases[name].vds - point.vdss for name, point in points.items()
                if biases and biases[name].vds - point.vdss < SATURATION_MARGIN},
     )
 
 
-def cell(corner_name="tt", vb=None, *, kit=KIT, jobs=4):
-    """The cell's model at one corner, at the tool's VB or at a given one."""
-    corner = kits.corner(corner_name)
+def cells(corner_names=None, vb=None, *, kit=KIT, jobs=4, gm=tc.G0, fc=tc.FC):
+    """The cell's model at each corner, at the tool's VB or at a given one, keyed by corner."""
     corners = kits.corners()
+    names = [corner.name for corner in corners] if corner_names is None else list(corner_names)
+    for name in names:
+        kits.corner(name)
+    found = {}
     with tempfile.TemporaryDirectory(prefix="lavgyro-model-") as workdir:
         nmos, shift = tc.fit_inputs(corners, f"{workdir}/fit", kit=kit, jobs=jobs)
-        sizing = tc.size(nmos, shift, corners)
-        point = next(point for point in sizing.points if point.name == corner.name)
-        vb = point.vb if vb is None else vb
-        ib = vb / point.rb
+        sizing = tc.size(nmos, shift, corners, gm=gm, fc=fc)
         sizes = read_sizes()
-        bias = biases(nmos[corner.name], vb, ib, corner, sizes)
-        points = operating_points(bias, corner, workdir=f"{workdir}/points", jobs=jobs, kit=kit, strict=False)
-        c_shift = shift_capacitance(corner, workdir=f"{workdir}/shift", kit=kit)
-    return predict(nmos[corner.name], vb, point.rb, corner, points, c_shift, biases=bias)
+        for name in names:
+            corner = kits.corner(name)
+            point = next(point for point in sizing.points if point.name == name)
+            at = point.vb if vb is None else vb
+            bias = biases(nmos[name], at, at / point.rb, corner, sizes)
+            points = operating_points(bias, corner, workdir=f"{workdir}/points", jobs=jobs, kit=kit, strict=False)
+            c_shift = shift_capacitance(corner, workdir=f"{workdir}/shift", kit=kit)
+            found[name] = predict(nmos[name], at, point.rb, corner, points, c_shift, biases=bias, fc=fc)
+    return found
+
+
+def cell(corner_name="tt", vb=None, *, kit=KIT, jobs=4):
+    """The cell's model at one corner."""
+    return cells([corner_name], vb, kit=kit, jobs=jobs)[corner_name]
 
 
 def report(prediction):

@@ -143,17 +143,23 @@ def read_sizing(path=RECORD):
 
 # NETLIST
 
-def cell_netlist(path=RECORD):
+def cell_netlist(path=RECORD, shown=None):
     sizing = read_sizing(path)
     try:
-        return render(TEMPLATE, source=_shown(path), **sizing)
+        return render(TEMPLATE, source=shown or _shown(path), **sizing)
     except jinja2.UndefinedError as error:
         raise NetlistError(f"{TEMPLATE}: {error}") from None
 
 
 def write_cell(root=ROOT, path=RECORD):
-    """Render the cell from its record into root/cells, returning the file written."""
-    text = cell_netlist(path)
+    """Render the cell from its record into root/cells, returning the file written.
+
+    A record under root is named relative to root, so a copy built elsewhere reads like the committed one."""
+    try:
+        shown = Path(path).resolve().relative_to(Path(root).resolve()).as_posix()
+    except ValueError:
+        shown = None
+    text = cell_netlist(path, shown)
     target = Path(root) / OUTPUT
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)

@@ -9,7 +9,8 @@ DEFAULT = ROOT / "specs" / "lpf5.toml"
 FAMILIES = ("butterworth",)
 CELLS = ("xquad",)
 REQUIRED = ("name", "family", "order", "fc_hz", "gm_ua_v")
-OPTIONAL = ("cell",)
+OPTIONAL = ("cell", "ro_mohm")
+PAPER = ("corner_khz", "factor")
 
 
 class SpecError(ValueError):
@@ -24,6 +25,8 @@ class FilterSpec:
     fc: float  # Hz
     gm: float  # A/V
     cell: str | None
+    ro: float | None  # ohm of an ideal cell, where no real cell is named
+    paper: dict  # figures of a reference to print beside the tool's
     path: Path
 
 
@@ -35,12 +38,12 @@ def _shown(path):
         return str(path)
 
 
-def _positive(table, key, where):
+def _positive(table, key, where, group="filter"):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SpecError(f"{where}: filter.{key} = {value!r} is not a number")
+        raise SpecError(f"{where}: {group}.{key} = {value!r} is not a number")
     if not math.isfinite(value) or value <= 0:
-        raise SpecError(f"{where}: filter.{key} = {value!r} must be positive")
+        raise SpecError(f"{where}: {group}.{key} = {value!r} must be positive")
     return float(value)
 
 
@@ -66,7 +69,7 @@ def load(path=DEFAULT):
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{where}: not valid TOML: {error}") from None
 
-    unknown = sorted(set(document) - {"filter"})
+    unknown = sorted(set(document) - {"filter", "paper"})
     if unknown:
         raise SpecError(f"{where}: unknown key {', '.join(unknown)}")
     table = document.get("filter")
@@ -85,6 +88,17 @@ def load(path=DEFAULT):
     if order < 1:
         raise SpecError(f"{where}: filter.order = {order} must be 1 or more")
 
+    paper = document.get("paper", {})
+    if not isinstance(paper, dict):
+        raise SpecError(f"{where}: paper is not a table")
+    unknown = sorted(set(paper) - set(PAPER))
+    if unknown:
+        raise SpecError(f"{where}: unknown key {', '.join(f'paper.{key}' for key in unknown)}")
+    for key in paper:
+        _positive(paper, key, where, group="paper")
+    if "cell" in table and "ro_mohm" in table:
+        raise SpecError(f"{where}: filter.cell and filter.ro_mohm exclude each other")
+
     return FilterSpec(
         name=_text(table, "name", (), where),
         family=_text(table, "family", FAMILIES, where),
@@ -92,5 +106,7 @@ def load(path=DEFAULT):
         fc=_positive(table, "fc_hz", where),
         gm=_positive(table, "gm_ua_v", where) * 1e-6,
         cell=_text(table, "cell", CELLS, where) if "cell" in table else None,
+        ro=_positive(table, "ro_mohm", where) * 1e6 if "ro_mohm" in table else None,
+        paper={key: float(value) for key, value in paper.items()},
         path=Path(path),
     )

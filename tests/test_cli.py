@@ -52,12 +52,23 @@ def test_unknown_command_fails(capsys):
     assert main([]) == 2
 
 
-def test_design_prints_table(monkeypatch, capsys, tmp_path):
-    monkeypatch.setattr(transconductor, "design", lambda out, gm, fc: f"sizing for {gm * 1e6:g} uA/V into {out}")
+@pytest.mark.ngspice
+def test_design_runs_every_step(capsys, tmp_path):
     assert main(["design", "--out", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert out.startswith("lpf5: fifth-order Butterworth low-pass, fc 1 MHz, gm 4 uA/V")
-    assert out.endswith(f"sizing for 4 uA/V into {tmp_path}\n")
+    steps = ["element", "xquad sizing for g0 = 4 uA/V", "pre-warped at tt", "lpf5_capacitors.spice", "xquad.spice"]
+    assert [out.index(step) for step in steps] == sorted(out.index(step) for step in steps)
+    for name in ("design/xquad_sizing.toml", "design/xquad_bench.spice", "design/vb_range.spice",
+                 "design/lpf5_capacitors.spice", "cells/xquad.spice"):
+        assert (tmp_path / name).read_text() == (ROOT / name).read_text(), name
+
+
+def test_paper_design_compares_with_the_paper(capsys):
+    assert main(["design", str(ROOT / "specs" / "gyrator_paper.toml")]) == 0
+    out = capsys.readouterr().out
+    assert "corner 195.6 kHz before pre-warping" in out
+    assert "for comparison only, the paper: corner 182.4 kHz, factor 1.096" in out
 
 
 def test_design_error_is_one_line(monkeypatch, capsys):

@@ -25,6 +25,7 @@ def test_builtin_specifications():
     assert (lpf5.order, lpf5.fc, lpf5.gm, lpf5.cell) == (5, 1.0e6, pytest.approx(4e-6), "xquad")
     paper = specs.load(ROOT / "specs" / "gyrator_paper.toml")
     assert (paper.order, paper.fc, paper.gm, paper.cell) == (5, 200e3, pytest.approx(1.835e-6), None)
+    assert paper.ro == pytest.approx(28e6) and paper.paper == {"corner_khz": 182.4, "factor": 1.096}
 
 
 def test_lpf5_uses_the_sizing_unit():
@@ -51,6 +52,11 @@ def test_lpf5_uses_the_sizing_unit():
     (GOOD + 'cell = "nocell"\n', "filter.cell = 'nocell' is not one of xquad"),
     ("name = 'trial'\n", "unknown key name"),
     ("", "no [filter] table"),
+    (GOOD + "ro_mohm = -28.0\n", "filter.ro_mohm = -28.0 must be positive"),
+    (GOOD + 'ro_mohm = 28.0\ncell = "xquad"\n', "filter.cell and filter.ro_mohm exclude each other"),
+    (GOOD + "[paper]\ncorner_khz = 182.4\nshift = 1\n", "unknown key paper.shift"),
+    (GOOD + "[paper]\nfactor = 0\n", "paper.factor = 0 must be positive"),
+    (GOOD + "paper = 3\n", "unknown key filter.paper"),
 ])
 def test_bad_specification_fails(tmp_path, text, message):
     with pytest.raises(specs.SpecError, match=message.replace("[", r"\[").replace("(", r"\(")):

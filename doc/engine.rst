@@ -72,53 +72,53 @@ The capacitor set is pre-warped at tt with the cell that ``lavgyro model`` predi
    * - tt
      - 123.4
      - −20.7
-     - 0.9659
+     - 0.9410
      - 1.0000
      - 0.131
      - 30.60
    * - slow_hot
      - 48.9
      - −34.2
-     - 0.9829
-     - 1.0191
-     - 0.203
-     - 30.32
+     - 0.9592
+     - 1.0214
+     - 0.202
+     - 30.22
    * - slow_cold
      - 114.3
      - −11.5
-     - 0.9571
-     - 0.9891
+     - 0.9353
+     - 0.9911
      - 0.060
-     - 30.00
+     - 29.90
    * - fast_cold
      - 100.2
      - −9.7
-     - 0.9418
-     - 0.9742
-     - 0.045
-     - 30.42
+     - 0.9157
+     - 0.9718
+     - 0.046
+     - 30.54
    * - fast_hot
      - 31.4
      - −33.6
-     - 0.9622
-     - 0.9988
-     - 0.178
-     - 30.55
+     - 0.9340
+     - 0.9960
+     - 0.179
+     - 30.67
    * - sf_cold
      - 101.6
      - −11.0
-     - 0.9497
+     - 0.9259
      - 0.9820
      - 0.054
      - 30.20
    * - fs_cold
      - 94.0
      - −10.4
-     - 0.9483
+     - 0.9246
      - 0.9805
      - 0.050
      - 30.18
 
-The pre-warped capacitors are C1 = 285.7 fF, C2 = C4 = 969.3 fF, C3 = 1219.6 fF and C5 = 314.1 fF (``design/lpf5_capacitors.spice``). The phase lag of the cell peaks the response slightly and makes up for the loss, so every corner meets the pass-band (0.3 dB) and stop-band (27 dB) rows in this model. The model leaves out wiring, and the extracted ``xquad`` adds about 60 % to the capacitance of each input and output (see the xquad notes), so the extracted node capacitance must replace the estimate before lpf5 is drawn.
+The pre-warped capacitors are C1 = 242.2 fF, C2 = C4 = 934.2 fF, C3 = 1184.5 fF and C5 = 279.0 fF (``design/lpf5_capacitors.spice``). The cells' own capacitance counts the devices from ``lavgyro model`` and the wiring of the drawn ``xquad`` (18.4 fF on each input, 16.7 fF on each output, from its extraction). The phase lag of the cell peaks the response slightly and makes up for the loss, so every corner meets the pass-band (0.3 dB) and stop-band (27 dB) rows in this model. The device capacitance of the model lies 15 to 25 % below the cell bench (see the xquad notes), so the extracted node capacitance of the filter must replace the estimate before lpf5 is drawn.
 
 With an ideal cell and no parasitics, pre-warping meets both rows down to a gm·ro of about 22 in the network's terms (``prewarp.least_gain``), which is 11 for the gm·Ro of one differential output.

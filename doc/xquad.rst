@@ -273,7 +273,7 @@ Model against simulation
      - 56.9
      - 74.9
 
-``tests/test_model.py`` holds each of these within 5 % (gm), 25 % (resistance, noise) or 30 % (phase, capacitance) of the bench. The model leaves out wiring. Where a device sits within 10 mV of saturation or past it, the model still predicts and names the device, as it does for the PMOS cascode at slow_hot and for M1 at fast_hot.
+``tests/test_model.py`` holds each of these within 5 % (gm), 25 % (resistance, noise) or 30 % (phase, capacitance) of the bench. The table holds the devices alone. For the network the model adds the wiring of the drawn cell (18.4 fF on each input and 16.7 fF on each output, summed from the extraction), which gives 52.2 fF and 73.6 fF against the extracted bench's 60.9 fF and 91.0 fF. Where a device sits within 10 mV of saturation or past it, the model still predicts and names the device, as it does for the PMOS cascode at slow_hot and for M1 at fast_hot.
 
 Gain at fast_hot
 ----------------

@@ -63,7 +63,7 @@ def network_cell(prediction, fc):
     omega = 2 * math.pi * fc
     return gm_c.Cell(
         gm=prediction.gm, ro=2 * prediction.ro, g_in=prediction.g_in / 2,
-        c_out=prediction.c_out / 2, c_in=prediction.c_in / 2,
+        c_out=(prediction.c_out + prediction.wiring_out) / 2, c_in=(prediction.c_in + prediction.wiring_in) / 2,
         zero=omega / math.tan(prediction.lead) if prediction.lead > 0 else math.inf,
         pole=omega / math.tan(prediction.lag) if prediction.lag > 0 else math.inf,
     )

@@ -17,6 +17,12 @@ VGS_STEP = 0.002
 SATURATION_MARGIN = 0.01  # V above PSP's vdss
 BOLTZMANN = 1.380649e-23
 
+# Wiring of the drawn cell, summed from the extraction of signoff run signoff/xquad.toml: 4.9 fF on
+# inp and 13.5 fF on shp for an input, 16.7 fF on outp for an output. It stands in until the filter's
+# own extraction gives the node capacitance.
+WIRING_IN = 18.4e-15
+WIRING_OUT = 16.7e-15
+
 
 class ModelError(ValueError):
     pass
@@ -72,12 +78,14 @@ class Prediction:
     lead: float  # rad, the zero of the shift resistor
     lag: float  # rad, the pole at the quad drains
     noise: float  # V/sqrt(Hz), input-referred, differential, at NOISE_FREQUENCY
-    c_in: float  # F on each input
-    c_out: float  # F on each output, wiring left out
+    c_in: float  # F of the devices on each input
+    c_out: float  # F of the devices on each output
     c_shift: float  # F of the shift resistor to the substrate
     g_in: float  # S drawn by each input through its cascoded sink
     points: dict
     edges: dict  # device: VDS minus VDSAT, where below SATURATION_MARGIN
+    wiring_in: float = WIRING_IN
+    wiring_out: float = WIRING_OUT
 
 
 NOISE_FREQUENCY = 100e3
@@ -278,7 +286,8 @@ def report(prediction):
         f"  gm {p.gm * 1e6:.3f} uA/V, Ro {p.ro / 1e6:.1f} Mohm, gain {p.gain_db:.2f} dB",
         f"  phase at 1 MHz {p.phase * 1e3:.2f} mrad (zero {p.lead * 1e3:+.2f}, drain pole {-p.lag * 1e3:+.2f})",
         f"  input noise at {NOISE_FREQUENCY / 1e3:g} kHz {p.noise * 1e9:.1f} nV/rtHz",
-        f"  capacitance on each input {p.c_in * 1e15:.1f} fF (shift resistor {p.c_shift * 1e15:.1f} fF), "
-        f"on each output {p.c_out * 1e15:.1f} fF (no wiring)",
+        f"  capacitance on each input {p.c_in * 1e15:.1f} fF (shift resistor {p.c_shift * 1e15:.1f} fF) and "
+        f"{p.wiring_in * 1e15:.1f} fF of wiring, on each output {p.c_out * 1e15:.1f} fF and "
+        f"{p.wiring_out * 1e15:.1f} fF of wiring",
     ] + ([f"  near or past the edge of saturation, so Ro and the phase are rough: "
           + ", ".join(f"{name} {margin * 1e3:+.0f} mV" for name, margin in p.edges.items())] if p.edges else []))

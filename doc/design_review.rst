@@ -42,7 +42,7 @@ Findings
      - The group-delay sensitivity test cannot pass as the paper words it.
      - serious
      - S_a = −1 and S_b = +1/2 are asserted against central-difference perturbation. The sign that the group-delay paper prints in section II, equation 9, and its lost factor a in equation 3 are recorded as disagreements. The summed sensitivities come from perturbing every element, with the closed form of equation 31 recorded beside them.
-     - Group-delay sensitivity tests. Not built yet (engine: group-delay sensitivities).
+     - Built: ``tests/test_delay.py`` holds S_a = −1 and S_b = +1/2 at ω² = b against central differences to 1e-6, records the sign of equation 9 and the lost factor of equation 3, and sums 3.000 for G2 = 0 and 1.02 for G1 = G2 = 0.7, G3 = G4 = 0.714 by perturbation, with equation 31's 1.49 beside it (``lavgyro delay``).
    * - R2
      - A swap of the impedance and frequency scaling factors leaves every capacitor unchanged.
      - serious

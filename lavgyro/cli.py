@@ -85,6 +85,17 @@ def _margins(arguments):
     return 0
 
 
+def _delay(arguments):
+    from . import delay
+
+    fc = delay.PAPER_FC if arguments.fc is None else delay.reading(arguments.fc, "--fc")
+    q = delay.PAPER_Q if arguments.q is None else delay.reading(arguments.q, "--q")
+    chosen = delay.design(fc=fc, q=q)
+    print(delay.table(chosen))
+    print(f"wrote {delay.plot(chosen, arguments.out)}")
+    return 0
+
+
 # ARGUMENTS
 
 def _parser():
@@ -122,6 +133,13 @@ def _parser():
                          help="sign-off corner, repeatable (default: slow_cold and fast_hot)")
     command.add_argument("--out", metavar="FILE", help="write the reStructuredText table to FILE")
     command.set_defaults(run=_margins)
+
+    command = commands.add_parser("delay", help="group-delay sensitivities of a second-order low-pass section")
+    command.add_argument("--fc", metavar="HZ", help="frequency where omega^2 = b (default: 2.3e6)")
+    command.add_argument("--q", metavar="Q", help="pole Q, above 1/2 (default: 0.68)")
+    command.add_argument("--out", metavar="DIR", default=str(kit.ROOT / "build" / "delay"),
+                         help="write the plot to DIR (default: build/delay)")
+    command.set_defaults(run=_delay)
     return parser
 
 

@@ -28,6 +28,7 @@ make test    # unit tests, netlists and layouts from source, signoff run on ever
 | `lavgyro fit [--corner NAME] [--out DIR]` | fits sg13_lv_nmos and sg13_lv_pmos at each corner and at −40, 27 and 125 °C (square law and its error, Early voltage against L) and compares the cross quad's gm with (K/2)·VB; writes the report and one figure per corner to `build/fit/`, and `doc/device_fit.rst` when every corner is fitted |
 | `lavgyro model [--corner NAME] [--vb VOLTS]` | predicted gm, output resistance, phase at fc, input noise and node capacitance of `xquad` from the device fit |
 | `lavgyro margins [--corner NAME] [--out FILE]` | saturation margin and gm/gds of every `xquad` device from the cell bench (default slow_cold and fast_hot) |
+| `lavgyro delay [--fc HZ] [--q Q] [--out DIR]` | group delay of a second-order low-pass section and its sensitivities, with G1/C1 = G2/C2 against G2 = 0 (default the group-delay paper's 2.3 MHz, Q = 0.68 example); the plot goes to `build/delay/` |
 
 Run them as `.venv/bin/lavgyro` or `.venv/bin/python -m lavgyro` after `make`. The committed files under `design/` and `cells/` are generated. `make test` regenerates them into `build/` and sign-off checks that the two copies are equal.
 

@@ -1,5 +1,3 @@
-"""Rows of SG13G2 devices joined by Metal2 lanes and Metal3 risers."""
-
 from dataclasses import dataclass
 
 from laygo2.object.database import Design

@@ -1,5 +1,3 @@
-"""Devices of one subcircuit of a SPICE schematic, as the layout generators need them."""
-
 import re
 from dataclasses import dataclass
 from pathlib import Path

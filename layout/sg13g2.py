@@ -1,5 +1,3 @@
-"""laygo2 technology for IHP SG13G2."""
-
 import os
 import sys
 import tempfile

@@ -1,5 +1,3 @@
-"""Layout of xquad, the offset-biased cross-quad transconductor, from its schematic."""
-
 import argparse
 import sys
 import time

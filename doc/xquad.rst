@@ -321,4 +321,4 @@ Layout
 Timing
 ------
 
-One cell bench run at slow_hot on the extracted netlist (``signoff sim signoff/xquad.toml cell --corner slow_hot``) takes 12.5 s, extraction included. The whole ``signoff run signoff/xquad.toml`` takes about 20 s and ``make test`` about 50 s on an eight-core machine.
+One cell bench run at slow_hot on the extracted netlist (``signoff sim signoff/xquad.toml cell --corner slow_hot``) takes 12.5 s, extraction included. The whole ``signoff run signoff/xquad.toml`` takes about 20 s, and ``.ci/run`` on a clean clone, with the Python environment installed, the unit tests and both sign-off runs, took 2 min 30 s on an eight-core machine.

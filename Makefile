@@ -7,7 +7,6 @@ BUILD := build
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-CELLS := xquad
 BLOCKS := xquad lpf5
 
 .PHONY: all env design netlists layout test unit signoff clean
@@ -18,7 +17,6 @@ env: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 

@@ -84,7 +84,7 @@ Devices
      - 4 × 0.5/24.3 in series
      - RB = 49.9 kΩ at tt; straight segments, no bends
 
-rppd was chosen over rhigh because its resistance moves by less than 10 % from −40 °C to 125 °C. With rhigh, RB falls to 30 kΩ at fast_hot and IB rises by 40 % there, all of which the PMOS loads must carry at the corners with the least headroom.
+rppd was chosen over rhigh because its resistance moves by about 3 % from −40 °C to 125 °C, and by 12 % over the seven corners with the process spread. With rhigh, RB falls to 30 kΩ at fast_hot and IB rises by 40 % there, all of which the PMOS loads must carry at the corners with the least headroom.
 
 Bias
 ----
@@ -195,7 +195,7 @@ The limits are a VB margin of at least 0, HD3 of at most −46 dBc and a gain of
 
 The tool's predictions at tt (``lavgyro design``) are VB = 0.133 V and Cu = 633.7 fF, against 0.130 V and 633.7 fF in the table above. A test compares both with the schematic bench.
 
-The same run prints figures that no row judges. The phase of gm at 1 MHz is taken with the outputs held, the input noise density at 100 kHz with the outputs open, and the capacitances at 1 MHz, the output one with the outputs driven in antiphase.
+From commit 3be22be on, the cell bench also prints figures that no row judges; the table below comes from ``signoff run signoff/xquad.toml`` at that commit, whose rows gave the figures above again. The phase of gm at 1 MHz is taken with the outputs held, the input noise density at 100 kHz with the outputs open, and the capacitances at 1 MHz, the output one with the outputs driven in antiphase.
 
 .. list-table::
    :header-rows: 1

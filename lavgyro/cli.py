@@ -1,19 +1,11 @@
 import argparse
 import sys
-from pathlib import Path
 import tempfile
+from pathlib import Path
 
 from . import devices, filter, kit, margins, model, netlist, spec, transconductor
 from .kit import KitError
 from .spice import SpiceError
-
-# Sweep geometry and bias of the square-law fit. The PMOS is four times wider so that the same
-# current window is reached below the 1.08 V supply of the low corners.
-FITS = {
-    "sg13_lv_nmos": dict(w=0.5e-6, l=2e-6, vsb=0.15, vds=0.5),
-    "sg13_lv_pmos": dict(w=2e-6, l=2e-6, vsb=0.0, vds=0.5),
-}
-ID_MIN, ID_MAX = 1e-6, 8e-6  # A
 
 
 # COMMANDS
@@ -48,16 +40,18 @@ def _design(arguments):
 def _fit(arguments):
     from . import fitreport
 
+    id_min, id_max = devices.WINDOW
+
     every = kit.corners()
     chosen = [kit.corner(name) for name in arguments.corner] if arguments.corner else every
     with tempfile.TemporaryDirectory(prefix="lavgyro-fit-") as workdir:
-        fits = fitreport.measure(chosen, FITS, id_min=ID_MIN, id_max=ID_MAX, workdir=workdir)
+        fits = fitreport.measure(chosen, devices.SQUARE_LAW, id_min=id_min, id_max=id_max, workdir=workdir)
 
     tables = []
-    for device, sweep in FITS.items():
+    for device, sweep in devices.SQUARE_LAW.items():
         own = {corner.name: fits.square[device][fitreport.own_point(corner)] for corner in chosen}
         heading = (f"{device}  W {sweep['w'] * 1e6:g} um  L {sweep['l'] * 1e6:g} um  vsb {sweep['vsb']:g} V  "
-                   f"vds {sweep['vds']:g} V  id {ID_MIN * 1e6:g} to {ID_MAX * 1e6:g} uA")
+                   f"vds {sweep['vds']:g} V  id {id_min * 1e6:g} to {id_max * 1e6:g} uA")
         tables.append(f"{heading}\n{devices.format_table(own)}")
     print("\n\n".join(tables))
 

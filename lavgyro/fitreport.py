@@ -1,7 +1,6 @@
 import math
 import os
 import tempfile
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 from . import devices, netlist
 from . import transconductor as tc
 from .devices import FitError
-from .kit import KIT, KitError, ROOT
+from .kit import KIT, ROOT, KitError, read_toml
 
 OUT = ROOT / "build" / "fit"
 DOC = ROOT / "doc" / "device_fit.rst"
@@ -52,8 +51,7 @@ class Fits:
 def quad_size(record=netlist.RECORD):
     """W, L and fingers of one quad device, from the cell's sizing record."""
     try:
-        with open(record, "rb") as handle:
-            quad = tomllib.load(handle)["device"]["quad"]
+        quad = read_toml(record, KitError)["device"]["quad"]
         return quad["w_um"] * 1e-6, quad["l_um"] * 1e-6, int(quad["ng"])
     except KeyError as missing:
         raise KitError(f"{record}: no {missing.args[0]} for the quad") from None

@@ -29,6 +29,28 @@ class Corner:
         ]
 
 
+def shown(path):
+    """A path as messages print it: relative inside the checkout, so it does not depend on where that sits."""
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(ROOT).as_posix()
+    except ValueError:
+        return str(path)
+
+
+def read_toml(path, error):
+    """A TOML file, with a missing, unreadable or garbled one raised as error and the path named."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise error(f"{shown(path)}: no such file") from None
+    except IsADirectoryError:
+        raise error(f"{shown(path)}: is a folder, not a file") from None
+    except tomllib.TOMLDecodeError as reason:
+        raise error(f"{shown(path)}: not valid TOML: {reason}") from None
+
+
 def kit_root(kit=KIT):
     if kit != KIT:
         raise KitError(f"kit {kit!r} is not supported; lavgyro sizes for {KIT} only")
@@ -47,8 +69,7 @@ def spiceinit(kit=KIT):
 
 def corners(limits=ROOT / "signoff" / "xquad.limits.toml"):
     """Sign-off corners, read from the locked limits so they are written once."""
-    with open(limits, "rb") as handle:
-        table = tomllib.load(handle)
+    table = read_toml(limits, KitError)
     found = []
     for entry in table.get("corner", []):
         try:

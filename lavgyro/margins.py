@@ -4,10 +4,9 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import netlist
 from .kit import ROOT
 
-CELL = ROOT / "cells" / "xquad.spice"
-BENCH = ROOT / "benches" / "xquad_cell.sp"
 WORK = Path("build") / "margins"  # below the checkout, where signoff looks for the configuration
 MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}  # subcircuit: inner device
 QUANTITIES = ("id_ua", "vgt_mv", "vds_mv", "vdsat_mv", "gm_gds")
@@ -81,7 +80,7 @@ def configuration(deck):
         'schematic = "cells/{cell}.spice"',
         "[[cell]]",
         'name = "xquad"',
-        'ports = "inp inn outp outn vcmfb vtail vcasn vcasp vtune vcast vdd vss"',
+        f'ports = "{" ".join(netlist.PORTS)}"',
         "[[bench]]",
         'name = "cell"',
         f'deck = "{deck}"',

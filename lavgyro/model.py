@@ -1,6 +1,5 @@
 import math
 import tempfile
-import tomllib
 from dataclasses import dataclass
 
 import numpy as np
@@ -12,9 +11,10 @@ from .spice import Deck, run_decks
 
 TEMPLATE = "oppoint_mos.sp.j2"
 QUANTITIES = ("ids", "gm", "gds", "gmb", "sid", "sfl", "cgg", "cgs", "cdd", "cjd", "cjs", "cgsol", "cgdol", "vdss")
+RECORD = kits.ROOT / "design" / "xquad_sizing.toml"
 INNER = {"sg13_lv_nmos": ("nsg13_lv_nmos", False), "sg13_lv_pmos": ("nsg13_lv_pmos", True)}
 VGS_STEP = 0.002
-SATURATION_MARGIN = 0.01  # V above PSP's vdss
+SATURATION_MARGIN = 0.02  # V above PSP's vdss
 BOLTZMANN = 1.380649e-23
 
 # Wiring of the drawn cell, summed from the extraction of signoff run signoff/xquad.toml: 4.9 fF on
@@ -149,8 +149,7 @@ def operating_points(biases, corner, *, workdir, jobs=4, kit=KIT, strict=True):
 
 def shift_capacitance(corner, *, workdir, kit=KIT, frequency=1e6):
     """Capacitance of the shift resistor to the substrate, from an AC run of the chain alone."""
-    with open(kits.ROOT / "design" / "xquad_sizing.toml", "rb") as handle:
-        shift = tomllib.load(handle)["resistor"]["shift"]
+    shift = kits.read_toml(RECORD, ModelError)["resistor"]["shift"]
     libraries = [(file, section) for file, section in corner.libraries() if file == "cornerRES.lib"]
     context = dict(device=shift["device"], segments=shift["segments"], w=shift["w_um"] * 1e-6,
                    l=shift["l_um"] * 1e-6, corner=corner.name, temp=corner.temp, libraries=libraries,
@@ -165,9 +164,8 @@ def shift_capacitance(corner, *, workdir, kit=KIT, frequency=1e6):
 
 # CELL
 
-def read_sizes(path=kits.ROOT / "design" / "xquad_sizing.toml"):
-    with open(path, "rb") as handle:
-        record = tomllib.load(handle)
+def read_sizes(path=RECORD):
+    record = kits.read_toml(path, ModelError)
     sizes = {}
     for group, size in record["device"].items():
         sizes[group] = (size["w_um"] * 1e-6, size["l_um"] * 1e-6, size["ng"])
@@ -289,5 +287,5 @@ def report(prediction):
         f"  capacitance on each input {p.c_in * 1e15:.1f} fF (shift resistor {p.c_shift * 1e15:.1f} fF) and "
         f"{p.wiring_in * 1e15:.1f} fF of wiring, on each output {p.c_out * 1e15:.1f} fF and "
         f"{p.wiring_out * 1e15:.1f} fF of wiring",
-    ] + ([f"  near or past the edge of saturation, so Ro and the phase are rough: "
+    ] + (["  near or past the edge of saturation, so Ro and the phase are rough: "
           + ", ".join(f"{name} {margin * 1e3:+.0f} mV" for name, margin in p.edges.items())] if p.edges else []))

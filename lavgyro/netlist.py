@@ -1,11 +1,10 @@
 import math
-import tomllib
 from decimal import Decimal
 from pathlib import Path
 
 import jinja2
 
-from .kit import ROOT
+from .kit import ROOT, read_toml, shown
 from .spice import render
 
 RECORD = ROOT / "design" / "xquad_sizing.toml"
@@ -23,15 +22,6 @@ RESISTOR_DEVICES = ("rhigh", "rppd")
 
 class NetlistError(ValueError):
     pass
-
-
-def _shown(path):
-    # paths inside the checkout print relative, so the first line does not depend on where it sits
-    path = Path(path).resolve()
-    try:
-        return path.relative_to(ROOT).as_posix()
-    except ValueError:
-        return str(path)
 
 
 def _micron(value):
@@ -121,14 +111,8 @@ def _groups(record, kind, names, keys, where):
 
 def read_sizing(path=RECORD):
     """Sizing record of the cell, checked and with every size as SPICE text."""
-    where = _shown(path)
-    try:
-        with open(path, "rb") as handle:
-            record = tomllib.load(handle)
-    except FileNotFoundError:
-        raise NetlistError(f"{where}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise NetlistError(f"{where}: not valid TOML: {error}") from None
+    where = shown(path)
+    record = read_toml(path, NetlistError)
 
     unknown = sorted(set(record) - {"cell", "device", "resistor"})
     if unknown:
@@ -143,10 +127,10 @@ def read_sizing(path=RECORD):
 
 # NETLIST
 
-def cell_netlist(path=RECORD, shown=None):
+def cell_netlist(path=RECORD, label=None):
     sizing = read_sizing(path)
     try:
-        return render(TEMPLATE, source=shown or _shown(path), **sizing)
+        return render(TEMPLATE, source=label or shown(path), **sizing)
     except jinja2.UndefinedError as error:
         raise NetlistError(f"{TEMPLATE}: {error}") from None
 
@@ -156,10 +140,10 @@ def write_cell(root=ROOT, path=RECORD):
 
     A record under root is named relative to root, so a copy built elsewhere reads like the committed one."""
     try:
-        shown = Path(path).resolve().relative_to(Path(root).resolve()).as_posix()
+        label = Path(path).resolve().relative_to(Path(root).resolve()).as_posix()
     except ValueError:
-        shown = None
-    text = cell_netlist(path, shown)
+        label = None
+    text = cell_netlist(path, label)
     target = Path(root) / OUTPUT
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)

@@ -1,11 +1,10 @@
 import math
-import tomllib
 from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
 from . import network as nodal
-from .kit import ROOT
+from .kit import ROOT, read_toml
 
 LIMITS = ROOT / "signoff" / "lpf5.limits.toml"
 SEARCH_STEPS = 40  # bisection steps of a search, about 1e-12 of its span
@@ -19,8 +18,6 @@ class PrewarpError(ValueError):
 class Rows:
     ripple_max: float  # dB up to fc/2
     stopband_min: float  # dB at 2 fc
-    fc_min: float  # Hz
-    fc_max: float
 
 
 @dataclass(frozen=True)
@@ -40,14 +37,11 @@ class Prewarp:
 
 
 def rows(path=LIMITS):
-    """The filter's pass-band, stop-band and corner rows, as the specification writes them."""
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
+    """The filter's pass-band and stop-band rows, as the specification writes them."""
+    table = read_toml(path, PrewarpError)
     found = {row["name"]: row for row in table.get("spec", [])}
     try:
-        fc = found["fc"]
-        return Rows(ripple_max=float(found["passband"]["max"]), stopband_min=float(found["stopband"]["min"]),
-                    fc_min=float(fc["min"]) * 1e6, fc_max=float(fc["max"]) * 1e6)
+        return Rows(ripple_max=float(found["passband"]["max"]), stopband_min=float(found["stopband"]["min"]))
     except KeyError as missing:
         raise PrewarpError(f"{path}: no {missing.args[0]} in the filter's rows") from None
 
@@ -85,6 +79,7 @@ def solve(network, cell, fc, limits=None):
             return 1.0
 
     low, high = 0.2, 5.0
+    placed(network, cell, high)  # says which node the cells' own capacitance fills
     if above(low) < 0 or above(high) > 0:
         raise PrewarpError("no capacitor scale between 0.2 and 5 puts the corner at fc")
     scale = brentq(above, low, high, xtol=1e-12, rtol=1e-12, maxiter=200)

@@ -1,9 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import ROOT
+from .kit import ROOT, read_toml, shown
 
 DEFAULT = ROOT / "specs" / "lpf5.toml"
 FAMILIES = ("butterworth",)
@@ -30,14 +29,6 @@ class FilterSpec:
     path: Path
 
 
-def _shown(path):
-    path = Path(path).resolve()
-    try:
-        return path.relative_to(ROOT).as_posix()
-    except ValueError:
-        return str(path)
-
-
 def _positive(table, key, where, group="filter"):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -58,16 +49,8 @@ def _text(table, key, choices, where):
 
 def load(path=DEFAULT):
     """Filter specification, every key checked before anything is computed."""
-    where = _shown(path)
-    try:
-        with open(path, "rb") as handle:
-            document = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SpecError(f"{where}: no such file") from None
-    except IsADirectoryError:
-        raise SpecError(f"{where}: is a folder, not a specification") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{where}: not valid TOML: {error}") from None
+    where = shown(path)
+    document = read_toml(path, SpecError)
 
     unknown = sorted(set(document) - {"filter", "paper"})
     if unknown:

@@ -3,7 +3,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import devices
+from . import devices, netlist
 from . import kit as kits
 from .kit import KIT, KitError
 
@@ -21,14 +21,13 @@ VB_TT = 0.133  # V at tt; the slack of the range is spent at slow_hot, where the
 VCM = 0.74  # V, common mode of every node
 V3 = 0.18  # V, overdrive the tail law holds on M3 and M4
 V3_MIN = 0.10  # V, least M3 overdrive at the top of the range
-FLOOR = 0.0  # A of tail current beyond the law
 VOV0 = 0.225  # V, delta-VGS of the tail reference loop
 REPLICA_RATIO = 16  # width ratio of the two reference devices
 SIGNAL_PEAK = 0.1  # V, differential peak of the 200 mVpp test signal
 
 # SHIFT RESISTOR
-# rppd holds RB within 10 % from -40 C to 125 C, where rhigh falls by 40 % when hot and draws that much
-# more IB through the PMOS loads at the corners that have the least headroom.
+# rppd holds RB within about 12 % over the seven corners, where rhigh falls by 40 % when hot and draws
+# that much more IB through the PMOS loads at the corners that have the least headroom.
 SHIFT_DEVICE = "rppd"
 SHIFT_SEGMENTS = 4  # straight pieces in series, to avoid bent resistors
 RB_MAX = 50e3  # ohm at tt
@@ -42,9 +41,6 @@ C_GATE_WIRING = 5e-15  # F on each shifted node besides the M3 gate, wiring and 
 DQ = 0.17  # V, quad drains below the common mode
 DP = 0.17  # V, PMOS load drain-source voltage
 DS = 0.22  # V, tuning sink drain-source voltage
-
-# FIT WINDOW, the NMOS sweep the CLI's fit also uses
-FIT = dict(w=0.5e-6, l=2e-6, vsb=0.15, vds=0.5, id_min=1e-6, id_max=8e-6)
 
 BOLTZMANN_Q = 8.617333e-5  # V/K
 
@@ -124,16 +120,16 @@ def input_range(iss, k, vb):
     return math.sqrt(inside) - vb / 2
 
 
-def tail_current(k, vb, gm=G0, v3=V3, floor=FLOOR):
-    """Tail of the constant-overdrive law, 2K v3^2 + 4 gm v3 + 2 gm VB plus the floor."""
-    return 2 * k * v3**2 + 4 * gm * v3 + 2 * gm * vb + floor
+def tail_current(k, vb, gm=G0, v3=V3):
+    """Tail of the constant-overdrive law, 2K v3^2 + 4 gm v3 + 2 gm VB."""
+    return 2 * k * v3**2 + 4 * gm * v3 + 2 * gm * vb
 
 
-def law_coefficients(gm=G0, v3=V3, floor=FLOOR, vov0=VOV0, ratio=REPLICA_RATIO):
+def law_coefficients(gm=G0, v3=V3, vov0=VOV0, ratio=REPLICA_RATIO):
     """Bench coefficients of the tail law: reference multiple, constant in uA, VB slope in uA/V."""
     # the delta-VGS loop carries (K/2)(vov0/(1 - 1/sqrt(ratio)))^2, so nk scales it to 2K v3^2
     reference = (vov0 / (1 - 1 / math.sqrt(ratio))) ** 2
-    return 4 * v3**2 / reference, (4 * gm * v3 + floor) * 1e6, 2 * gm * 1e6
+    return 4 * v3**2 / reference, 4 * gm * v3 * 1e6, 2 * gm * 1e6
 
 
 def phase_lead(rb, cg, vb, v3=V3, fc=FC):
@@ -166,9 +162,8 @@ def size(nmos_fits, shift_r, corners, gm=G0, fc=FC):
     (length, resistance) pairs of one SHIFT_DEVICE segment at SHIFT_W.
     """
     corners = {corner.name: corner for corner in corners}
-    for needed in ("tt",):
-        if needed not in corners:
-            raise KitError(f"no corner named {needed!r} to size at")
+    if "tt" not in corners:
+        raise KitError("no corner named 'tt' to size at")
     for name in corners:
         if name not in nmos_fits:
             raise KitError(f"no NMOS fit at corner {name}")
@@ -240,8 +235,7 @@ def _um(value):
 def sizing_record(sizing):
     groups = {"quad": (sizing.quad_w, QUAD_L, QUAD_NG), **FIXED}
     lines = [f"# {GENERATED}", "[cell]", 'name = "xquad"',
-             "ports = [" + ", ".join(f'"{port}"' for port in
-                                     "inp inn outp outn vcmfb vtail vcasn vcasp vtune vcast vdd vss".split()) + "]"]
+             "ports = [" + ", ".join(f'"{port}"' for port in netlist.PORTS) + "]"]
     for group, (w, l, ng) in groups.items():
         lines += ["", f"[device.{group}]", f"w_um = {float(_um(w))!r}", f"l_um = {float(_um(l))!r}", f"ng = {ng}"]
     lines += ["", "[resistor.shift]", f'device = "{SHIFT_DEVICE}"', f"w_um = {float(_um(SHIFT_W))!r}",
@@ -310,8 +304,9 @@ SHIFT_L_PROBES = (20e-6, 30e-6)  # m, two segment lengths whose line gives RB at
 
 def fit_inputs(corners, workdir, kit=KIT, jobs=2):
     kits.kit_root(kit)
-    fit = dict(FIT)
-    nmos = devices.fit_corners("sg13_lv_nmos", corners=corners, workdir=f"{workdir}/nmos", jobs=jobs, kit=kit, **fit)
+    id_min, id_max = devices.WINDOW
+    nmos = devices.fit_corners("sg13_lv_nmos", corners=corners, workdir=f"{workdir}/nmos", jobs=jobs, kit=kit,
+                               id_min=id_min, id_max=id_max, **devices.SQUARE_LAW["sg13_lv_nmos"])
     probes = {}
     for length in SHIFT_L_PROBES:
         probes[length] = devices.resistances(SHIFT_DEVICE, SHIFT_W, length, corners,

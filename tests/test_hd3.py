@@ -1,7 +1,6 @@
 import importlib.util
 import math
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -89,7 +88,6 @@ def test_script_prints_the_figure(tmp_path):
 # SECOND SIMULATION
 
 @pytest.mark.ngspice
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
 def test_known_cubic(tmp_path):
     # ngspice's ^ goes wrong on a negative base, so the cube is written out
     # i = g(v + c v^3) driven at amplitude A has H3/H1 = (c A^2/4) / (1 + 3 c A^2/4)

@@ -14,8 +14,6 @@ import rows  # noqa: E402
 import schematic  # noqa: E402
 import xquad  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-needs_kit = pytest.mark.skipif(not KIT.is_dir(), reason="the IHP SG13G2 kit is required")
 LABEL_LAYERS = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
 PROBED = {"shp", "shn", "tail"}
 
@@ -79,7 +77,6 @@ def netlist(tmp_path):
 
 # GENERATOR
 
-@needs_kit
 def test_every_port_and_probe_is_labelled_on_metal(netlist, tmp_path):
     result = run(netlist, tmp_path / "gds" / "xquad.gds")
     assert result.returncode == 0, result.stderr
@@ -88,7 +85,6 @@ def test_every_port_and_probe_is_labelled_on_metal(netlist, tmp_path):
     assert all(found.values()), [name for name, on_metal in found.items() if not on_metal]
 
 
-@needs_kit
 def test_committed_schematic_lays_out(tmp_path):
     result = run(ROOT / "cells" / "xquad.spice", tmp_path / "xquad.gds")
     assert result.returncode == 0, result.stderr
@@ -128,7 +124,6 @@ def test_other_kit_is_refused(netlist, tmp_path):
 
 # FLOORPLAN
 
-@needs_kit
 def test_quad_and_loads_share_their_centroids(netlist, monkeypatch):
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     plan, roles = xquad.floorplan(schematic.read(netlist, "xquad"))
@@ -150,7 +145,6 @@ def test_quad_and_loads_share_their_centroids(netlist, monkeypatch):
     assert all(abs(x) < 5 for x in centroids(("loads_low", "loads_high")).values())
 
 
-@needs_kit
 def test_quad_drains_have_equal_diffusion(netlist, monkeypatch):
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     plan, roles = xquad.floorplan(schematic.read(netlist, "xquad"))

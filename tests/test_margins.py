@@ -1,4 +1,3 @@
-import shutil
 
 import pytest
 
@@ -87,7 +86,6 @@ def test_table_names_its_generator():
 # SECOND MEASUREMENT
 
 @pytest.mark.ngspice
-@pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is required")
 def test_probes_agree_with_node_voltages_and_currents():
     # M1's VDS against the bench's own da_v - tail_v, and the tail current against the four quad devices
     result = margins.run(["tt"])["tt"]

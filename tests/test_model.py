@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 
 import numpy as np
@@ -130,8 +129,6 @@ def test_phase_signs():
 
 @pytest.fixture(scope="module")
 def bench():
-    if shutil.which("signoff") is None:
-        pytest.skip("signoff is required")
     result = subprocess.run(["signoff", "sim", "signoff/xquad.toml", "cell", "--schematic", "--corner", "tt"],
                             cwd=ROOT, capture_output=True, text=True)
     line = next(line for line in result.stdout.splitlines() if line.startswith("cell tt:"))

@@ -14,12 +14,12 @@ _, PAPER_LADDER, _, _ = filter.network(PAPER)
 
 def test_rows_come_from_the_specification():
     rows = prewarp.rows()
-    assert (rows.ripple_max, rows.stopband_min, rows.fc_min, rows.fc_max) == (0.3, 27.0, 0.98e6, 1.02e6)
+    assert (rows.ripple_max, rows.stopband_min) == (0.3, 27.0)
 
 
 def test_missing_row_fails(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text('[[spec]]\nname = "fc"\nmin = 0.98\nmax = 1.02\n')
+    path.write_text('[[spec]]\nname = "stopband"\nmin = 27\n')
     with pytest.raises(prewarp.PrewarpError, match="no passband"):
         prewarp.rows(path)
 

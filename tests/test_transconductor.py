@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -187,7 +186,6 @@ def test_design_rebuilds_the_committed_files(tmp_path):
 # SECOND SIMULATION
 
 @pytest.mark.ngspice
-@pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is required")
 def test_prediction_against_the_cell_bench(tmp_path):
     # the tool's VB and unit capacitor at tt against the tuned cell bench on the schematic
     tt = [corner for corner in CORNERS if corner.name == "tt"]

@@ -28,7 +28,7 @@ netlists: env
 	$(PY) -m lavgyro design --out $(BUILD)
 
 layout: env netlists
-	$(PY) layout/xquad.py --netlist cells/xquad.spice --out $(BUILD)/gds/xquad.gds
+	$(PY) -m layout.xquad --netlist cells/xquad.spice --out $(BUILD)/gds/xquad.gds
 
 unit: env
 	$(PY) -m pytest -q tests

@@ -124,6 +124,7 @@ while k < 30
 end
 if k >= 30
   echo error: tuning found no IB up to 12.2 uA that reaches 1.00 MHz
+  * The undefined vector is read on purpose, because signoff voids a run on any ngspice error, so no figure at a wrong IB counts.
   let ib_not_reached = tuning_target_not_reached
 end
 let k = 0

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect, Text
 
-import sg13g2 as tech
-from sg13g2 import PITCH, TEMPLATES, Box, LayoutError
+from . import sg13g2 as tech
+from .sg13g2 import PITCH, TEMPLATES, Box, LayoutError
 
 # GEOMETRY (nm)
 HEAD_CONT = (tech.GATE_EXTENSION + tech.CONT_POLY_ENCLOSURE, tech.GATE_EXTENSION + tech.CONT_POLY_ENCLOSURE + tech.CONT)
@@ -24,7 +24,7 @@ RESISTOR_PITCH = 3 * PITCH  # implant and EXTBlock of stacked poly resistors mus
 RESISTOR_GAP = 600
 WELL_MARGIN = 300
 SUPPLY_PAD = (250, 150)  # half sizes of the Metal2 pad in a rail's via stack, for the Metal2 minimum area
-SHORT_STRIP_PAD = (160, 150)  # half sizes; a dogbone strip with only a via pad is under the Metal1 minimum area
+SHORT_STRIP_PAD = (160, 150)  # half sizes, to lift a dogbone strip with only a via pad over the Metal1 minimum area
 SPACE = {"Metal1": 180, "Metal2": 210, "Metal3": 210}
 
 
@@ -168,7 +168,7 @@ class Row:
         self.body, self.overflow = self._assign_body()
 
     def _assign_body(self):
-        """Body lanes, lowest first for the nets on the shortest fingers; the rest leave by the source side."""
+        """Body lanes, lowest first for the nets on the shortest fingers. The rest leave by the source side."""
         tops = {}
         for strip in self.strips:
             tops[strip["net"]] = min(tops.get(strip["net"], strip["top"]), strip["top"])
@@ -209,7 +209,7 @@ class Row:
         return -FIRST_LANE if not self.flip else FIRST_LANE
 
     def draw(self, canvas, below, above):
-        """below and above: {net: lane y} of the channels under and over the row, in the cell's y."""
+        """below and above map each net to its lane y in the channels under and over the row, in the cell's y."""
         frame = self.frame
         gate_lanes, drain_lanes = (below, above) if self.flip else (above, below)
         for block, (x, y), found in self.places:
@@ -247,7 +247,7 @@ class Row:
                 canvas.lane(net, lane, frame.x(xc))
 
     def _tie(self, canvas, head):
-        """A dummy's gate joins its outer strip; both strips reach the tie net's body lane."""
+        """A dummy's gate joins its outer strip, and both strips reach the tie net's body lane."""
         frame, top = self.frame, head["top"]
         strips = [s for s in self.strips if s["block"] is head["block"]]
         outer = max(strips, key=lambda s: abs(s["x"] - self.width // 2))
@@ -283,7 +283,7 @@ class Resistor:
 
 class Resistors:
     """Lines of poly resistors laid on their side. The two ends of a net in joined, one above the other,
-    meet by a Metal1 strap across the lines between; every other end has a lane along its line."""
+    meet by a Metal1 strap across the lines between. Every other end has a lane along its line."""
 
     flip = False
 
@@ -403,7 +403,7 @@ def _ceil(value, step=PITCH, residue=0):
 class Floorplan:
     """Items stacked bottom to top, with a channel between each two.
 
-    Gates leave a row on one side; sources and drains take lanes laid over the channels of the
+    Gates leave a row on one side. Sources and drains take lanes laid over the channels of the
     row, or, where its fingers are too narrow, leave on the other side. A channel holds one
     lane a net, and a net with more than one lane climbs on a Metal3 riser in its own column.
     """
@@ -548,7 +548,7 @@ class Floorplan:
                     canvas.label(net, "Metal3", m * PITCH, (min(ns) + max(ns)) * PITCH // 2, replace=True)
 
     def _check(self, canvas):
-        """Shapes of different nets on one metal must keep their spacing; a failure here is a generator bug."""
+        """Shapes of different nets on one metal must keep their spacing. A failure here is a generator bug."""
         by_layer = {}
         for layer, box, net in canvas.shapes:
             by_layer.setdefault(layer, []).append((box, net))

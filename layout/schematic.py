@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from sg13g2 import MODELS, nm
+from .sg13g2 import MODELS, nm
 
 RESISTOR_TERMINALS = ("plus", "minus", "bulk")
 TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "rhigh": RESISTOR_TERMINALS, "rppd": RESISTOR_TERMINALS}

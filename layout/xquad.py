@@ -3,25 +3,22 @@ import sys
 import time
 from dataclasses import dataclass
 from itertools import cycle
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import sg13g2 as tech  # noqa: E402
-from rows import Block, Finger, Floorplan, Rail, Resistor, Resistors, Row, dummy  # noqa: E402
-from schematic import SchematicError, read  # noqa: E402
+from . import sg13g2 as tech
+from .rows import Block, Finger, Floorplan, Rail, Resistor, Resistors, Row, dummy
+from .schematic import SchematicError, read
 
 CELL = "xquad"
 PORTS = ("inp", "inn", "outp", "outn", "vcmfb", "vtail", "vcasn", "vcasp", "vtune", "vcast", "vdd", "vss")
 PTAP_DEPTH = 780
 NTAP_DEPTH = 1000  # nBuLay under an ntap1 must be 1 um wide (NBL.a)
-WELL_EDGE = 720  # ptap to ntap across the NWell edge: NW.f, and nBuLay to P+ Activ (NBL.f)
+WELL_EDGE = 720  # ptap to ntap across the NWell edge, set by NW.f and by nBuLay to P+ Activ (NBL.f)
 RESISTOR_SHIFT = 960
 
 
 @dataclass
 class Roles:
-    """The schematic's devices by what they do; pairs are (inp side, inn side)."""
+    """The schematic's devices by what they do. Pairs are (inp side, inn side)."""
 
     quad: list  # M1 to M4
     tail: object
@@ -132,7 +129,7 @@ def matched(*devices):
 
 def quad_rows(quad, tie):
     """The quad as ABBA over BAAB (M1 M2 M3 M4 over M2 M1 M4 M3). M1 and M2 share a centroid, and so
-    do M3 and M4, so that a linear gradient cancels from each output; the two rows end on opposite
+    do M3 and M4, so that a linear gradient cancels from each output. The two rows end on opposite
     drains, which keeps the diffusion of da and db equal. Both rows bring their drains to the channel
     between them, where a strip of one would meet a strip of the other net, so the rows are staggered
     by half a finger pitch."""
@@ -248,7 +245,7 @@ def generate(netlist, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"Draw the {CELL} layout from its schematic")
+    parser = argparse.ArgumentParser(prog=f"python -m layout.{CELL}", description=f"Draw the {CELL} layout from its schematic")
     parser.add_argument("--netlist", required=True, help="SPICE file with .subckt xquad")
     parser.add_argument("--out", required=True, help="GDS file to write")
     args = parser.parse_args(argv)

@@ -6,13 +6,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-GENERATOR = ROOT / "layout" / "xquad.py"
-sys.path.insert(0, str(ROOT / "layout"))
+from layout import rows, schematic, xquad
 
-import rows  # noqa: E402
-import schematic  # noqa: E402
-import xquad  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 LABEL_LAYERS = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
 PROBED = {"shp", "shn", "tail"}
@@ -48,8 +44,8 @@ PORTS = SCHEMATIC.splitlines()[1].split()[2:]
 
 def run(netlist, out, kit="ihp-sg13g2"):
     env = dict(os.environ, PDK=kit)
-    return subprocess.run([sys.executable, str(GENERATOR), "--netlist", str(netlist), "--out", str(out)],
-                          capture_output=True, text=True, env=env, timeout=120)
+    return subprocess.run([sys.executable, "-m", "layout.xquad", "--netlist", str(netlist), "--out", str(out)],
+                          capture_output=True, text=True, env=env, cwd=ROOT, timeout=120)
 
 
 def labels(gds):

@@ -138,43 +138,122 @@ def shape(network, cell, fc, capacitors=None, points=200):
 
 # SECOND SIMULATION
 
-def simulate(network, cell, *, workdir, per_decade=2000, span=(1e-2, 1e1)):
-    """AC of the same network with ideal VCCS in ngspice: frequencies and output magnitudes.
+MATCH = 1e-8  # relative, wrdata prints nine digits
+BAND_STEPS = 100  # fewest steps from DC to fc/2
 
-    The cell's zero, pole, input conductance and parasitics are left out, so only gm, ro and the
-    capacitors are held against the nodal analysis."""
-    from .spice import Deck, run_decks
+
+def _value(number):
+    # the comparison with the nodal analysis is held to a few ppm, so values keep 15 digits
+    return f"{number:.15g}"
+
+
+def network_deck(network, cell, fc, *, per_decade=2000, span=(1e-2, 1e1), points=200):
+    """ngspice deck of the same network with every term of the cell.
+
+    Each transconductor takes its control from a net at v(source)(1 + s/zero)/(1 + s/pole). The
+    sweep holds a log part for the corner, a linear band from DC to fc/2 and the point at 2 fc."""
+    from .spice import Deck
 
     check(network, cell)
-    outputs, _ = loads(network)
+    fc = _positive("fc", fc)
+    if isinstance(points, bool) or not isinstance(points, numbers.Integral) or points < 2:
+        raise NetworkError(f"points = {points!r} must be a whole number of 2 or more")
+    outputs, inputs = loads(network)
     reference = 1 / (2 * math.pi * min(network.capacitors.values()) / cell.gm)
     start, stop = reference * span[0], reference * span[1]
-    node_list = [dict(number=node, capacitance=network.capacitors[node],
-                      resistance=cell.ro / outputs[node] if math.isfinite(cell.ro) and outputs[node] else None)
-                 for node in range(1, network.nodes + 1)]
-    # SPICE's G drives its current from the first node through itself into the second
-    cells = [dict(node=item.node, source="in" if item.source == "in" else f"n{item.source}", gm=item.sign * cell.gm)
+
+    node_list = []
+    for node in range(1, network.nodes + 1):
+        shunt = network.capacitors[node] + outputs[node] * cell.c_out + inputs[node] * cell.c_in
+        node_list.append(dict(
+            number=node,
+            capacitance=_value(shunt),
+            output_resistance=_value(cell.ro / outputs[node]) if math.isfinite(cell.ro) and outputs[node] else None,
+            input_resistance=_value(1 / (inputs[node] * cell.g_in)) if inputs[node] and cell.g_in else None,
+        ))
+
+    controls = [dict(name=str(source), net="in" if source == "in" else f"n{source}",
+                     inductance=_value(1 / cell.zero) if math.isfinite(cell.zero) else None,
+                     capacitance=_value(1 / cell.pole) if math.isfinite(cell.pole) else None)
+                for source in dict.fromkeys(item.source for item in network.cells)]
+    cells = [dict(node=item.node, control=f"ctrl_{item.source}", gm=_value(item.sign * cell.gm))
              for item in network.cells]
-    rows = int(round(per_decade * math.log10(stop / start))) + 1
-    deck = Deck(name="gmc_network", template="gmc_network.sp.j2", columns=("frequency", "magnitude"), rows=rows,
-                context=dict(nodes=network.nodes, node_list=node_list, cells=cells, per_decade=per_decade,
-                             start=start, stop=stop))
+
+    rows = int(round(per_decade * math.log10(stop / start))) + 1 + points + 1
+    return Deck(name="gmc_network", template="gmc_network.sp.j2", columns=("frequency", "magnitude"), rows=rows,
+                context=dict(nodes=network.nodes, node_list=node_list, controls=controls, cells=cells,
+                             per_decade=per_decade, start=_value(start), stop=_value(stop), points=points,
+                             band=_value(fc / 2), far=_value(2 * fc)))
+
+
+def run_network_deck(deck, workdir):
+    """Frequencies from DC upwards and the output magnitudes of a network deck."""
+    from .spice import run_decks
+
     table = run_decks([deck], workdir, jobs=1)[0]
-    return table["frequency"], table["magnitude"]
+    order = np.argsort(table["frequency"], kind="stable")
+    return table["frequency"][order], table["magnitude"][order]
+
+
+def simulate(network, cell, fc, *, workdir, per_decade=2000, span=(1e-2, 1e1), points=200):
+    """AC of the same network in ngspice, with gm, ro, input conductance, parasitics, zero and pole."""
+    deck = network_deck(network, cell, fc, per_decade=per_decade, span=span, points=points)
+    return run_network_deck(deck, workdir)
+
+
+def _sweep(frequency, magnitude):
+    try:
+        frequency = np.asarray(frequency, dtype=float)
+        magnitude = np.asarray(magnitude, dtype=float)
+    except (TypeError, ValueError):
+        raise NetworkError("the simulated sweep is not a pair of number columns") from None
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 2:
+        raise NetworkError("the simulated sweep needs frequency and magnitude columns of equal length, "
+                           "two points or more")
+    if not (np.isfinite(frequency).all() and np.isfinite(magnitude).all()):
+        raise NetworkError("the simulated sweep holds values that are not finite")
+    if (magnitude <= 0).any():
+        raise NetworkError("the simulated magnitudes must be positive")
+    if frequency[0] < 0 or (np.diff(frequency) < 0).any():
+        raise NetworkError("the simulated frequencies must start at 0 Hz or above and rise")
+    return frequency, magnitude
 
 
 def simulated_corner(frequency, magnitude):
     """-3 dB frequency below the first point's level, by interpolation in dB against log f."""
-    frequency = np.asarray(frequency, dtype=float)
-    level = 20 * np.log10(np.asarray(magnitude, dtype=float) / magnitude[0])
-    below = np.flatnonzero(level < -10 * math.log10(2))
-    if below.size == 0 or below[0] == 0:
+    frequency, magnitude = _sweep(frequency, magnitude)
+    level = 20 * np.log10(magnitude / magnitude[0])
+    target = -10 * math.log10(2)
+    below = np.flatnonzero(level < target)
+    if below.size == 0 or below[0] == 0 or frequency[below[0] - 1] <= 0:
         raise NetworkError("the simulated response has no -3 dB corner inside its sweep")
     index = below[0]
-    target = -10 * math.log10(2)
     x0, x1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
     y0, y1 = level[index - 1], level[index]
     return 10 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0))
+
+
+def simulated_shape(frequency, magnitude, fc):
+    """Largest deviation from the DC level up to fc/2, and the attenuation at 2 fc, both in dB."""
+    frequency, magnitude = _sweep(frequency, magnitude)
+    fc = _positive("fc", fc)
+    if frequency[0] != 0:
+        raise NetworkError("the simulated sweep has no point at DC")
+    level = 20 * np.log10(magnitude / magnitude[0])
+
+    edge = fc / 2
+    band = frequency <= edge * (1 + MATCH)
+    if abs(frequency[band][-1] - edge) > MATCH * edge:
+        raise NetworkError(f"the simulated band does not reach fc/2 = {edge:.6g} Hz")
+    widest = float(np.diff(frequency[band]).max())
+    if widest > edge / BAND_STEPS:
+        raise NetworkError(f"the simulated band has a step of {widest:.6g} Hz, "
+                           f"more than fc/2 over {BAND_STEPS}")
+
+    far = np.flatnonzero(np.abs(frequency - 2 * fc) <= MATCH * 2 * fc)
+    if far.size == 0:
+        raise NetworkError(f"the simulated sweep has no point at 2 fc = {2 * fc:.6g} Hz")
+    return float(np.max(np.abs(level[band]))), float(-level[far[0]])
 
 
 # SYMBOLIC

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture hunted failures in ordinary operation, in limits and mode changes, and in the budgets. It found ten serious cases (R1 to R10) and six minor ones (M1 to M6). A second review of the plan added two cases about the load that the next cell puts on each node (S1 and S2). The architecture carries the fixes of the first review. This note keeps one row per finding with the test or run that covers it.
+The design review of the architecture hunted failures in ordinary operation, in limits and mode changes, and in the budgets. It found ten serious cases (R1 to R10) and six minor ones (M1 to M6). A second review of the plan added two cases about the load that the next cell puts on each node (S1 and S2). A review of the revised plan after the first cell added five more (T1 to T5). The architecture carries the fixes of every round. This note keeps one row per finding with the test or run that covers it.
 
 Work is split into parts, and a row whose cover belongs to a part that is not built yet names that part:
 
@@ -62,7 +62,7 @@ Findings
      - The plain cell's low gm·Ro and the phase lead of a large shift resistor break the filter's stop-band.
      - serious
      - Cascoded NMOS and PMOS outputs, RB of 50 kΩ or less, and a gain row of gm·Ro ≥ 50 (34 dB) at the tuned VB, derived from the ladder's nodal analysis. Network and pre-warping use the gm zero and the Ro of each corner.
-     - Built here: the cascoded outputs, RB within 50 kΩ and the xquad gain row over seven corners in ``signoff run signoff/xquad.toml``. The row is met at six corners and still open at fast_hot (``xquad:spec:gain`` in ``signoff/pending``, see the xquad notes). Built: ``tests/test_network.py`` holds the corner shift of the nodal analysis within 1 % of an ngspice AC of the same network at three values of gm·Ro, and ``lavgyro design`` pre-warps with the fitted Ro, gm zero and drain pole of every corner. Not built yet: the lpf5 pass-band and stop-band rows (lpf5).
+     - Built here: the cascoded outputs, RB within 50 kΩ and the xquad gain row over seven corners in ``signoff run signoff/xquad.toml``. The row is met at six corners and still open at fast_hot (``xquad:spec:gain`` in ``signoff/pending``, see the xquad notes). Built: ``tests/test_network.py`` holds the corner shift of the nodal analysis within 1 % of an ngspice AC of the same network at three values of gm·Ro, and the corner, ripple and attenuation of a cell with the lpf5 tt zero, pole, input conductance and parasitics within 10 ppm and 1e-4 dB, which the planted reversed phase fails. ``lavgyro design`` pre-warps with the fitted Ro, gm zero and drain pole of every corner. Not built yet: the lpf5 pass-band and stop-band rows (lpf5).
    * - R6
      - Pre-warping ran before the steps that produce Ro, parasitic capacitance and the gm zero.
      - serious
@@ -128,3 +128,28 @@ Findings
      - serious
      - The cell bench draws the tuned IB from each output, so each PMOS load carries half the tail current plus IB, as in the filter, and every row is measured in that state. The PMOS stack was resized for that load (wider and longer devices), and the shift resistor became rppd, whose flat temperature coefficient keeps IB from rising by 40 % at the hot corners.
      - Built here: every row of ``signoff run signoff/xquad.toml``.
+   * - T1
+     - A gate shift proportional to VB does not fit the planned VB range, because it is largest at slow_hot, where the tail sink has the least headroom.
+     - serious
+     - The tool sizes the shift, the quad, v3 and the tail sink together and states the range of the shifted cell.
+     - The xquad cell bench at slow_hot and fast_cold and the cell's VB margin row. Not built yet (xquad gate shift).
+   * - T2
+     - The CMFB loop cannot reach 45° of phase margin with the whole PMOS load on ``vcmfb``.
+     - serious
+     - About a tenth of each load on ``vcmfb``, the rest on ``vload``, with the fraction and the amplifier's gain set by a hand calculation of all three poles at the seven corners.
+     - The filter bench's common-mode step and one AC loop-gain run of the schematic. Not built yet (lpf5).
+   * - T3
+     - The cells' own capacitance fills much of node 1, so too little of its capacitor is MIM to follow the capacitor corner.
+     - serious
+     - The tool refuses a node whose cells take more than two thirds of its capacitor, with one line that names the node. ``lavgyro design`` prints the fill of every node.
+     - Built: ``test_fill_just_inside_two_thirds_is_placed`` and ``test_fill_just_past_two_thirds_is_refused`` in ``tests/test_prewarp.py`` (66.6 % placed, 66.75 % refused), and the order and fc cases of ``test_outside_the_window_fails_in_one_line_and_writes_nothing`` with ``test_order_just_inside_the_fill_limit_is_sized`` in ``tests/test_cli.py`` (order 8 sized, order 9 refused). For lpf5 the cells take 33.6 % of node 1 after pre-warping (see the engine notes). The estimate is replaced by the extracted node capacitance once lpf5 is drawn (lpf5).
+   * - T4
+     - The CI budget was counted in minutes, not bench runs.
+     - serious
+     - The budget is stated in runs, and one extracted lpf5 sample at slow_hot is timed before the Monte Carlo is configured.
+     - The timing in the filter's notes and the CI time of every landing. Not built yet (lpf5).
+   * - T5
+     - The spread of the gm phase over the corners eats the ripple margin, because the capacitors cannot follow it.
+     - serious
+     - Pre-warping takes the cell model of every corner and chooses the set that maximises the least margin of the pass-band and stop-band rows, each corner tuned to fc. It prints the least margins and their corners. The rise above DC up to fc is held to the pass-band row as well, so the search cannot hide a peak above fc/2.
+     - Built: ``tests/test_prewarp.py`` holds two corners of unequal phase in both orders (``test_corner_order_changes_nothing``, ``test_least_margin_is_named_at_its_corner``, ``test_peak_is_held_to_the_passband_row_and_named_at_its_corner``), each row just past and just inside its limit, and the result against pre-warping at tt alone. For lpf5 the least margins rise from 0.098 to 0.212 dB of ripple and from 2.90 to 4.24 dB of stop-band (``lavgyro design``, see the engine notes). Not built yet: the lpf5 pass-band and stop-band rows on the filter bench (lpf5).

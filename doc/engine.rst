@@ -1,13 +1,13 @@
 The equation engine
 ===================
 
-``lavgyro design [SPEC]`` turns a filter specification into a gm-C network and sizes its cell. The steps run in this order: prototype, scaling, gyrator substitution, device fit, transconductor sizing and model, network analysis, pre-warping and netlist.
+``lavgyro design [SPEC]`` turns a filter specification into a gm-C network and sizes its cell. The steps run in this order: prototype, scaling, gyrator substitution, device fit, transconductor sizing and model, network analysis, pre-warping and netlist. Each step hands its result to the next in memory, so the sizing made in a run is the one its model, network and pre-warping use, and no step reads a file of the checkout that the user did not name. The files are written at the end of the run into a temporary folder and moved into place together, so a failed run changes no file. ``specs/lpf5.toml`` writes the committed ``design/`` and ``cells/``, and any other specification writes ``build/NAME/`` unless ``--out`` names a folder.
 
 - The prototype gives the g-values of the doubly terminated Butterworth ladder with equal terminations and its denominator, exactly through sympy.
 - Scaling uses Sz = 1/gm and Sf = 2π·fc. Resistances scale as R·Sz, inductances as L·Sz/Sf and capacitances as C/(Sz·Sf). The gyrator filter paper prints R' = R·Sf in section IV, equation 14, which would give a resistance in 1/s.
 - The gyrator step turns every shunt capacitor into a node capacitor and every series inductor into a node capacitor of L'·gm², with gm from the specification. A fifth-order ladder gives eleven cells on five nodes.
 - The network step solves the nodes with each cell's output resistance, input conductance, node capacitance, the zero of its shift resistor and the pole at its quad drains. A differential cell enters the network with twice its per-output resistance and half its per-net capacitance and conductance.
-- Pre-warping scales every ideal capacitor by one factor, less the cells' own capacitance on the node, so that the −3 dB corner lands on fc, and reports what remains of the pass-band and stop-band rows.
+- Pre-warping chooses the node capacitors, less the cells' own capacitance on each node, from the cell model of every corner. It is described below.
 
 Element tables
 --------------
@@ -54,10 +54,84 @@ With an ideal cell of 28 MΩ output resistance, the unwarped corner falls to 195
 
 ``lavgyro design`` gives for lpf5 (4 µA/V, 1.00 MHz) C1 = C5 = 0.3935 pF, C2 = C4 = 1.0301 pF and C3 = 1.2732 pF, 4.12 pF in all.
 
+The window of the sizing
+------------------------
+
+Before the cell is sized, ``lavgyro design`` checks gm and fc against the window that the sizing's own equations reach, from the device fit of the run. VB at every corner follows from VB at tt (0.133 V) and the fits alone, so the ends of the window are set as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - End
+     - Limit
+     - lpf5 (4 µA/V, 1.00 MHz)
+   * - least gm
+     - the quad needs two fingers of at least the kit's 0.15 µm
+     - 2.95 µA/V
+   * - greatest gm
+     - the tail sink's square-law VDSAT must fit the headroom VCM − VT − v3 − VB at every corner, because only the quad and the shift resistor scale with gm
+     - 5.76 µA/V, set at slow_hot (91 mV)
+   * - greatest fc
+     - the gm zero's phase at fc stays within 15 mrad at the corner of highest K, where VB is least
+     - 2.02 MHz, set at fast_cold
+   * - least fc
+     - the unit capacitor g0/(2π·fc) fits in one cap_cmim of at most 5,625 µm² (rule MIM.g)
+     - 75.2 kHz
+
+The gm window is given at the specification's fc and the fc window at its gm. After the model, the cells' capacitance is compared with every ideal node capacitor. A node whose cells would take more than two thirds of it is refused, with the largest order and the highest fc that fit. For lpf5 the cells take 41 % of node 1 before pre-warping, so orders up to 8 fit at 1.00 MHz, and a fifth order fits up to 1.61 MHz. Each refusal is one line that names the window and the limit that sets its nearer end. The cases in ``tests/cases/`` hold each limit, and ``tests/test_cli.py`` runs them.
+
 Pre-warping lpf5
 ----------------
 
-The capacitor set is pre-warped at tt with the cell that ``lavgyro model`` predicts there, and then checked at every corner with that corner's cell and the gm that the tuning sets for the corner's unit capacitor. The figures below come from ``lavgyro design``. The pass-band ripple runs to fc/2 and the attenuation is taken at 2 fc, both after the corner is tuned to fc.
+The cell's gm phase at fc spreads over the corners (−34 to −10 mrad for lpf5), and the capacitors cannot follow it, because only VB is tuned at each corner. Pre-warping therefore takes the cell model of every corner. Each corner's MIM capacitors are the tt set times its cap_cmim factor, and its gm is tuned until the −3 dB corner sits at fc, as the filter's tuning does. The set has one multiplier on each symmetric pair of nodes (nodes 1 and 5, 2 and 4, and 3), and one overall scale that puts the untuned corner at tt on fc. The multipliers are chosen to maximise the least margin over the corners, each margin taken in units of the reserve that the prediction must keep:
+
+- the pass-band row (ripple up to fc/2), against a reserve of 0.05 dB,
+- the stop-band row (attenuation at 2 fc), against 1 dB,
+- the rise of the response above DC anywhere up to fc, held to the pass-band row with the same reserve.
+
+The last term is our own. The pass-band row ends at fc/2, and without it the search moved a peak of 0.58 dB to 774 kHz, just outside the row's band, at slow_hot. The search is a grid of five points on each multiplier within ±50 %, then Nelder–Mead from the best point, both limited by counts of evaluations. The uniform set of pre-warping at tt alone is one of the candidates, so the result is never worse. A node whose cells take more than two thirds of its pre-warped capacitor, a corner whose tuning cannot reach fc, or a set that leaves the untuned corner at tt outside the fc row's ±2 % is an error.
+
+The figures below come from ``lavgyro design`` on this commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Ideal (fF)
+     - Factor
+     - Cells (fF)
+     - Placed MIM (fF)
+     - Fill by the cells
+   * - 1
+     - 393.5
+     - 1.2288
+     - 162.7
+     - 320.8
+     - 33.6 %
+   * - 2
+     - 1030.1
+     - 0.9132
+     - 125.9
+     - 814.8
+     - 13.4 %
+   * - 3
+     - 1273.2
+     - 1.2416
+     - 125.9
+     - 1455.0
+     - 8.0 %
+   * - 4
+     - 1030.1
+     - 0.9132
+     - 125.9
+     - 814.8
+     - 13.4 %
+   * - 5
+     - 393.5
+     - 1.2288
+     - 125.9
+     - 357.6
+     - 26.0 %
 
 .. list-table::
    :header-rows: 1
@@ -69,56 +143,69 @@ The capacitor set is pre-warped at tt with the cell that ``lavgyro model`` predi
      - Corner, pre-warped (MHz)
      - Ripple (dB)
      - At 2 fc (dB)
+     - Peak (dB)
    * - tt
      - 123.4
      - −20.7
      - 0.9410
      - 1.0000
-     - 0.131
-     - 30.60
+     - 0.022
+     - 32.04
+     - 0.000
    * - slow_hot
      - 48.9
      - −34.2
      - 0.9592
-     - 1.0214
-     - 0.202
-     - 30.22
+     - 1.0226
+     - 0.069
+     - 31.71
+     - 0.088
    * - slow_cold
      - 114.3
      - −11.5
      - 0.9353
-     - 0.9911
-     - 0.060
-     - 29.90
+     - 0.9898
+     - 0.084
+     - 31.24
+     - 0.000
    * - fast_cold
      - 100.2
      - −9.7
      - 0.9157
-     - 0.9718
-     - 0.046
-     - 30.54
+     - 0.9692
+     - 0.087
+     - 31.81
+     - 0.000
    * - fast_hot
      - 31.4
      - −33.6
      - 0.9340
-     - 0.9960
-     - 0.179
-     - 30.67
+     - 0.9946
+     - 0.066
+     - 32.03
+     - 0.085
    * - sf_cold
      - 101.6
      - −11.0
      - 0.9259
-     - 0.9820
-     - 0.054
-     - 30.20
+     - 0.9801
+     - 0.084
+     - 31.52
+     - 0.000
    * - fs_cold
      - 94.0
      - −10.4
      - 0.9246
-     - 0.9805
-     - 0.050
-     - 30.18
+     - 0.9784
+     - 0.088
+     - 31.48
+     - 0.000
 
-The pre-warped capacitors are C1 = 242.2 fF, C2 = C4 = 934.2 fF, C3 = 1184.5 fF and C5 = 279.0 fF (``design/lpf5_capacitors.spice``). The cells' own capacitance counts the devices from ``lavgyro model`` and the wiring of the drawn ``xquad`` (18.4 fF on each input, 16.7 fF on each output, from its extraction). The phase lag of the cell peaks the response slightly and makes up for the loss, so every corner meets the pass-band (0.3 dB) and stop-band (27 dB) rows in this model. The device capacitance of the model lies 15 to 25 % below the cell bench (see the xquad notes), so the extracted node capacitance of the filter must replace the estimate before lpf5 is drawn.
+The least margins are 0.212 dB of ripple at fs_cold, 4.24 dB of stop-band at slow_cold and 0.212 dB of peak at slow_hot, so both reserves are kept. Pre-warping at tt alone, as the previous engine did, gave 0.098 dB of ripple margin at slow_hot, 2.90 dB of stop-band margin at slow_cold and a peak of 0.30 dB at slow_hot, with the same cell models. The placed set is no longer in Butterworth ratios. Nodes 1, 3 and 5 rise by about 23 % and nodes 2 and 4 fall by 9 %, which flattens the droop of the lossy integrators and the peaking of their phase lag together. The cells' own capacitance counts the devices from ``lavgyro model`` and the wiring of the drawn ``xquad``. The device capacitance of the model lies 15 to 25 % below the cell bench (see the xquad notes), so the extracted node capacitance of the filter must replace the estimate before lpf5 is drawn.
 
-With an ideal cell and no parasitics, pre-warping meets both rows down to a gm·ro of about 22 in the network's terms (``prewarp.least_gain``), which is 11 for the gm·Ro of one differential output.
+With an ideal cell and no parasitics, pre-warping at one corner meets both rows down to a gm·ro of about 22 in the network's terms (``prewarp.least_gain``), which is 11 for the gm·Ro of one differential output.
+
+Second simulation of the network
+--------------------------------
+
+``network.simulate`` runs ngspice AC on the same network with every term of the cell model. Each node carries its capacitor and the cells' capacitance, a resistor for the output resistance of its cell outputs and one for the input conductance of its cell inputs. Every transconductor takes its control from a small stage whose voltage is the source node's times (1 + s/ωz)/(1 + s/ωp), made of a 1 A/V source into 1 Ω and an inductor of 1/ωz, then a second source into 1 Ω and a capacitor of 1/ωp. ``tests/test_network.py`` holds the tool's corner, ripple and attenuation against it with a cell of the lpf5 tt point (8.0 mrad of lead, 28.7 mrad of lag and 9.55 nS per input in the network's terms): 943,336.60 Hz against 943,335.86 Hz (0.8 ppm), with ripple and attenuation equal to 1e-8 dB. The test allows 10 ppm and 1e-4 dB. With the sign of the phase reversed by the planted patch ``tests/faults/reverse_phase.patch``, the tool's corner moves by 7 %, and the comparison fails. All input conductance counted on node 1 moves the simulated corner by 301 ppm.

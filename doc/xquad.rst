@@ -3,7 +3,7 @@ xquad: offset-biased cross-quad transconductor
 
 ``xquad`` is the unit cell of the filter and of the tuning master. Four sg13_lv_nmos devices M1 to M4 share the source net ``tail``. M1 and M2 take the inputs, and M3 and M4 take copies of the inputs shifted down by VB, so that the drains of M1 and M4 (``outn``) and of M2 and M3 (``outp``) carry a differential current of K·VB times the input. The transconductance of each output is gm = (K/2)·VB (gyrator filter paper, section II, equations 5 and 6). VB is IB·RB, made by a poly resistor from each input to its shifted node and a cascoded NMOS sink carrying the tuning current IB. Both outputs are cascoded with NMOS devices on the quad drains and cascoded PMOS loads, whose gate line ``vcmfb`` comes from the node's common-mode loop.
 
-Every size comes from ``lavgyro design``, which fits the kit's NMOS and the shift resistor at the seven sign-off corners and writes ``design/xquad_sizing.toml``. ``lavgyro netlist`` renders ``cells/xquad.spice`` from it, and ``layout/xquad.py`` draws the layout from that netlist.
+Every size comes from ``lavgyro design``, which fits the kit's NMOS and the shift resistor at the seven sign-off corners and writes ``design/xquad_sizing.toml``. The same run renders ``cells/xquad.spice`` from it, and ``python -m layout.xquad`` draws the layout from that netlist.
 
 Pins
 ----
@@ -93,7 +93,7 @@ The cell bench makes every bias line from replicas and ideal sources, which stan
 
   I_tail = 2K·v3² + 4·g0·v3 + 2·g0·VB
 
-with v3 = 0.18 V and g0 = 4 µA/V. In square law this holds the overdrive of M3 and M4 at v3 at every corner and VB. The K term comes from a ΔVGS loop on two quad replicas (1:16, 0.225 V), the VB term from a shift-resistor replica carrying IB. The plan's constant-overdrive tail holds only the K term, which starves M3 and M4 at slow_hot, where VB is largest. The filter's bias cell must therefore provide the VB term as well. The common mode is 0.74 V, and the cascode lines sit 0.17 V from the common mode (NMOS) and from the supply (PMOS).
+with v3 = 0.18 V and g0 = 4 µA/V. In square law this holds the overdrive of M3 and M4 at v3 at every corner and VB. The K term comes from a ΔVGS loop on two quad replicas (1:16, 0.225 V), the VB term from a shift-resistor replica carrying IB. A tail with the K term alone starves M3 and M4 at slow_hot, where VB is largest. The filter's bias cell must therefore provide the VB term as well. The common mode is 0.74 V, and the cascode lines sit 0.17 V from the common mode (NMOS) and from the supply (PMOS).
 
 The tool states the VB range as 0.038 V to 0.300 V. The bottom is where the phase lead of the gm zero reaches 15 mrad at the corner of highest K, and the top leaves the tail sink four thermal voltages at the corner of lowest K (slow_hot) with M3 at 0.10 V of overdrive.
 
@@ -316,7 +316,7 @@ Operating points
 Layout
 ------
 
-``make layout`` runs ``layout/xquad.py`` on ``cells/xquad.spice``. The quad is a common-centroid pair of rows (M1 M2 M3 M4 over M2 M1 M4 M3) with dummies, the NMOS and PMOS cascodes are mirrored pairs, the loads are interdigitated, and the shift resistors are interleaved segment by segment with dummy lines. Substrate and NWell taps tie every well inside the cell. The extraction of the run above holds 329 fF of wiring capacitance. The inputs and the shifted nets are not quite symmetric (summed wiring capacitance of ``inp`` 4.9 fF against ``inn`` 6.2 fF, ``shp`` 13.5 fF against ``shn`` 11.6 fF, and 0.64 fF from ``inn`` to ``shp`` against 0.03 fF from ``inp`` to ``shn``), because the vertical connectors of the quad's two halves are placed mirror-wise.
+``make layout`` runs ``python -m layout.xquad`` on ``cells/xquad.spice``. The quad is a common-centroid pair of rows (M1 M2 M3 M4 over M2 M1 M4 M3) with dummies, the NMOS and PMOS cascodes are mirrored pairs, the loads are interdigitated, and the shift resistors are interleaved segment by segment with dummy lines. Substrate and NWell taps tie every well inside the cell. The extraction of the run above holds 329 fF of wiring capacitance. The inputs and the shifted nets are not quite symmetric (summed wiring capacitance of ``inp`` 4.9 fF against ``inn`` 6.2 fF, ``shp`` 13.5 fF against ``shn`` 11.6 fF, and 0.64 fF from ``inn`` to ``shp`` against 0.03 fF from ``inp`` to ``shn``), because the vertical connectors of the quad's two halves are placed mirror-wise.
 
 Timing
 ------

@@ -3,7 +3,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import devices, filter, kit, margins, model, netlist, spec, transconductor
+from . import design, devices, files, filter, kit, margins, model, netlist, spec, transconductor
 from .kit import KitError
 from .spice import SpiceError
 
@@ -11,29 +11,33 @@ from .spice import SpiceError
 # COMMANDS
 
 def _netlist(arguments):
-    written = netlist.write_cell(arguments.out, netlist.RECORD)
-    print(f"wrote {written}")
+    record = Path(arguments.record)
+    label = (record.resolve().relative_to(kit.ROOT).as_posix() if record.resolve().is_relative_to(kit.ROOT)
+             else str(record))
+    out = files.output_folder(arguments.out)
+    for written in files.write_all(out, {netlist.OUTPUT: netlist.cell_netlist(record, label)}):
+        print(f"wrote {written}")
     return 0
 
 
 def _design(arguments):
     chosen = spec.load(arguments.spec)
+    out = None
+    if chosen.cell is not None:
+        out = files.output_folder(arguments.out if arguments.out is not None else design.default_output(chosen))
     print(filter.element_table(chosen))
     if chosen.ro is not None:
         print()
         print(filter.ideal_cell_lines(chosen))
     if chosen.cell == "xquad":
-        # devices and transconductor, then network and pre-warping from the fitted cell, then the netlist
+        found = design.run(chosen)
         print()
-        print(transconductor.design(out=arguments.out, gm=chosen.gm, fc=chosen.fc))
-        predictions = model.cells(gm=chosen.gm, fc=chosen.fc)
-        warp, rows = filter.corner_rows(chosen, predictions)
+        print(transconductor.report(found.sizing))
         print()
-        print(filter.corner_table(chosen, warp, rows))
-        target = Path(arguments.out) / "design" / f"{chosen.name}_capacitors.spice"
-        target.write_text(filter.capacitors_file(chosen, warp))
-        print(f"wrote {target}")
-        print(f"wrote {netlist.write_cell(arguments.out, Path(arguments.out) / 'design' / 'xquad_sizing.toml')}")
+        print(filter.corner_table(chosen, found.warp, found.rows))
+        print()
+        for written in design.write(found, out):
+            print(f"wrote {written}")
     return 0
 
 
@@ -44,8 +48,10 @@ def _fit(arguments):
 
     every = kit.corners()
     chosen = [kit.corner(name) for name in arguments.corner] if arguments.corner else every
+    files.output_folder(arguments.out)
     with tempfile.TemporaryDirectory(prefix="lavgyro-fit-") as workdir:
-        fits = fitreport.measure(chosen, devices.SQUARE_LAW, id_min=id_min, id_max=id_max, workdir=workdir)
+        fits = fitreport.measure(chosen, devices.SQUARE_LAW, id_min=id_min, id_max=id_max, workdir=workdir,
+                                 record=arguments.record)
 
     tables = []
     for device, sweep in devices.SQUARE_LAW.items():
@@ -63,17 +69,23 @@ def _fit(arguments):
 
 
 def _model(arguments):
-    print("\n\n".join(model.report(model.cell(name, vb=arguments.vb)) for name in arguments.corner))
+    sizing, predictions = design.model_predictions(arguments.corner, arguments.vb)
+    reports = []
+    for prediction in predictions.values():
+        note = model.outside_range(prediction, sizing)
+        reports.append(model.report(prediction) + (f"\n{note}" if note else ""))
+    print("\n\n".join(reports))
     return 0
 
 
 def _margins(arguments):
     for name in arguments.corner:
         kit.corner(name)
+    out = files.output_file(arguments.out) if arguments.out else None
     text = margins.table(margins.run(arguments.corner))
-    if arguments.out:
-        Path(arguments.out).write_text(text)
-        print(f"wrote {arguments.out}")
+    if out:
+        files.write_all(out.parent, {out.name: text})
+        print(f"wrote {out}")
     else:
         print(text, end="")
     return 0
@@ -84,6 +96,7 @@ def _delay(arguments):
 
     fc = delay.PAPER_FC if arguments.fc is None else delay.reading(arguments.fc, "--fc")
     q = delay.PAPER_Q if arguments.q is None else delay.reading(arguments.q, "--q")
+    files.output_folder(arguments.out)
     chosen = delay.design(fc=fc, q=q)
     print(delay.table(chosen))
     print(f"wrote {delay.plot(chosen, arguments.out)}")
@@ -97,6 +110,8 @@ def _parser():
     commands = parser.add_subparsers(metavar="COMMAND", required=True)
 
     command = commands.add_parser("netlist", help="render the xquad netlist from its sizing record")
+    command.add_argument("--record", metavar="FILE", default=netlist.RECORD,
+                         help="sizing record to render (default: design/xquad_sizing.toml)")
     command.add_argument("--out", metavar="DIR", default=kit.ROOT,
                          help="write DIR/cells/xquad.spice (default: the committed copy)")
     command.set_defaults(run=_netlist)
@@ -104,8 +119,9 @@ def _parser():
     command = commands.add_parser("design", help="print the element table and size the filter's cell")
     command.add_argument("spec", metavar="SPEC", nargs="?", default=spec.DEFAULT,
                          help="filter specification in TOML (default: specs/lpf5.toml)")
-    command.add_argument("--out", metavar="DIR", default=kit.ROOT,
-                         help="write DIR/design/ (default: the committed copies)")
+    command.add_argument("--out", metavar="DIR",
+                         help="write DIR/design/ and DIR/cells/ (default: the committed copies for specs/lpf5.toml, "
+                              "build/NAME for any other specification)")
     command.set_defaults(run=_design)
 
     command = commands.add_parser("fit", help="fit the kit's NMOS and PMOS and the cross quad over corners and "
@@ -113,13 +129,15 @@ def _parser():
     command.add_argument("--corner", metavar="NAME", action="append",
                          help="sign-off corner to fit, repeatable (default: every corner, which also writes "
                               "doc/device_fit.rst)")
+    command.add_argument("--record", metavar="FILE", default=netlist.RECORD,
+                         help="sizing record whose quad is swept against (K/2) VB (default: design/xquad_sizing.toml)")
     command.add_argument("--out", metavar="DIR", default=str(kit.ROOT / "build" / "fit"),
                          help="write the report and one figure per corner to DIR (default: build/fit)")
     command.set_defaults(run=_fit)
     command = commands.add_parser("model", help="predicted gm, Ro, phase, noise and capacitance of xquad")
     command.add_argument("--corner", metavar="NAME", action="append", default=None,
                          help="sign-off corner, repeatable (default: tt)")
-    command.add_argument("--vb", metavar="VOLTS", type=float, help="VB to predict at (default: the tool's)")
+    command.add_argument("--vb", metavar="VOLTS", help="VB to predict at (default: the tool's)")
     command.set_defaults(run=_model)
 
     command = commands.add_parser("margins", help="saturation margin and gm/gds of every xquad device")
@@ -137,15 +155,52 @@ def _parser():
     return parser
 
 
-def main(argv=None):
+def _joined(parser, argv):
+    """Options joined to their values, so a negative value such as --fc -1e6 is read as one."""
+    valued = set()
+    stack = [parser]
+    while stack:
+        current = stack.pop()
+        for action in current._actions:
+            if isinstance(action, argparse._SubParsersAction):
+                stack.extend(action.choices.values())
+            elif action.option_strings and action.nargs is None and action.const is None:
+                valued.update(action.option_strings)
+    joined, pending = [], list(argv)
+    while pending:
+        token = pending.pop(0)
+        if token in valued and pending and pending[0].startswith("-") and _number(pending[0]):
+            token = f"{token}={pending.pop(0)}"
+        joined.append(token)
+    return joined
+
+
+def _number(text):
     try:
-        arguments = _parser().parse_args(argv)
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def main(argv=None):
+    parser = _parser()
+    argv = sys.argv[1:] if argv is None else list(argv)
+    try:
+        arguments = parser.parse_args(_joined(parser, argv))
     except SystemExit as exit:
         return exit.code
     if getattr(arguments, "run", None) is _margins and not arguments.corner:
         arguments.corner = ["slow_cold", "fast_hot"]
-    if getattr(arguments, "run", None) is _model and not arguments.corner:
-        arguments.corner = ["tt"]
+    if getattr(arguments, "run", None) is _model:
+        arguments.corner = arguments.corner or ["tt"]
+        if arguments.vb is not None:
+            try:
+                arguments.vb = float(arguments.vb)
+            except ValueError:
+                print(f"lavgyro: error: --vb must be a plain number of volts such as 0.13, not {arguments.vb!r}",
+                      file=sys.stderr)
+                return 1
 
     try:
         return arguments.run(arguments)

@@ -1,4 +1,3 @@
-import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -78,48 +77,45 @@ class CornerRow:
     after: float  # Hz, pre-warped capacitors
     ripple: float  # dB after tuning the corner to fc
     stopband: float
-
-
-def tuned_shape(network, cell, fc, capacitors):
-    """Ripple and stop-band after gm is tuned to put the corner at fc, as the filter's tuning does."""
-    low, high = 0.5, 2.0
-    for _ in range(prewarp.SEARCH_STEPS):
-        middle = math.sqrt(low * high)
-        if gm_c.corner(network, dataclasses.replace(cell, gm=cell.gm * middle), capacitors, guess=fc) < fc:
-            low = middle
-        else:
-            high = middle
-    return gm_c.shape(network, dataclasses.replace(cell, gm=cell.gm * math.sqrt(low * high)), fc, capacitors)
+    peak: float  # dB above DC up to fc
 
 
 def corner_rows(spec, predictions):
-    """Pre-warping at tt from the fitted cell, and what it gives at every corner."""
+    """Capacitor set with the greatest least margin over the fitted corners, scaled at tt, and what it
+    gives at every corner."""
     _, ladder, _, _ = network(spec)
     if "tt" not in predictions:
-        raise gm_c.NetworkError("no prediction at tt to pre-warp with")
-    warp = prewarp.solve(ladder, network_cell(predictions["tt"], spec.fc), spec.fc)
-    found = []
-    for name, prediction in predictions.items():
-        cell = network_cell(prediction, spec.fc)
-        scale = prediction.gm / predictions["tt"].gm  # the unit capacitor's corner, which gm is tuned to
-        ideal = {node: value * scale for node, value in ladder.capacitors.items()}
-        warped = {node: value * scale for node, value in warp.capacitors.items()}
-        ripple, stopband = tuned_shape(ladder, cell, spec.fc, warped)
-        found.append(CornerRow(corner=name, gain=prediction.gm * prediction.ro, phase=prediction.phase,
-                               before=gm_c.corner(ladder, cell, ideal, guess=spec.fc),
-                               after=gm_c.corner(ladder, cell, warped, guess=spec.fc),
-                               ripple=ripple, stopband=stopband))
+        raise prewarp.PrewarpError("no prediction at tt to pre-warp with")
+
+    # gm is tuned to the unit capacitor, so its ratio to tt is the corner's cap_cmim factor
+    corners = {name: prewarp.Corner(cell=network_cell(prediction, spec.fc), mim=prediction.gm / predictions["tt"].gm)
+               for name, prediction in predictions.items()}
+    warp = prewarp.solve_corners(ladder, corners, spec.fc, reference="tt")
+    found = [CornerRow(corner=row.corner, gain=predictions[row.corner].gm * predictions[row.corner].ro,
+                       phase=predictions[row.corner].phase, before=row.before, after=row.after,
+                       ripple=row.ripple, stopband=row.stopband, peak=row.peak)
+             for row in warp.rows]
     return warp, found
 
 
 def corner_table(spec, warp, found):
     limits = prewarp.rows()
+    _, ladder, _, _ = network(spec)
     lines = [
-        f"pre-warped at tt: capacitors x {warp.scale:.4f} less the cells' own, "
+        f"pre-warped at {warp.reference} for the greatest least margin over {len(found)} corners, placing "
         + ", ".join(f"C{node} {value * 1e15:.1f} fF" for node, value in warp.capacitors.items()),
         "",
+        f"{'node':<6} {'ideal fF':>8} {'factor':>7} {'total fF':>8} {'cells fF':>8} {'placed fF':>9} {'fill %':>6}",
+    ]
+    for node, value in warp.capacitors.items():
+        factor = warp.scale * warp.multipliers[node]
+        lines.append(f"C{node:<5} {ladder.capacitors[node] * 1e15:8.1f} {factor:7.4f} "
+                     f"{(value + warp.cells[node]) * 1e15:8.1f} {warp.cells[node] * 1e15:8.1f} {value * 1e15:9.1f} "
+                     f"{100 * warp.fill[node]:6.1f}")
+    lines += [
+        "",
         f"{'corner':<10} {'gm*Ro':>6} {'phase mrad':>10} {'fc before':>10} {'fc after':>9} "
-        f"{'ripple dB':>9} {'at 2fc dB':>9}  rows",
+        f"{'ripple dB':>9} {'at 2fc dB':>9} {'peak dB':>7}  rows",
     ]
     for row in found:
         misses = []
@@ -128,11 +124,18 @@ def corner_table(spec, warp, found):
         if row.stopband < limits.stopband_min:
             misses.append("stopband")
         lines.append(f"{row.corner:<10} {row.gain:6.1f} {row.phase * 1e3:10.1f} {row.before / 1e6:10.4f} "
-                     f"{row.after / 1e6:9.4f} {row.ripple:9.3f} {row.stopband:9.2f}  "
+                     f"{row.after / 1e6:9.4f} {row.ripple:9.3f} {row.stopband:9.2f} {row.peak:7.3f}  "
                      f"{'missed: ' + ', '.join(misses) if misses else 'met'}")
-    lines.append("")
-    lines.append("fc in MHz at the tuned gm of the unit capacitor; ripple to fc/2 and attenuation at 2 fc after "
-                 "the corner is tuned to fc")
+    lines += [
+        "",
+        f"least margins: ripple {warp.ripple_margin.value:.3f} dB at {warp.ripple_margin.corner}, stop-band "
+        f"{warp.stopband_margin.value:.2f} dB at {warp.stopband_margin.corner}, peak {warp.peak_margin.value:.3f} dB "
+        f"at {warp.peak_margin.corner} (reserves "
+        f"{prewarp.RIPPLE_RESERVE:g} dB and {prewarp.STOPBAND_RESERVE:g} dB, "
+        f"{'kept' if warp.score >= 1 else 'not kept'})",
+        "fc in MHz at the tuned gm of the unit capacitor. Ripple to fc/2, attenuation at 2 fc and the peak above "
+        "DC up to fc are taken after the corner is tuned to fc, and the peak is held to the pass-band row.",
+    ]
     return "\n".join(lines)
 
 

@@ -78,9 +78,9 @@ def corners(limits=ROOT / "signoff" / "xquad.limits.toml"):
                 temp=float(entry["temp"]), res=entry.get("res", "typ"), cap=entry.get("cap", "typ"),
             ))
         except KeyError as missing:
-            raise KitError(f"{limits}: corner {entry.get('name', '?')} has no {missing.args[0]}") from None
+            raise KitError(f"{shown(limits)}: corner {entry.get('name', '?')} has no {missing.args[0]}") from None
     if not found:
-        raise KitError(f"{limits} names no corner")
+        raise KitError(f"{shown(limits)} names no corner")
     return found
 
 
@@ -88,4 +88,4 @@ def corner(name, limits=ROOT / "signoff" / "xquad.limits.toml"):
     for entry in corners(limits):
         if entry.name == name:
             return entry
-    raise KitError(f"no corner named {name!r} in {limits}")
+    raise KitError(f"no corner named {name!r} in {shown(limits)}")

@@ -11,15 +11,13 @@ from .spice import Deck, run_decks
 
 TEMPLATE = "oppoint_mos.sp.j2"
 QUANTITIES = ("ids", "gm", "gds", "gmb", "sid", "sfl", "cgg", "cgs", "cdd", "cjd", "cjs", "cgsol", "cgdol", "vdss")
-RECORD = kits.ROOT / "design" / "xquad_sizing.toml"
 INNER = {"sg13_lv_nmos": ("nsg13_lv_nmos", False), "sg13_lv_pmos": ("nsg13_lv_pmos", True)}
 VGS_STEP = 0.002
 SATURATION_MARGIN = 0.02  # V above PSP's vdss
 BOLTZMANN = 1.380649e-23
 
-# Wiring of the drawn cell, summed from the extraction of signoff run signoff/xquad.toml: 4.9 fF on
-# inp and 13.5 fF on shp for an input, 16.7 fF on outp for an output. It stands in until the filter's
-# own extraction gives the node capacitance.
+# Wiring of the drawn cell, summed from its extraction as the xquad notes give it. It stands in until
+# the filter's own extraction gives the node capacitance.
 WIRING_IN = 18.4e-15
 WIRING_OUT = 16.7e-15
 
@@ -94,10 +92,17 @@ NOISE_FREQUENCY = 100e3
 # OPERATING POINTS
 
 def _deck(name, bias, corner):
+    where = f"{name.removesuffix('_' + corner.name)} at {corner.name}"
     if bias.device not in INNER:
         raise KitError(f"{bias.device!r} is not a device lavgyro models, only {', '.join(INNER)}")
-    if not (bias.w > 0 and bias.l > 0 and bias.ng >= 1 and bias.current > 0 and bias.vds > 0 and bias.vsb >= 0):
-        raise ModelError(f"{name}: bias {bias} is not physical")
+    if not (bias.w > 0 and bias.l > 0 and bias.ng >= 1):
+        raise ModelError(f"{where}: {bias.w * 1e6:g}/{bias.l * 1e6:g} um in {bias.ng} fingers is not a device size")
+    if not bias.current > 0:
+        raise ModelError(f"{where} would carry {bias.current * 1e6:.3g} uA, and the model needs a current above zero")
+    if not bias.vds > 0:
+        raise ModelError(f"{where} would have {bias.vds * 1e3:.0f} mV across it, and the model needs a positive VDS")
+    if not bias.vsb >= 0:
+        raise ModelError(f"{where} would have its source {-bias.vsb * 1e3:.0f} mV below its bulk")
     inner, pmos = INNER[bias.device]
     libraries = [(file, section) for file, section in corner.libraries() if file.startswith("cornerMOS")]
     start, stop = 0.0, corner.vdd
@@ -147,13 +152,11 @@ def operating_points(biases, corner, *, workdir, jobs=4, kit=KIT, strict=True):
 
 # SHIFT RESISTOR
 
-def shift_capacitance(corner, *, workdir, kit=KIT, frequency=1e6):
+def shift_capacitance(corner, shift, *, workdir, kit=KIT, frequency=1e6):
     """Capacitance of the shift resistor to the substrate, from an AC run of the chain alone."""
-    shift = kits.read_toml(RECORD, ModelError)["resistor"]["shift"]
     libraries = [(file, section) for file, section in corner.libraries() if file == "cornerRES.lib"]
-    context = dict(device=shift["device"], segments=shift["segments"], w=shift["w_um"] * 1e-6,
-                   l=shift["l_um"] * 1e-6, corner=corner.name, temp=corner.temp, libraries=libraries,
-                   vdc=tc.VCM, frequency=frequency)
+    context = dict(device=shift["device"], segments=shift["segments"], w=shift["w"], l=shift["l"],
+                   corner=corner.name, temp=corner.temp, libraries=libraries, vdc=tc.VCM, frequency=frequency)
     deck = Deck(name=f"shift_{corner.name}", template="shift_chain.sp.j2", context=context,
                 columns=("frequency", "capacitance"), rows=1)
     value = float(run_decks([deck], workdir, jobs=1, kit=kit)[0]["capacitance"][0])
@@ -163,14 +166,6 @@ def shift_capacitance(corner, *, workdir, kit=KIT, frequency=1e6):
 
 
 # CELL
-
-def read_sizes(path=RECORD):
-    record = kits.read_toml(path, ModelError)
-    sizes = {}
-    for group, size in record["device"].items():
-        sizes[group] = (size["w_um"] * 1e-6, size["l_um"] * 1e-6, size["ng"])
-    return sizes
-
 
 def quad_overdrive(k, vb, tail):
     """Overdrive a of M1 and M2 from the tail current in square law."""
@@ -190,14 +185,15 @@ def biases(fit, vb, ib, corner, sizes):
     tail_v = tc.VCM - fit.vt - a
     drain = tc.VCM - tc.DQ
     if tail_v <= 0:
-        raise ModelError(f"{corner.name}: the tail would sit at {tail_v:.3f} V")
+        raise ModelError(f"{corner.name}: at VB {vb:.4g} V the tail would sit at {tail_v:.3f} V, with no headroom "
+                         f"left for its sink")
     load = tail / 2 + ib
 
     def bias(group, device, current, vds, vsb):
         gw, gl, gng = sizes[group]
         return Bias(device, gw, gl, gng, current, vds, vsb)
 
-    return {
+    found = {
         "m1": bias("quad", "sg13_lv_nmos", i1, drain - tail_v, tail_v),
         "m3": bias("quad", "sg13_lv_nmos", i3, drain - tail_v, tail_v),
         "ncas": bias("ncas", "sg13_lv_nmos", tail / 2, tc.VCM - drain, drain),
@@ -206,11 +202,16 @@ def biases(fit, vb, ib, corner, sizes):
         "sinkcas": bias("sinkcas", "sg13_lv_nmos", ib, tc.VCM - vb - tc.DS, tc.DS),
         "sink": bias("sink", "sg13_lv_nmos", ib, tc.DS, 0.0),
     }
+    for name, item in found.items():
+        if item.vds <= 0:
+            raise ModelError(f"{corner.name}: at VB {vb:.4g} V {name} would have {item.vds * 1e3:.0f} mV across it, "
+                             f"so the cell has no operating point there")
+    return found
 
 
-def predict(fit, vb, rb, corner, points, c_shift, *, fc=tc.FC, biases=None):
+def predict(fit, vb, rb, corner, points, c_shift, *, sizes, fc=tc.FC, biases=None):
     """gm, output resistance, phase at fc, input noise and node capacitance of one cell."""
-    w, l, _ = read_sizes()["quad"]
+    w, l, _ = sizes["quad"]
     k = fit.k_prime * w / l
     gm = k / 2 * vb
     m1, m3, ncas, pcas, load, sinkcas, sink = (points[name] for name in
@@ -250,31 +251,34 @@ def predict(fit, vb, rb, corner, points, c_shift, *, fc=tc.FC, biases=None):
     )
 
 
-def cells(corner_names=None, vb=None, *, kit=KIT, jobs=4, gm=tc.G0, fc=tc.FC):
-    """The cell's model at each corner, at the tool's VB or at a given one, keyed by corner."""
-    corners = kits.corners()
-    names = [corner.name for corner in corners] if corner_names is None else list(corner_names)
-    for name in names:
-        kits.corner(name)
+def cells(sizing, nmos_fits, corner_names=None, vb=None, *, kit=KIT, jobs=4):
+    """The model of the sized cell at each corner, at the sizing's VB or at a given one, keyed by corner."""
+    if vb is not None and not (isinstance(vb, (int, float)) and math.isfinite(vb) and vb > 0):
+        raise ModelError(f"VB = {vb!r} V must be above zero, because the cell's gm is (K/2) VB")
+    names = [point.name for point in sizing.points] if corner_names is None else list(corner_names)
+    sizes = sizing.devices
     found = {}
     with tempfile.TemporaryDirectory(prefix="lavgyro-model-") as workdir:
-        nmos, shift = tc.fit_inputs(corners, f"{workdir}/fit", kit=kit, jobs=jobs)
-        sizing = tc.size(nmos, shift, corners, gm=gm, fc=fc)
-        sizes = read_sizes()
         for name in names:
             corner = kits.corner(name)
-            point = next(point for point in sizing.points if point.name == name)
+            point = sizing.point(name)
             at = point.vb if vb is None else vb
-            bias = biases(nmos[name], at, at / point.rb, corner, sizes)
+            if at >= corner.vdd:
+                raise ModelError(f"VB = {at:g} V at {name} is not below the {corner.vdd:g} V supply")
+            bias = biases(nmos_fits[name], at, at / point.rb, corner, sizes)
             points = operating_points(bias, corner, workdir=f"{workdir}/points", jobs=jobs, kit=kit, strict=False)
-            c_shift = shift_capacitance(corner, workdir=f"{workdir}/shift", kit=kit)
-            found[name] = predict(nmos[name], at, point.rb, corner, points, c_shift, biases=bias, fc=fc)
+            c_shift = shift_capacitance(corner, sizing.shift, workdir=f"{workdir}/shift", kit=kit)
+            found[name] = predict(nmos_fits[name], at, point.rb, corner, points, c_shift, sizes=sizes, biases=bias,
+                                  fc=sizing.fc)
     return found
 
 
-def cell(corner_name="tt", vb=None, *, kit=KIT, jobs=4):
-    """The cell's model at one corner."""
-    return cells([corner_name], vb, kit=kit, jobs=jobs)[corner_name]
+def outside_range(prediction, sizing):
+    """A note where the prediction's VB lies outside the range the sizing states, else None."""
+    if sizing.vb_min <= prediction.vb <= sizing.vb_max:
+        return None
+    return (f"  note: VB {prediction.vb:.4g} V lies outside the range {sizing.vb_min:.3f} to {sizing.vb_max:.3f} V "
+            f"that the sizing states, so the cell is not sized for this point")
 
 
 def report(prediction):

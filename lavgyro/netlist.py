@@ -1,4 +1,5 @@
 import math
+import tomllib
 from decimal import Decimal
 from pathlib import Path
 
@@ -111,9 +112,10 @@ def _groups(record, kind, names, keys, where):
 
 def read_sizing(path=RECORD):
     """Sizing record of the cell, checked and with every size as SPICE text."""
-    where = shown(path)
-    record = read_toml(path, NetlistError)
+    return checked_sizing(read_toml(path, NetlistError), shown(path))
 
+
+def checked_sizing(record, where):
     unknown = sorted(set(record) - {"cell", "device", "resistor"})
     if unknown:
         raise NetlistError(f"{where}: unknown key {', '.join(unknown)}")
@@ -128,23 +130,20 @@ def read_sizing(path=RECORD):
 # NETLIST
 
 def cell_netlist(path=RECORD, label=None):
-    sizing = read_sizing(path)
+    return _render(read_sizing(path), label or shown(path))
+
+
+def record_netlist(text, label):
+    """The cell from the text of a sizing record that a run holds in memory, named as label."""
     try:
-        return render(TEMPLATE, source=label or shown(path), **sizing)
+        record = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as reason:
+        raise NetlistError(f"{label}: not valid TOML: {reason}") from None
+    return _render(checked_sizing(record, label), label)
+
+
+def _render(sizing, label):
+    try:
+        return render(TEMPLATE, source=label, **sizing)
     except jinja2.UndefinedError as error:
         raise NetlistError(f"{TEMPLATE}: {error}") from None
-
-
-def write_cell(root=ROOT, path=RECORD):
-    """Render the cell from its record into root/cells, returning the file written.
-
-    A record under root is named relative to root, so a copy built elsewhere reads like the committed one."""
-    try:
-        label = Path(path).resolve().relative_to(Path(root).resolve()).as_posix()
-    except ValueError:
-        label = None
-    text = cell_netlist(path, label)
-    target = Path(root) / OUTPUT
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text)
-    return target

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,7 @@ CELLS = ("xquad",)
 REQUIRED = ("name", "family", "order", "fc_hz", "gm_ua_v")
 OPTIONAL = ("cell", "ro_mohm")
 PAPER = ("corner_khz", "factor")
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")  # used in file names and SPICE parameters
 
 
 class SpecError(ValueError):
@@ -82,8 +84,13 @@ def load(path=DEFAULT):
     if "cell" in table and "ro_mohm" in table:
         raise SpecError(f"{where}: filter.cell and filter.ro_mohm exclude each other")
 
+    name = _text(table, "name", (), where)
+    if not NAME.fullmatch(name):
+        raise SpecError(f"{where}: filter.name = {name!r} must be a letter followed by letters, digits or "
+                        f"underscores, because it names the output folder and files")
+
     return FilterSpec(
-        name=_text(table, "name", (), where),
+        name=name,
         family=_text(table, "family", FAMILIES, where),
         order=order,
         fc=_positive(table, "fc_hz", where),

@@ -1,5 +1,4 @@
 import math
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,10 +12,13 @@ FC = 1.00e6  # Hz
 CAP_AREA = 1.5e-3  # F/m2, cap_cmim at cap_typ
 CAP_EDGE = 40e-12  # F/m of perimeter
 CAP_STEP = 0.1e-6  # m, MIM side grid
+MIM_AREA_MIN = 1.3e-12  # m2 of one cap_cmim, rule MIM.f
+MIM_AREA_MAX = 5625e-12  # m2 of one cap_cmim, rule MIM.g
 
 # QUAD AND ITS BIAS
 QUAD_L = 2e-6
 QUAD_NG = 2  # one finger of each device in each row of the common-centroid layout
+WIDTH_STEP = 10e-9  # m, quad width grid
 VB_TT = 0.133  # V at tt; the slack of the range is spent at slow_hot, where the mismatch samples run
 VCM = 0.74  # V, common mode of every node
 V3 = 0.18  # V, overdrive the tail law holds on M3 and M4
@@ -62,6 +64,10 @@ class RangeError(ValueError):
     pass
 
 
+class WindowError(ValueError):
+    pass
+
+
 @dataclass(frozen=True)
 class CornerPoint:
     name: str
@@ -90,6 +96,21 @@ class Sizing:
     vb_min: float
     vb_max: float
     points: list = field(default_factory=list)
+
+    @property
+    def devices(self):
+        """W, L and fingers of every device group, the quad first."""
+        return {"quad": (self.quad_w, QUAD_L, QUAD_NG), **FIXED}
+
+    @property
+    def shift(self):
+        return {"device": SHIFT_DEVICE, "w": SHIFT_W, "l": self.shift_l, "segments": SHIFT_SEGMENTS}
+
+    def point(self, name):
+        for point in self.points:
+            if point.name == name:
+                return point
+        raise KitError(f"the sizing holds no corner named {name!r}")
 
 
 # EQUATIONS
@@ -155,12 +176,10 @@ def margins(vb_by_corner, vb_min, vb_max):
 
 # SIZING
 
-def size(nmos_fits, shift_r, corners, gm=G0, fc=FC):
-    """Quad width, shift resistor, unit capacitor, tail law and VB range from the fits.
+TAIL_DEVICE = "tail"  # group in FIXED whose headroom bounds gm
 
-    nmos_fits maps corner names to square-law fits of sg13_lv_nmos, shift_r maps them to two
-    (length, resistance) pairs of one SHIFT_DEVICE segment at SHIFT_W.
-    """
+
+def _checked_inputs(nmos_fits, shift_r, corners, gm, fc):
     corners = {corner.name: corner for corner in corners}
     if "tt" not in corners:
         raise KitError("no corner named 'tt' to size at")
@@ -169,32 +188,165 @@ def size(nmos_fits, shift_r, corners, gm=G0, fc=FC):
             raise KitError(f"no NMOS fit at corner {name}")
         if name not in shift_r:
             raise KitError(f"no shift-resistor sweep at corner {name}")
-    if gm <= 0 or fc <= 0:
-        raise ValueError(f"gm {gm:g} A/V and fc {fc:g} Hz must be positive")
+    for name, value in (("gm", gm), ("fc", fc)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise WindowError(f"{name} = {value!r} must be a positive number")
+    return corners
 
-    # unit capacitor
-    side = unit_side(gm / (2 * math.pi * fc))
-    cu_tt = unit_capacitance(side)
 
-    # quad width for VB_TT at tt, on the 10 nm grid
-    k_prime_tt = nmos_fits["tt"].k_prime
-    quad_w = round(2 * gm * QUAD_L / (k_prime_tt * VB_TT) / 10e-9) * 10e-9
-    ratio = quad_w / QUAD_L
+def quad_width(gm, k_prime_tt):
+    """Quad width that puts VB at VB_TT at tt, on its grid."""
+    return round(2 * gm * QUAD_L / (k_prime_tt * VB_TT) / WIDTH_STEP) * WIDTH_STEP
 
-    # shift resistor: longest segment on its grid with RB at most RB_MAX at tt
+
+def shift_length(shift_r):
+    """Longest segment on its grid with RB at most RB_MAX at tt."""
     (short_l, short_r), (long_l, long_r) = shift_r["tt"]
     per_metre = (long_r - short_r) / (long_l - short_l)
     target = RB_MAX / SHIFT_SEGMENTS
-    shift_l = math.floor((target - (short_r - per_metre * short_l)) / per_metre / SHIFT_STEP) * SHIFT_STEP
-    if shift_l <= 0:
+    length = math.floor((target - (short_r - per_metre * short_l)) / per_metre / SHIFT_STEP) * SHIFT_STEP
+    if length <= 0:
         raise RangeError(f"no {SHIFT_DEVICE} length keeps RB at or below {RB_MAX:g} ohm")
+    return length
 
-    cg = COX * quad_w * QUAD_L + C_GATE_WIRING
+
+def shift_resistance(shift_r, name, length):
+    (short_l, short_r), (long_l, long_r) = shift_r[name]
+    return SHIFT_SEGMENTS * (short_r + (long_r - short_r) / (long_l - short_l) * (length - short_l))
+
+
+def gate_capacitance(quad_w):
+    """Capacitance behind the shift resistor, the M3 gate and its wiring."""
+    return COX * quad_w * QUAD_L + C_GATE_WIRING
+
+
+# WINDOW
+
+@dataclass(frozen=True)
+class Bound:
+    value: float
+    reason: str
+
+
+@dataclass(frozen=True)
+class Window:
+    """What the sizing can reach: gm at the given fc and fc at the given gm, each end with its limit."""
+    gm: float
+    fc: float
+    gm_low: Bound
+    gm_high: Bound
+    fc_low: Bound
+    fc_high: Bound
+
+    def check(self):
+        """Refuse a gm or fc outside the window, naming the limit that sets the nearer end.
+
+        gm is judged at the specification's fc while some gm fits there; otherwise fc is at fault."""
+        gm_inside = self.gm_low.value <= self.gm <= self.gm_high.value
+        fc_inside = self.fc_low.value <= self.fc <= self.fc_high.value
+        if gm_inside and fc_inside:
+            return
+        if self.gm_low.value <= self.gm_high.value or fc_inside:
+            bound = self.gm_low if self.gm < self.gm_low.value else self.gm_high
+            side = "below" if bound is self.gm_low else "above"
+            raise WindowError(f"gm {self.gm * 1e6:.3g} uA/V lies {side} the window {self.gm_low.value * 1e6:.3g} to "
+                              f"{self.gm_high.value * 1e6:.3g} uA/V that xquad can size at fc {_hertz(self.fc)}, "
+                              f"set at this end by {bound.reason}")
+        bound = self.fc_low if self.fc < self.fc_low.value else self.fc_high
+        side = "below" if bound is self.fc_low else "above"
+        raise WindowError(f"fc {_hertz(self.fc)} lies {side} the window {_hertz(self.fc_low.value)} to "
+                          f"{_hertz(self.fc_high.value)} that xquad can size at gm {self.gm * 1e6:.3g} uA/V, set at "
+                          f"this end by {bound.reason}")
+
+
+def _hertz(value):
+    for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k")):
+        if value >= scale:
+            return f"{value / scale:.3g} {prefix}Hz"
+    return f"{value:.3g} Hz"
+
+
+def window(nmos_fits, shift_r, corners, gm=G0, fc=FC):
+    """Window of gm and fc that the sizing reaches, from the same equations as size().
+
+    VB at every corner depends only on VB_TT and the fits, so the ends come from the quad's least
+    finger, the cap_cmim area rules, the phase budget of the gm zero at the corner of highest K and
+    the tail sink's square-law headroom at every corner."""
+    corners = _checked_inputs(nmos_fits, shift_r, corners, gm, fc)
+    k_prime_tt = nmos_fits["tt"].k_prime
+    shift_l = shift_length(shift_r)
+
+    # VB, tail current per unit gm and tail sink headroom at each corner
+    vb, tail_per_gm, headroom = {}, {}, {}
+    for name, corner in corners.items():
+        fit = nmos_fits[name]
+        cap = CAP_CORNERS.get(corner.cap, 1.0)
+        vb[name] = VB_TT * cap * k_prime_tt / fit.k_prime
+        k_per_gm = 2 * cap / vb[name]  # K over gm, because gm*cap = (K/2) VB
+        tail_per_gm[name] = tail_current(k_per_gm, vb[name], gm=cap, v3=V3)
+        headroom[name] = VCM - fit.vt - V3 - vb[name]
+
+    # quad finger
+    least_w = QUAD_NG * devices.MIN_WIDTH - WIDTH_STEP / 2
+    gm_low = Bound(k_prime_tt * VB_TT * least_w / (2 * QUAD_L),
+                   f"the kit's least quad finger of {devices.MIN_WIDTH * 1e6:g} um")
+
+    # unit capacitor, one cap_cmim between the area rules
+    least_side = math.ceil(math.sqrt(MIM_AREA_MIN) / CAP_STEP) * CAP_STEP - CAP_STEP / 2
+    most_side = math.floor(math.sqrt(MIM_AREA_MAX) / CAP_STEP) * CAP_STEP + CAP_STEP / 2
+    least_cu, most_cu = unit_capacitance(least_side), unit_capacitance(most_side)
+    mim_low = f"the least cap_cmim unit ({MIM_AREA_MIN * 1e12:g} um2, rule MIM.f)"
+    mim_high = f"the largest cap_cmim unit ({MIM_AREA_MAX * 1e12:g} um2, rule MIM.g)"
+
+    # phase budget, fc times the gate capacitance behind RB
+    highest = max(corners, key=lambda name: nmos_fits[name].k_prime)
+    least_vb = min(vb.values())
+    budget = least_vb * PHASE_MAX / (2 * math.pi * shift_resistance(shift_r, highest, shift_l) * V3)
+    phase = f"the {PHASE_MAX * 1e3:g} mrad phase budget of the gm zero at {highest} (VB {least_vb:.3f} V)"
+    widest = (budget / fc - C_GATE_WIRING) / (COX * QUAD_L)
+    gm_phase = k_prime_tt * VB_TT * widest / (2 * QUAD_L) if widest > 0 else 0.0
+
+    # tail sink headroom in square law
+    tail_w, tail_l, _ = FIXED[TAIL_DEVICE]
+    tail_gm = {name: headroom[name] ** 2 * nmos_fits[name].k_prime * tail_w / tail_l / (2 * tail_per_gm[name])
+               if headroom[name] > 0 else 0.0 for name in corners}
+    tightest = min(tail_gm, key=tail_gm.get)
+    tail = f"the tail sink's headroom at {tightest} ({headroom[tightest] * 1e3:.0f} mV)"
+
+    gm_high = min((Bound(gm_phase, phase), Bound(tail_gm[tightest], tail), Bound(2 * math.pi * fc * most_cu, mim_high)),
+                  key=lambda bound: bound.value)
+    gm_low = max((gm_low, Bound(2 * math.pi * fc * least_cu, mim_low)), key=lambda bound: bound.value)
+    fc_high = min((Bound(budget / gate_capacitance(2 * gm * QUAD_L / (k_prime_tt * VB_TT)), phase),
+                   Bound(gm / (2 * math.pi * least_cu), mim_low)), key=lambda bound: bound.value)
+    fc_low = Bound(gm / (2 * math.pi * most_cu), mim_high)
+    return Window(gm=gm, fc=fc, gm_low=gm_low, gm_high=gm_high, fc_low=fc_low, fc_high=fc_high)
+
+
+def size(nmos_fits, shift_r, corners, gm=G0, fc=FC):
+    """Quad width, shift resistor, unit capacitor, tail law and VB range from the fits.
+
+    nmos_fits maps corner names to square-law fits of sg13_lv_nmos, shift_r maps them to two
+    (length, resistance) pairs of one SHIFT_DEVICE segment at SHIFT_W.
+    """
+    corners = _checked_inputs(nmos_fits, shift_r, corners, gm, fc)
+
+    side = unit_side(gm / (2 * math.pi * fc))
+    if not MIM_AREA_MIN <= side**2 <= MIM_AREA_MAX:
+        raise WindowError(f"gm {gm * 1e6:.3g} uA/V at fc {_hertz(fc)} needs a cap_cmim unit of {side * 1e6:.3g} um "
+                          f"square, outside the kit's {MIM_AREA_MIN * 1e12:g} to {MIM_AREA_MAX * 1e12:g} um2")
+    cu_tt = unit_capacitance(side)
+    quad_w = quad_width(gm, nmos_fits["tt"].k_prime)
+    if quad_w < QUAD_NG * devices.MIN_WIDTH:
+        raise WindowError(f"gm {gm * 1e6:.3g} uA/V needs a quad {quad_w * 1e6:.3g} um wide, below {QUAD_NG} fingers "
+                          f"of the kit's least {devices.MIN_WIDTH * 1e6:g} um")
+    ratio = quad_w / QUAD_L
+    shift_l = shift_length(shift_r)
+
+    cg = gate_capacitance(quad_w)
     points = []
     for name, corner in corners.items():
         fit = nmos_fits[name]
-        (short_l, short_r), (long_l, long_r) = shift_r[name]
-        rb = SHIFT_SEGMENTS * (short_r + (long_r - short_r) / (long_l - short_l) * (shift_l - short_l))
+        rb = shift_resistance(shift_r, name, shift_l)
         cu = unit_capacitance(side, corner)
         k = fit.k_prime * ratio
         vb = 2 * gm * (cu / cu_tt) / k
@@ -216,10 +368,14 @@ def size(nmos_fits, shift_r, corners, gm=G0, fc=FC):
         if point.input_range < SIGNAL_PEAK:
             raise RangeError(f"{point.name}: input range {point.input_range:.3f} V is short of the "
                              f"{SIGNAL_PEAK:g} V test peak")
+    if not vb_min < vb_max:
+        raise RangeError(f"the phase budget at {highest.name} puts the bottom of the VB range ({vb_min:.3f} V) above "
+                         f"its top ({vb_max:.3f} V, the tail's headroom at {lowest.name})")
     found, worst = margins({point.name: point.vb for point in points}, vb_min, vb_max)
     if found[worst] < 0:
-        raise RangeError(f"{worst}: predicted VB {dict((p.name, p.vb) for p in points)[worst]:.3f} V lies "
-                         f"outside {vb_min:.3f} to {vb_max:.3f} V")
+        needed = next(point.vb for point in points if point.name == worst)
+        raise RangeError(f"{worst}: the sizing needs VB {needed:.3f} V, outside the range {vb_min:.3f} to "
+                         f"{vb_max:.3f} V that the cell supports")
 
     nk, ic, nv = law_coefficients(gm)
     return Sizing(gm=gm, fc=fc, quad_w=quad_w, shift_l=shift_l, cu_side=side, nk=nk, ic=ic, nv=nv,
@@ -284,17 +440,14 @@ def report(sizing):
     return "\n".join(lines)
 
 
-def write(sizing, root):
-    design = Path(root) / "design"
-    design.mkdir(parents=True, exist_ok=True)
-    files = {
+def files(sizing):
+    """The design files of one sizing, keyed by their path below the output root."""
+    design = Path("design")
+    return {
         design / "xquad_sizing.toml": sizing_record(sizing),
         design / "xquad_bench.spice": bench_parameters(sizing),
         design / "vb_range.spice": vb_range(sizing),
     }
-    for path, text in files.items():
-        path.write_text(text)
-    return list(files)
 
 
 # STEP
@@ -314,13 +467,3 @@ def fit_inputs(corners, workdir, kit=KIT, jobs=2):
     shift = {corner.name: tuple((length, probes[length][corner.name]) for length in SHIFT_L_PROBES)
              for corner in corners}
     return nmos, shift
-
-
-def design(out=kits.ROOT, kit=KIT, jobs=2, gm=G0, fc=FC):
-    """Fit, size and write the design files under out; returns the report."""
-    corners = kits.corners()
-    with tempfile.TemporaryDirectory(prefix="lavgyro-design-") as workdir:
-        nmos, shift = fit_inputs(corners, workdir, kit=kit, jobs=jobs)
-    sizing = size(nmos, shift, corners, gm=gm, fc=fc)
-    written = write(sizing, out)
-    return report(sizing) + "\n\n" + "\n".join(f"wrote {path}" for path in written)

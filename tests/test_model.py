@@ -4,12 +4,13 @@ import subprocess
 import numpy as np
 import pytest
 
-from lavgyro import model
+from lavgyro import design, model
 from lavgyro.devices import SquareLawFit
 from lavgyro.kit import ROOT, KitError, corner
 
 TT = corner("tt")
 FIT = SquareLawFit(k_prime=300e-6, vt=0.236, rms=0, id_min=1e-6, id_max=8e-6, points=10)
+SIZES = {"quad": (0.4e-6, 2e-6, 2)}  # the model takes only the quad's size from the sizing
 
 
 def point(**values):
@@ -99,7 +100,7 @@ def points():
 
 
 def test_output_resistance_by_hand():
-    found = model.predict(FIT, 0.13, 50e3, TT, points(), 10e-15)
+    found = model.predict(FIT, 0.13, 50e3, TT, points(), 10e-15, sizes=SIZES)
     quad = 1 / 0.85e-6
     r_n = 1 / 3e-6 + (1 + 100e-6 / 3e-6) * quad
     r_p = 1 / 0.6e-6 + (1 + 120e-6 / 0.6e-6) / 1.2e-6
@@ -108,7 +109,7 @@ def test_output_resistance_by_hand():
 
 
 def test_noise_by_hand():
-    found = model.predict(FIT, 0.13, 50e3, TT, points(), 10e-15)
+    found = model.predict(FIT, 0.13, 50e3, TT, points(), 10e-15, sizes=SIZES)
     f = model.NOISE_FREQUENCY
     kt4 = 4 * model.BOLTZMANN * 300.15
     node = (2e-25 + 1e-19 / f) + (1e-25 + 2e-20 / f) + (3e-24 + 5e-20 / f) + 1e-10 * (kt4 * 50e3 + 2.5e9 * (6e-25 + 8e-21 / f))
@@ -118,11 +119,11 @@ def test_noise_by_hand():
 
 def test_phase_signs():
     # the zero leads and the drain pole lags; more drain capacitance lags more
-    found = model.predict(FIT, 0.13, 50e3, TT, points(), 10e-15)
+    found = model.predict(FIT, 0.13, 50e3, TT, points(), 10e-15, sizes=SIZES)
     assert found.lead > 0 and found.lag > 0 and found.phase == pytest.approx(found.lead - found.lag)
     heavier = points()
     heavier["ncas"] = point(gm=90e-6, gmb=10e-6, gds=3e-6, cgs=800e-15)
-    assert model.predict(FIT, 0.13, 50e3, TT, heavier, 10e-15).lag > found.lag
+    assert model.predict(FIT, 0.13, 50e3, TT, heavier, 10e-15, sizes=SIZES).lag > found.lag
 
 
 # AGAINST THE CELL BENCH
@@ -138,7 +139,8 @@ def bench():
 
 @pytest.fixture(scope="module")
 def predicted(bench):
-    return model.cell("tt", vb=bench["vb_v"])
+    _, found = design.model_predictions(["tt"], bench["vb_v"])
+    return found["tt"]
 
 
 @pytest.mark.ngspice
@@ -166,3 +168,43 @@ def test_noise_against_the_bench(bench, predicted):
 def test_capacitance_against_the_bench(bench, predicted):
     assert predicted.c_in * 1e15 == pytest.approx(bench["cin_ff"], rel=0.3)
     assert predicted.c_out * 1e15 == pytest.approx(bench["cout_ff"], rel=0.3)
+
+
+# BAD POINTS IN THE DESIGNER'S TERMS
+
+FIXED_SIZES = {"quad": (0.4e-6, 2e-6, 2), "tail": (16e-6, 1e-6, 4), "ncas": (32e-6, 4e-6, 4),
+               "pcas": (64e-6, 2e-6, 8), "load": (96e-6, 2e-6, 16), "sinkcas": (16e-6, 4e-6, 2),
+               "sink": (24e-6, 4e-6, 2)}
+
+
+def test_vb_past_the_shift_sinks_headroom_fails():
+    # the shift sink's cascode sits between VCM - VB and DS: 0.74 - VB - 0.22 crosses zero at VB = 0.52 V
+    model.biases(FIT, 0.51, 0.51 / 50e3, TT, FIXED_SIZES)
+    with pytest.raises(model.ModelError, match="at VB 0.53 V sinkcas would have -10 mV across it"):
+        model.biases(FIT, 0.53, 0.53 / 50e3, TT, FIXED_SIZES)
+
+
+@pytest.mark.parametrize("change, words", [
+    (dict(current=0.0), "m1 at tt would carry 0 uA"),
+    (dict(vds=-0.01), "m1 at tt would have -10 mV across it"),
+    (dict(w=0.0), "is not a device size"),
+])
+def test_unphysical_bias_is_named_in_plain_terms(change, words, tmp_path):
+    bias = model.Bias(**{**model.Bias("sg13_lv_nmos", 1e-6, 1e-6, 1, 1e-6, 0.5, 0.0).__dict__, **change})
+    with pytest.raises(model.ModelError, match=words) as raised:
+        model.operating_points({"m1": bias}, TT, workdir=tmp_path)
+    assert "Bias(" not in str(raised.value)
+
+
+class Stated:
+    vb_min, vb_max = 0.038, 0.300
+
+
+@pytest.mark.parametrize("vb, noted", [(0.0379, True), (0.0381, False), (0.2999, False), (0.3001, True)])
+def test_note_outside_the_stated_range(vb, noted):
+    found = model.Prediction(corner="tt", vb=vb, ib=1e-6, rb=50e3, gm=4e-6, ro=30e6, gain_db=40, phase=0, lead=0,
+                             lag=0, noise=0, c_in=0, c_out=0, c_shift=0, g_in=0, points={}, edges={})
+    note = model.outside_range(found, Stated)
+    assert (note is not None) == noted
+    if noted:
+        assert "0.038 to 0.300 V" in note

@@ -17,24 +17,24 @@ make         # Python environment in .venv, then lavgyro design
 make test    # unit tests, netlists and layouts from source, signoff run on every block, signoff/pending
 ```
 
-`make layout` generates the layouts into `build/`, which is never committed. The Makefile exports `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1`, so every deck finds the kit and ngspice runs on one thread whatever the shell has set.
+`make layout` generates the layouts into `build/` with `python -m layout.xquad`, and nothing of `build/` is committed. The Makefile exports `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1`, so every deck finds the kit and ngspice runs on one thread whatever the shell has set.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `lavgyro design [SPEC] [--out DIR]` | prints the element table of a filter specification (default `specs/lpf5.toml`, also `specs/gyrator_paper.toml`); for a specification that names its cell, fits the kit's NMOS and the shift resistor at the seven corners, sizes `xquad` and writes `design/` |
-| `lavgyro netlist [--out DIR]` | renders `cells/xquad.spice` from the sizing record |
-| `lavgyro fit [--corner NAME] [--out DIR]` | fits sg13_lv_nmos and sg13_lv_pmos at each corner and at −40, 27 and 125 °C (square law and its error, Early voltage against L) and compares the cross quad's gm with (K/2)·VB; writes the report and one figure per corner to `build/fit/`, and `doc/device_fit.rst` when every corner is fitted |
-| `lavgyro model [--corner NAME] [--vb VOLTS]` | predicted gm, output resistance, phase at fc, input noise and node capacitance of `xquad` from the device fit |
+| `lavgyro design [SPEC] [--out DIR]` | prints the element table of a filter specification (default `specs/lpf5.toml`, also `specs/gyrator_paper.toml`). For a specification that names its cell it fits the kit's NMOS and the shift resistor at the seven corners, checks gm and fc against the window the sizing can reach, sizes `xquad`, models it at every corner, refuses a node whose cells take more than two thirds of its capacitor, pre-warps the capacitors for the greatest least row margin over the corners and prints that margin, and writes the design files. `specs/lpf5.toml` writes the committed `design/` and `cells/`, any other specification `build/NAME/`, unless `--out` is given |
+| `lavgyro netlist [--record FILE] [--out DIR]` | renders `cells/xquad.spice` from a sizing record (default `design/xquad_sizing.toml`) |
+| `lavgyro fit [--corner NAME] [--record FILE] [--out DIR]` | fits sg13_lv_nmos and sg13_lv_pmos at each corner and at −40, 27 and 125 °C (square law and its error, Early voltage against L) and compares the cross quad of the sizing record with (K/2)·VB. It writes the report and one figure per corner to `build/fit/`, and `doc/device_fit.rst` when every corner is fitted |
+| `lavgyro model [--corner NAME] [--vb VOLTS]` | predicted gm, output resistance, phase at fc, input noise and node capacitance of the tool's `xquad` sizing, with a note where VB lies outside the range the sizing states |
 | `lavgyro margins [--corner NAME] [--out FILE]` | saturation margin and gm/gds of every `xquad` device from the cell bench (default slow_cold and fast_hot) |
-| `lavgyro delay [--fc HZ] [--q Q] [--out DIR]` | group delay of a second-order low-pass section and its sensitivities, with G1/C1 = G2/C2 against G2 = 0 (default the group-delay paper's 2.3 MHz, Q = 0.68 example); the plot goes to `build/delay/` |
+| `lavgyro delay [--fc HZ] [--q Q] [--out DIR]` | group delay of a second-order low-pass section and its sensitivities, with G1/C1 = G2/C2 against G2 = 0 (default the group-delay paper's 2.3 MHz, Q = 0.68 example). The plot goes to `build/delay/` |
 
-Run them as `.venv/bin/lavgyro` or `.venv/bin/python -m lavgyro` after `make`. The committed files under `design/` and `cells/` are generated. `make test` regenerates them into `build/` and sign-off checks that the two copies are equal.
+Run them as `.venv/bin/lavgyro` or `.venv/bin/python -m lavgyro` after `make`. A run hands every result to the next step in memory and reads no file of the checkout that the user did not name. It writes its files only at its end, all of them or none, so a failed run leaves every file as it was. An input outside what the steps can size ends with one line of error that names the window and the limit that sets it. The committed files under `design/` and `cells/` are generated. `make test` regenerates them into `build/` and sign-off checks that the two copies are equal.
 
 ## Sign-off
 
-`signoff` is the machine's sign-off command and a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, one row each. `make test` prints that file at the end.
+`signoff` is the machine's sign-off command and a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, one row each with its reason, and the list also names every part of the specification that is not built yet. A block whose failures all stand on that list ends `SIGNOFF OPEN` and exits 0, so `make test` passes while blocks are still open, and it prints `signoff/pending` at the end. Today `xquad` and `lpf5` end `SIGNOFF OPEN`, and `qosc` has no configuration yet.
 
 CI runs `.ci/run`, which installs missing system packages (make, patch, python3-venv), calls `make test` from the repository root and prints `signoff/pending` also when the run fails. It needs no writable home folder.
 
@@ -46,12 +46,13 @@ CI runs `.ci/run`, which installs missing system packages (make, patch, python3-
 | `specs/` | filter specifications in TOML |
 | `design/` | files generated by the tool and included by the benches |
 | `cells/` | SPICE schematics of the cells and blocks |
-| `layout/` | SG13G2 grids and templates for laygo2, one generator per block |
+| `layout/` | the Python package of SG13G2 grids and templates for laygo2, one generator per block |
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `views/` | symbol, LEF and Verilog-A model |
-| `doc/` | datasheet, design review table, corner study |
-| `tests/` | pytest, with `cases/`, `fixtures/` and planted `faults/` |
+| `doc/` | design review table, device fit, engine and xquad notes |
+| `tests/` | pytest, with inputs written here in `cases/` and planted bugs in `faults/` |
+
+The symbol, LEF and Verilog-A model will go to `views/`, the datasheet to `doc/`, and files taken from elsewhere for tests to `tests/fixtures/`, once they exist.
 
 ## Tools
 

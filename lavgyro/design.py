@@ -1,5 +1,4 @@
 import dataclasses
-import math
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -95,8 +94,7 @@ def model_predictions(corner_names, vb=None, *, kit=KIT, jobs=4):
     corners = kits.corners()
     for name in corner_names:
         kits.corner(name)
-    if vb is not None and not (math.isfinite(vb) and vb > 0):
-        raise model.ModelError(f"VB = {vb:g} V must be above zero, because the cell's gm is (K/2) VB")
+    model.checked_vb(vb)
     with tempfile.TemporaryDirectory(prefix="lavgyro-model-") as workdir:
         nmos, shift = tc.fit_inputs(corners, workdir, kit=kit, jobs=jobs)
     sizing = tc.size(nmos, shift, corners)

@@ -151,7 +151,17 @@ def ideal_cell_lines(spec):
     """Corner shift and pre-warp factor with an ideal cell of the given output resistance."""
     _, ladder, _, _ = network(spec)
     cell = gm_c.Cell(gm=spec.gm, ro=spec.ro)
-    warp = prewarp.solve(ladder, cell, spec.fc)
+    try:
+        warp = prewarp.solve(ladder, cell, spec.fc)
+    except (prewarp.PrewarpError, gm_c.NetworkError):
+        least = prewarp.least_reach(ladder, spec.gm, spec.fc)
+        if spec.gm * spec.ro >= least:
+            raise
+        low, high = prewarp.SCALE_SPAN
+        raise prewarp.PrewarpError(
+            f"gm {engineering(spec.gm, 'A/V')} and Ro {engineering(spec.ro, 'ohm')} give gm*Ro = {spec.gm * spec.ro:.3g}, "
+            f"below the {least:.3g} at which pre-warping with a capacitor scale of {low:g} to {high:g} still restores "
+            f"fc in this order-{spec.order} ladder") from None
     lines = [
         f"with Ro = {engineering(spec.ro, 'ohm')} on every output: corner {warp.corner_before / 1e3:.1f} kHz before "
         f"pre-warping, factor {1 / warp.scale:.4f} to restore {engineering(spec.fc, 'Hz')}, then ripple "

@@ -226,7 +226,7 @@ def predict(fit, vb, rb, corner, points, c_shift, *, sizes, fc=tc.FC, biases=Non
     ro = r_n * r_p / (r_n + r_p)
 
     # zero of the shift resistor and pole at the quad drains
-    # The resistor's own capacitance is spread along it; half of it is taken to sit at the shifted end.
+    # The resistor's own capacitance is spread along it, so half of it is taken to sit at the shifted end.
     omega = 2 * math.pi * fc
     c_shifted = m3.gate + sinkcas.cjd + sinkcas.cgdol
     tau = rb * (c_shifted + c_shift / 2)
@@ -251,10 +251,20 @@ def predict(fit, vb, rb, corner, points, c_shift, *, sizes, fc=tc.FC, biases=Non
     )
 
 
+def checked_vb(vb):
+    """A VB the user asks for, or None for the sizing's own."""
+    if vb is None:
+        return None
+    number = isinstance(vb, (int, float)) and not isinstance(vb, bool)
+    if not (number and math.isfinite(vb) and vb > 0):
+        raise ModelError(f"VB = {vb:g} V must be above zero, because the cell's gm is (K/2) VB" if number else
+                         f"VB = {vb!r} is not a number of volts")
+    return vb
+
+
 def cells(sizing, nmos_fits, corner_names=None, vb=None, *, kit=KIT, jobs=4):
     """The model of the sized cell at each corner, at the sizing's VB or at a given one, keyed by corner."""
-    if vb is not None and not (isinstance(vb, (int, float)) and math.isfinite(vb) and vb > 0):
-        raise ModelError(f"VB = {vb!r} V must be above zero, because the cell's gm is (K/2) VB")
+    checked_vb(vb)
     names = [point.name for point in sizing.points] if corner_names is None else list(corner_names)
     sizes = sizing.devices
     found = {}

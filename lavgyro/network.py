@@ -1,11 +1,18 @@
 import math
 import numbers
+import sys
 from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import brentq
 
 from .gyrator import Network
+
+
+SPAN_DECADES = 2  # the corner search runs this far each side of its estimate
+# The response of an order-N low-pass falls by about N decades per decade above its corner, so the top
+# of the search must stay in the normal range of a double.
+ORDER_MAX = int(-math.log10(sys.float_info.min) / SPAN_DECADES)
 
 
 class NetworkError(ValueError):
@@ -115,15 +122,19 @@ def response(network, cell, frequency, capacitors=None):
 def corner(network, cell, capacitors=None, guess=None):
     """-3 dB frequency below the DC gain, by bisection on a log scale."""
     check(network, cell)
-    ideal = 1 / (2 * math.pi * min(network.capacitors.values()) / cell.gm) if guess is None else guess
-    low, high = ideal / 100, ideal * 100
+    # the g-values of a Butterworth ladder multiply to 2, so the geometric mean of its capacitors is
+    # close to gm/(2 pi fc) at any order
+    if guess is None:
+        values = list((network.capacitors if capacitors is None else capacitors).values())
+        guess = cell.gm / (2 * math.pi * math.exp(sum(math.log(value) for value in values) / len(values)))
+    low, high = guess / 10**SPAN_DECADES, guess * 10**SPAN_DECADES
 
     def drop(f):
         found = response(network, cell, [0.0, f], capacitors)
         return float(found.db()[1]) + 10 * math.log10(2)
 
     if drop(low) < 0 or drop(high) > 0:
-        raise NetworkError("no -3 dB corner within two decades of the estimate")
+        raise NetworkError(f"no -3 dB corner within {SPAN_DECADES} decades of the estimate")
     return math.exp(brentq(lambda x: drop(math.exp(x)), math.log(low), math.log(high),
                            xtol=1e-12, rtol=1e-13, maxiter=200))
 

@@ -265,6 +265,19 @@ def solve(network, cell, fc, limits=None):
                    ripple=ripple, stopband=stopband, shortfall=shortfall(ripple, stopband, limits))
 
 
+def least_product(passes, low, high):
+    """Least gm*ro between low and high for which passes holds, on a log scale; passes must hold at high."""
+    if passes(low):
+        return low
+    for _ in range(SEARCH_STEPS):
+        middle = math.sqrt(low * high)
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
 def least_gain(network, gm, fc, limits=None, low=1.0, high=1e4):
     """Least gm*ro at which pre-warping still meets the pass-band and stop-band rows."""
     limits = rows() if limits is None else limits
@@ -274,15 +287,21 @@ def least_gain(network, gm, fc, limits=None, low=1.0, high=1e4):
 
     if not meets(high):
         raise PrewarpError(f"the rows are missed even at gm*ro = {high:g}")
-    if meets(low):
-        return low
-    for _ in range(SEARCH_STEPS):
-        middle = math.sqrt(low * high)
-        if meets(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    return least_product(meets, low, high)
+
+
+def least_reach(network, gm, fc, limits=None, low=1e-3, high=1e6):
+    """Least gm*ro at which pre-warping can still put the corner at fc, whatever the rows."""
+    def reaches(product):
+        try:
+            solve(network, nodal.Cell(gm=gm, ro=product / gm), fc, limits)
+        except (PrewarpError, nodal.NetworkError):
+            return False
+        return True
+
+    if not reaches(high):
+        raise PrewarpError(f"pre-warping cannot reach fc even at gm*ro = {high:g}")
+    return least_product(reaches, low, high)
 
 
 # EVERY CORNER

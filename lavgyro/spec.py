@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .kit import ROOT, read_toml, shown
+from .network import ORDER_MAX, SPAN_DECADES
 
 DEFAULT = ROOT / "specs" / "lpf5.toml"
 FAMILIES = ("butterworth",)
@@ -70,8 +71,9 @@ def load(path=DEFAULT):
     order = table["order"]
     if isinstance(order, bool) or not isinstance(order, int):
         raise SpecError(f"{where}: filter.order = {order!r} is not a whole number")
-    if order < 1:
-        raise SpecError(f"{where}: filter.order = {order} must be 1 or more")
+    if not 1 <= order <= ORDER_MAX:
+        raise SpecError(f"{where}: filter.order = {order} lies outside 1 to {ORDER_MAX}, the orders whose response "
+                        f"the nodal analysis holds {SPAN_DECADES} decades above fc in double precision")
 
     paper = document.get("paper", {})
     if not isinstance(paper, dict):

@@ -19,7 +19,7 @@ MIM_AREA_MAX = 5625e-12  # m2 of one cap_cmim, rule MIM.g
 QUAD_L = 2e-6
 QUAD_NG = 2  # one finger of each device in each row of the common-centroid layout
 WIDTH_STEP = 10e-9  # m, quad width grid
-VB_TT = 0.133  # V at tt; the slack of the range is spent at slow_hot, where the mismatch samples run
+VB_TT = 0.133  # V at tt, which leaves the slack of the range at slow_hot, where the mismatch samples run
 VCM = 0.74  # V, common mode of every node
 V3 = 0.18  # V, overdrive the tail law holds on M3 and M4
 V3_MIN = 0.10  # V, least M3 overdrive at the top of the range
@@ -359,8 +359,8 @@ def size(nmos_fits, shift_r, corners, gm=G0, fc=FC):
             vb_ceiling=vb_ceiling(fit.vt, corner.temp),
         ))
 
-    # Each end of the range is set at the corner that needs it: the bottom by the phase budget where
-    # K is highest, the top by the tail's headroom where K is lowest.
+    # The phase budget sets the bottom of the range where K is highest, and the tail's headroom sets
+    # the top where K is lowest.
     highest = max(points, key=lambda point: point.k)
     lowest = min(points, key=lambda point: point.k)
     vb_min, vb_max = highest.vb_floor, lowest.vb_ceiling

@@ -183,6 +183,20 @@ def test_paper_design_compares_with_the_paper(capsys):
     assert "for comparison only, the paper: corner 182.4 kHz, factor 1.096" in out
 
 
+@pytest.mark.parametrize("case, words", [
+    ("paper_ro_10k", "gm*Ro = 0.0183, below the 0.11"),
+    ("paper_gm_tiny", "gm*Ro = 2.8e-11, below the 0.11"),
+])
+def test_ideal_cell_too_lossy_names_its_window(case, words, capsys):
+    assert main(["design", str(CASES / f"{case}.toml")]) == 1
+    assert words in error_line(capsys)
+
+
+def test_ideal_cell_at_the_highest_order(capsys):
+    assert main(["design", str(CASES / "paper_order153.toml")]) == 0
+    assert "153rd-order" not in capsys.readouterr().out
+
+
 def test_design_error_is_one_line(monkeypatch, capsys):
     def refuse(chosen, **kwargs):
         raise transconductor.RangeError("slow_hot: the sizing needs VB 0.31 V, outside the range 0.031 to 0.300 V")

@@ -17,8 +17,8 @@ LPF5 = spec.load()
 _, LADDER, _, _ = filter.network(LPF5)
 IDEAL = network.Cell(gm=LPF5.gm)
 
-# lpf5 cell at tt in network terms: gm*ro 247, 19.1 nS per differential input, 8.0 mrad lead and
-# 28.7 mrad lag at 1 MHz
+# lpf5 cell at tt in network terms, with gm*ro 247, 19.1 nS per differential input, and 8.0 mrad of
+# lead and 28.7 mrad of lag at 1 MHz
 OMEGA = 2 * math.pi * 1e6
 LPF5_TT = network.Cell(gm=4e-6, ro=247 / 4e-6, g_in=9.55e-9, c_out=36.8e-15, c_in=26.1e-15,
                        zero=OMEGA / math.tan(0.008), pole=OMEGA / math.tan(0.0287))
@@ -62,7 +62,7 @@ def test_lower_ro_gives_a_lower_corner_in_both_orders():
 @pytest.mark.ngspice
 @pytest.mark.parametrize("product", [200, 50, 20])
 def test_corner_shift_against_ngspice(tmp_path, product):
-    # the same network with ideal VCCS in ngspice; the predicted shift within 1 % of the simulated one
+    # the predicted shift lies within 1 % of an ngspice AC of the same network with ideal VCCS
     base = network.simulated_corner(*network.simulate(LADDER, IDEAL, LPF5.fc, workdir=tmp_path / "ideal"))
     cell = dataclasses.replace(IDEAL, ro=product / LPF5.gm)
     simulated = network.simulated_corner(*network.simulate(LADDER, cell, LPF5.fc, workdir=tmp_path / "real")) - base

@@ -41,7 +41,7 @@ def test_warp_restores_the_corner():
 
 
 def test_paper_comparison():
-    # for comparison only: the paper's simulated corner and factor, printed beside the tool's
+    # the paper's simulated corner and factor, printed beside the tool's for comparison only
     found = prewarp.solve(PAPER_LADDER, network.Cell(gm=PAPER.gm, ro=PAPER.ro), PAPER.fc)
     print(f"corner with Ro 28 Mohm: tool {found.corner_before / 1e3:.1f} kHz, paper {PAPER.paper['corner_khz']} kHz")
     print(f"pre-warp factor: tool {1 / found.scale:.4f}, paper {PAPER.paper['factor']}")
@@ -56,6 +56,13 @@ def test_ro_just_past_the_feasible_point():
     assert above.feasible
     assert not below.feasible and below.shortfall["stopband"] > 0
     assert 10 < least < 40
+
+
+def test_reach_just_past_and_just_inside():
+    least = prewarp.least_reach(PAPER_LADDER, PAPER.gm, PAPER.fc)
+    prewarp.solve(PAPER_LADDER, network.Cell(gm=PAPER.gm, ro=least * 1.01 / PAPER.gm), PAPER.fc)
+    with pytest.raises((prewarp.PrewarpError, network.NetworkError)):
+        prewarp.solve(PAPER_LADDER, network.Cell(gm=PAPER.gm, ro=least * 0.99 / PAPER.gm), PAPER.fc)
 
 
 def test_parasitics_beyond_a_capacitor_fail():

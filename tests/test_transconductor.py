@@ -76,7 +76,7 @@ def test_law_coefficients_by_hand():
 
 
 def test_unit_capacitor_by_hand():
-    # 4 uA/V over 2 pi 1 MHz is 0.6366 pF; 20.5 um square gives 630.4 + 3.3 fF
+    # 4 uA/V over 2 pi 1 MHz is 0.6366 pF, and a 20.5 um square gives 630.4 + 3.3 fF
     side = tc.unit_side(4e-6 / (2 * math.pi * 1e6))
     assert side == pytest.approx(20.5e-6)
     assert tc.unit_capacitance(side) == pytest.approx(633.66e-15, rel=1e-4)

@@ -78,7 +78,7 @@ Before the cell is sized, ``lavgyro design`` checks gm and fc against the window
      - the unit capacitor g0/(2π·fc) fits in one cap_cmim of at most 5,625 µm² (rule MIM.g)
      - 75.2 kHz
 
-The gm window is given at the specification's fc and the fc window at its gm. After the model, the cells' capacitance is compared with every ideal node capacitor. A node whose cells would take more than two thirds of it is refused, with the largest order and the highest fc that fit. For lpf5 the cells take 41 % of node 1 before pre-warping, so orders up to 8 fit at 1.00 MHz, and a fifth order fits up to 1.61 MHz. Each refusal is one line that names the window and the limit that sets its nearer end. The cases in ``tests/cases/`` hold each limit, and ``tests/test_cli.py`` runs them.
+The gm window is given at the specification's fc and the fc window at its gm. After the model, the cells' capacitance is compared with every ideal node capacitor. A node whose cells would take more than two thirds of it is refused, with the largest order and the highest fc that fit. For lpf5 the cells take 41 % of node 1 before pre-warping, so orders up to 8 fit at 1.00 MHz, and a fifth order fits up to 1.61 MHz. Every specification must keep its order between 1 and 153, because the corner search reaches two decades above its estimate, where the response of order N has fallen by about 2N decades, and that must stay in the normal range of a double. A specification with an ideal cell of given Ro is refused where gm·Ro lies below the least value at which a capacitor scale of 0.2 to 5 still restores fc (0.114 for the fifth-order ladder). Each refusal is one line that names the window and the limit that sets its nearer end. The cases in ``tests/cases/`` hold each limit, and ``tests/test_cli.py`` runs them.
 
 Pre-warping lpf5
 ----------------

@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import warnings
 
 import pytest
 
@@ -67,13 +68,6 @@ def test_bad_record_exits_with_message(tmp_path, capsys):
     assert str(record) in line
     assert "device.sunk" in line
     assert not (tmp_path / "out").exists()
-
-
-def test_netlist_refuses_a_file_as_out(tmp_path, capsys):
-    target = tmp_path / "taken"
-    target.write_text("")
-    assert main(["netlist", "--out", str(target)]) == 1
-    assert "is a file" in error_line(capsys)
 
 
 # DISPATCH
@@ -169,13 +163,6 @@ def test_failure_at_the_last_step_writes_nothing(fitted, monkeypatch, tmp_path, 
     assert not (tmp_path / "out").exists()
 
 
-def test_design_refuses_a_file_as_out(tmp_path, capsys):
-    target = tmp_path / "taken"
-    target.write_text("")
-    assert main(["design", "--out", str(target)]) == 1
-    assert "is a file" in error_line(capsys)
-
-
 def test_paper_design_compares_with_the_paper(capsys):
     assert main(["design", str(ROOT / "specs" / "gyrator_paper.toml")]) == 0
     out = capsys.readouterr().out
@@ -193,8 +180,12 @@ def test_ideal_cell_too_lossy_names_its_window(case, words, capsys):
 
 
 def test_ideal_cell_at_the_highest_order(capsys):
-    assert main(["design", str(CASES / "paper_order153.toml")]) == 0
-    assert "153rd-order" not in capsys.readouterr().out
+    # an underflow of the response shows as a RuntimeWarning of numpy, so it is made an error here
+    with warnings.catch_warnings():
+        warnings.simplefilter("error", RuntimeWarning)
+        assert main(["design", str(CASES / "paper_order153.toml")]) == 0
+    out = capsys.readouterr().out
+    assert "order-153 Butterworth low-pass" in out and "before pre-warping, factor" in out
 
 
 def test_design_error_is_one_line(monkeypatch, capsys):
@@ -274,8 +265,9 @@ def test_delay_reads_a_negative_value_as_a_value(argv, capsys, tmp_path):
     assert ("fc must be above 0 Hz" in line) if "fc" in argv[0] else ("Q must be above 1/2" in line)
 
 
-def test_delay_refuses_a_file_as_out(tmp_path, capsys):
+@pytest.mark.parametrize("command", ["netlist", "design", "delay", "fit"])
+def test_a_file_as_out_is_refused(command, tmp_path, capsys):
     target = tmp_path / "taken"
     target.write_text("")
-    assert main(["delay", "--out", str(target)]) == 1
+    assert main([command, "--out", str(target)]) == 1
     assert "is a file" in error_line(capsys)

@@ -1,7 +1,7 @@
 * xquad cell bench: unit integrator tuned to 1.00 MHz
 .include $ROOT/design/vb_range.spice
 .include $ROOT/design/xquad_bench.spice
-.param ib=3u rhold=1 link=0 drive_in=1 drive_out=0
+.param ib=3u rhold=1 link=0 drive_in=1 drive_out=0 drive_cm=0
 
 * The shunt of 1e15 ohm on every node lets op converge at every step of the tuning on the
 * extracted netlist; it is six decades above the highest node impedance.
@@ -16,7 +16,9 @@ Ep inp vcm vid 0 0.5
 En inn vcm vid 0 -0.5
 
 * DEVICE UNDER TEST
-XDUT inp inn outp outn vcmfb vtail vcasn vcasp vtune vcast vdd vss xquad
+* The cell has a supply source of its own, so idd holds none of the bias replicas.
+Vddc vddc vdd 0
+XDUT inp inn outp outn vcmfb vload vtail vcasn vcasp vtune vcast vddc vss xquad
 
 * UNIT INTEGRATOR AND HOLD
 * Rhp and Rhn hold the outputs at the common mode while rhold is 1 ohm. A second unit, driven
@@ -33,15 +35,15 @@ Vhn hn vcm dc 0 ac {-drive_out}
 * NEXT-CELL INPUT ON EACH OUTPUT
 * The tuned IB leaves each output as it does in the filter. With link = 0 it leaves through an ideal
 * sink, so gain_db holds the cell's own output resistance. With link = 1 it leaves through the next
-* cell's shift resistor and cascoded sink, and node_gain_db adds their conductance.
+* cell's whole input chain and cascoded sink, and node_gain_db adds their conductance.
 Bsp outp 0 i={ib*(1-link)}
 Bsn outn 0 i={ib*(1-link)}
 Rlp outp rp {1/(link+1e-12)}
 Rln outn rn {1/(link+1e-12)}
 Rvp rp vcm {1/(1-link+1e-12)}
 Rvn rn vcm {1/(1-link+1e-12)}
-XRLP rp lp vss shift_resistor
-XRLN rn ln vss shift_resistor
+XRLP rp lp vss input_chain
+XRLN rn ln vss input_chain
 XMLCP lp vcast lsp vss sg13_lv_nmos w={sinkcas_w} l={sinkcas_l} ng={sinkcas_ng}
 XMLCN ln vcast lsn vss sg13_lv_nmos w={sinkcas_w} l={sinkcas_l} ng={sinkcas_ng}
 XMLP lsp vtune vss vss sg13_lv_nmos w={sink_w} l={sink_l} ng={sink_ng}
@@ -83,12 +85,24 @@ Vdp np vdd {-dp}
 Bcasp vcasp 0 i=v(nit)*0.5e-6+{ib}
 XMPR vcasp vcasp np vdd sg13_lv_pmos w={pcas_w} l={pcas_l} ng={pcas_ng}
 
+* FIXED PART OF THE LOADS
+* A replica of the main load under its cascode carries its share of half the cell's own tail plus
+* IB. The tail is read from a copy of the sink held at the cell's tail voltage, because the tail
+* reference above is off by up to 20 % over the corners and the controlled part would have to absorb it.
+Btv ntv 0 v=v(xdut.tail)
+Vtv ntv ntd 0
+XMTV ntd vtail vss vss sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng}
+XMLR nlr vload vdd vdd sg13_lv_pmos w={load_w} l={load_l} ng={load_ng}
+XMLCR vload vcasp nlr vdd sg13_lv_pmos w={pcas_w} l={pcas_l} ng={pcas_ng}
+Bload vload 0 i=(0.5*i(vtv)+{ib})*{share}
+
 * COMMON-MODE LOOP
 Bcm 0 ncmi i=1e-4*((v(outp)+v(outn))/2-v(vcm))
 Rcm ncmi ncm 1e6
 Vcmr ncm 0 {vdd-0.55}
 Ccm ncmi 0 10p
-Bcmfb vcmfb 0 v=max(min(v(ncmi),{vdd}),0)
+Bcmfb ncmfb 0 v=max(min(v(ncmi),{vdd}),0)
+Vcmd vcmfb ncmfb dc 0 ac {drive_cm}
 
 .control
 set num_threads=1
@@ -165,21 +179,32 @@ reset
 ac lin 1 1meg 1meg
 let cout = 1e15*(abs(imag(i(vhp)))-abs(imag(i(vcs))))/(2*pi*1e6)
 echo cout_ff = $&cout
-alterparam drive_in = 1
+
+* COMMON-MODE CONTROL
+* vcmfb is driven alone with the outputs held, for the filter's common-mode loop.
 alterparam drive_out = 0
+alterparam drive_cm = 1
+reset
+ac lin 1 1meg 1meg
+let cmfb_gm = 1e6*abs(i(vhp)+i(vhn))/2
+let cmfb_cap = 1e15*abs(imag(i(vcmd)))/(2*pi*1e6)
+echo cmfb_gm_ua_v = $&cmfb_gm
+echo cmfb_cap_ff = $&cmfb_cap
+alterparam drive_cm = 0
+alterparam drive_in = 1
 alterparam rhold = 1e12
 reset
 
 * OPERATING POINT
 op
-let vb = v(inp)-v(xdut.shp)
+let vb = v(xdut.gp)-v(xdut.shp)
 let low = vb-v(nvbmin)
 let high = v(nvbmax)-vb
 let margin = 1000*low
 if high < low
   let margin = 1000*high
 end
-let idd = -1e6*i(vdd)
+let idd = -1e6*i(vddc)
 echo vb_v = $&vb
 echo vb_margin_mv = $&margin
 echo idd_ua = $&idd

@@ -1,4 +1,5 @@
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -61,6 +62,31 @@ def kit_root(kit=KIT):
     if not (path / "libs.tech" / "ngspice" / ".spiceinit").is_file():
         raise KitError(f"{path} holds no ngspice set-up of {kit}")
     return path
+
+
+MISMATCH = Path("libs.tech") / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
+MISMATCH_PARAMETER = "sg13g2_lv_nmos_delvto_mm"
+
+
+def threshold_mismatch(kit=KIT):
+    """Pelgrom coefficient of sg13_lv_nmos VT in V m, from the kit's mismatch library.
+
+    The kit draws delvto with agauss(0, A/sqrt(W L), 1), W and L in um, so A is one sigma in V um."""
+    path = kit_root(kit) / MISMATCH
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"{path}: {error.strerror}") from None
+    match = re.search(rf"^\.param\s+{MISMATCH_PARAMETER}\s*=\s*(\S+)\s*$", text, re.M)
+    if not match:
+        raise KitError(f"{path} sets no {MISMATCH_PARAMETER}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise KitError(f"{path}: {MISMATCH_PARAMETER} = {match.group(1)!r} is not a number") from None
+    if not value > 0:
+        raise KitError(f"{path}: {MISMATCH_PARAMETER} = {value:g} is not positive")
+    return value * 1e-6
 
 
 def spiceinit(kit=KIT):

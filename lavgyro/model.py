@@ -153,9 +153,9 @@ def operating_points(biases, corner, *, workdir, jobs=4, kit=KIT, strict=True):
 # SHIFT RESISTOR
 
 def shift_capacitance(corner, shift, *, workdir, kit=KIT, frequency=1e6):
-    """Capacitance of the shift resistor to the substrate, from an AC run of the chain alone."""
+    """Capacitance of the whole input chain to the substrate, from an AC run of the chain alone."""
     libraries = [(file, section) for file, section in corner.libraries() if file == "cornerRES.lib"]
-    context = dict(device=shift["device"], segments=shift["segments"], w=shift["w"], l=shift["l"],
+    context = dict(device=shift["device"], segments=shift["gate_segments"] + shift["segments"], w=shift["w"], l=shift["l"],
                    corner=corner.name, temp=corner.temp, libraries=libraries, vdc=tc.VCM, frequency=frequency)
     deck = Deck(name=f"shift_{corner.name}", template="shift_chain.sp.j2", context=context,
                 columns=("frequency", "capacitance"), rows=1)
@@ -175,19 +175,21 @@ def quad_overdrive(k, vb, tail):
     return (vb + math.sqrt(inside)) / 2
 
 
-def biases(fit, vb, ib, corner, sizes):
+def biases(fit, vb, ib, corner, sizes, shift_ratio):
     """Bias of every distinct device of the cell, from the square law and the bench's bias offsets."""
     w, l, ng = sizes["quad"]
     k = fit.k_prime * w / l
     tail = tc.tail_current(k, vb)
     a = quad_overdrive(k, vb, tail)
     i1, i3 = k / 2 * a**2, k / 2 * (a - vb) ** 2
-    tail_v = tc.VCM - fit.vt - a
+    shift = shift_ratio * vb
+    tail_v = tc.VCM - shift - fit.vt - a
     drain = tc.VCM - tc.DQ
     if tail_v <= 0:
         raise ModelError(f"{corner.name}: at VB {vb:.4g} V the tail would sit at {tail_v:.3f} V, with no headroom "
                          f"left for its sink")
     load = tail / 2 + ib
+    main, controlled = tc.LOAD_SHARE * load, (1 - tc.LOAD_SHARE) * load
 
     def bias(group, device, current, vds, vsb):
         gw, gl, gng = sizes[group]
@@ -197,9 +199,11 @@ def biases(fit, vb, ib, corner, sizes):
         "m1": bias("quad", "sg13_lv_nmos", i1, drain - tail_v, tail_v),
         "m3": bias("quad", "sg13_lv_nmos", i3, drain - tail_v, tail_v),
         "ncas": bias("ncas", "sg13_lv_nmos", tail / 2, tc.VCM - drain, drain),
-        "pcas": bias("pcas", "sg13_lv_pmos", load, corner.vdd - tc.DP - tc.VCM, tc.DP),
-        "load": bias("load", "sg13_lv_pmos", load, tc.DP, 0.0),
-        "sinkcas": bias("sinkcas", "sg13_lv_nmos", ib, tc.VCM - vb - tc.DS, tc.DS),
+        "pcas": bias("pcas", "sg13_lv_pmos", main, corner.vdd - tc.DP - tc.VCM, tc.DP),
+        "load": bias("load", "sg13_lv_pmos", main, tc.DP, 0.0),
+        "ctlcas": bias("ctlcas", "sg13_lv_pmos", controlled, corner.vdd - tc.DP - tc.VCM, tc.DP),
+        "ctl": bias("ctl", "sg13_lv_pmos", controlled, tc.DP, 0.0),
+        "sinkcas": bias("sinkcas", "sg13_lv_nmos", ib, tc.VCM - shift - vb - tc.DS, tc.DS),
         "sink": bias("sink", "sg13_lv_nmos", ib, tc.DS, 0.0),
     }
     for name, item in found.items():
@@ -209,42 +213,72 @@ def biases(fit, vb, ib, corner, sizes):
     return found
 
 
-def predict(fit, vb, rb, corner, points, c_shift, *, sizes, fc=tc.FC, biases=None):
-    """gm, output resistance, phase at fc, input noise and node capacitance of one cell."""
+def cascoded(cascode, device):
+    """Resistance into the drain of a cascode over a device."""
+    r = 1 / cascode.gds
+    return r + (1 + (cascode.gm + cascode.gmb) * r) / device.gds
+
+
+def elmore(segments, r_segment, c_segment, loads):
+    """Elmore delay at every node of a chain of equal segments, loads mapping node index to capacitance.
+
+    Each segment's own capacitance is split between its two ends."""
+    nodes = [0.0] * (segments + 1)
+    for index in range(segments):
+        nodes[index] += c_segment / 2
+        nodes[index + 1] += c_segment / 2
+    for index, value in loads.items():
+        nodes[index] += value
+    delays, delay = [0.0], 0.0
+    for index in range(1, segments + 1):
+        delay += r_segment * sum(nodes[index:])
+        delays.append(delay)
+    return delays
+
+
+def predict(fit, vb, rb, corner, points, c_shift, *, sizes, gate_segments, segments, fc=tc.FC, biases=None):
+    """gm, output resistance, phase at fc, input noise and node capacitance of one cell.
+
+    rb is the resistance between the taps, made of segments pieces, and the gate shift takes
+    gate_segments more of the same pieces; c_shift is the whole chain's capacitance to the substrate."""
     w, l, _ = sizes["quad"]
     k = fit.k_prime * w / l
     gm = k / 2 * vb
-    m1, m3, ncas, pcas, load, sinkcas, sink = (points[name] for name in
-                                              ("m1", "m3", "ncas", "pcas", "load", "sinkcas", "sink"))
+    m1, m3, ncas, pcas, load, ctlcas, ctl, sinkcas, sink = (points[name] for name in (
+        "m1", "m3", "ncas", "pcas", "load", "ctlcas", "ctl", "sinkcas", "sink"))
+    ra = rb * gate_segments / segments
 
     # output resistance through the cascodes
-    quad_r = 1 / (m1.gds + m3.gds)
-    ncas_r = 1 / ncas.gds
-    pcas_r = 1 / pcas.gds
-    r_n = ncas_r + (1 + (ncas.gm + ncas.gmb) * ncas_r) * quad_r
-    r_p = pcas_r + (1 + (pcas.gm + pcas.gmb) * pcas_r) * (1 / load.gds)
+    r_n = 1 / ncas.gds + (1 + (ncas.gm + ncas.gmb) / ncas.gds) / (m1.gds + m3.gds)
+    r_main, r_controlled = cascoded(pcas, load), cascoded(ctlcas, ctl)
+    r_p = r_main * r_controlled / (r_main + r_controlled)
     ro = r_n * r_p / (r_n + r_p)
 
-    # zero of the shift resistor and pole at the quad drains
-    # The resistor's own capacitance is spread along it, so half of it is taken to sit at the shifted end.
+    # zero of the shift chain and pole at the quad drains
+    # M1 sees the delay to the tap and M3 the delay to the chain's end, so the lead is their
+    # difference weighted by each device's gm.
     omega = 2 * math.pi * fc
     c_shifted = m3.gate + sinkcas.cjd + sinkcas.cgdol
-    tau = rb * (c_shifted + c_shift / 2)
-    lead = math.atan(omega * tau * m3.gm / (m1.gm - m3.gm))
+    count = gate_segments + segments
+    delays = elmore(count, rb / segments, c_shift / count, {gate_segments: m1.gate, count: c_shifted})
+    lead = math.atan(omega * (m3.gm * delays[count] - m1.gm * delays[gate_segments]) / (m1.gm - m3.gm))
     c_drain = ncas.cgs + ncas.cgsol + ncas.cjs + m1.cjd + m1.cgdol + m3.cjd + m3.cgdol
     lag = math.atan(omega * c_drain / (ncas.gm + ncas.gmb))
 
     # noise of one output, then referred to the differential input
     f = NOISE_FREQUENCY
     kt4 = 4 * BOLTZMANN * (corner.temp + 273.15)
-    shifted = m3.gm**2 * (kt4 * rb + rb**2 * sink.noise(f))
-    node = m1.noise(f) + m3.noise(f) + load.noise(f) + shifted
+    # The shift resistor's noise reaches M3 alone, the gate shift's both halves of the quad, and the
+    # sink's current flows through both.
+    shifted = (m3.gm**2 * kt4 * rb + (m1.gm - m3.gm) ** 2 * kt4 * ra
+               + (m1.gm * ra - m3.gm * (ra + rb)) ** 2 * sink.noise(f))
+    node = m1.noise(f) + m3.noise(f) + load.noise(f) + ctl.noise(f) + shifted
     noise = math.sqrt(node / (2 * gm**2))
 
     return Prediction(
         corner=corner.name, vb=vb, ib=vb / rb, rb=rb, gm=gm, ro=ro, gain_db=20 * math.log10(gm * ro),
         phase=lead - lag, lead=lead, lag=lag, noise=noise,
-        c_in=m1.gate + c_shifted + c_shift, c_out=ncas.cjd + ncas.cgdol + pcas.cjd + pcas.cgdol,
+        c_in=m1.gate + c_shifted + c_shift, c_out=ncas.cjd + ncas.cgdol + pcas.cjd + pcas.cgdol + ctlcas.cjd + ctlcas.cgdol,
         c_shift=c_shift, g_in=sink.gds * sinkcas.gds / (sinkcas.gm + sinkcas.gmb + sinkcas.gds), points=points,
         edges={name: biases[name].vds - point.vdss for name, point in points.items()
                if biases and biases[name].vds - point.vdss < SATURATION_MARGIN},
@@ -275,11 +309,11 @@ def cells(sizing, nmos_fits, corner_names=None, vb=None, *, kit=KIT, jobs=4):
             at = point.vb if vb is None else vb
             if at >= corner.vdd:
                 raise ModelError(f"VB = {at:g} V at {name} is not below the {corner.vdd:g} V supply")
-            bias = biases(nmos_fits[name], at, at / point.rb, corner, sizes)
+            bias = biases(nmos_fits[name], at, at / point.rb, corner, sizes, sizing.shift_ratio)
             points = operating_points(bias, corner, workdir=f"{workdir}/points", jobs=jobs, kit=kit, strict=False)
             c_shift = shift_capacitance(corner, sizing.shift, workdir=f"{workdir}/shift", kit=kit)
             found[name] = predict(nmos_fits[name], at, point.rb, corner, points, c_shift, sizes=sizes, biases=bias,
-                                  fc=sizing.fc)
+                                  gate_segments=sizing.gate_segments, segments=tc.SHIFT_SEGMENTS, fc=sizing.fc)
     return found
 
 

@@ -13,11 +13,11 @@ TEMPLATE = "xquad.spice.j2"
 CELL = "xquad"
 OUTPUT = Path("cells") / "xquad.spice"  # below the output root
 
-PORTS = ("inp", "inn", "outp", "outn", "vcmfb", "vtail", "vcasn", "vcasp", "vtune", "vcast", "vdd", "vss")
-MOS = ("quad", "tail", "ncas", "pcas", "load", "sinkcas", "sink")
+PORTS = ("inp", "inn", "outp", "outn", "vcmfb", "vload", "vtail", "vcasn", "vcasp", "vtune", "vcast", "vdd", "vss")
+MOS = ("quad", "tail", "ncas", "pcas", "load", "ctl", "ctlcas", "sinkcas", "sink")
 RESISTORS = ("shift",)
 MOS_KEYS = ("w_um", "l_um", "ng")
-RESISTOR_KEYS = ("device", "w_um", "l_um", "segments")
+RESISTOR_KEYS = ("device", "w_um", "l_um", "gate_segments", "segments")
 RESISTOR_DEVICES = ("rhigh", "rppd")
 
 
@@ -100,8 +100,9 @@ def _groups(record, kind, names, keys, where):
         sizes[name] = {"w": _size(group, "w_um", label, where), "l": _size(group, "l_um", label, where)}
         if "ng" in keys:
             sizes[name]["ng"] = _fingers(group, "ng", label, where)
-        if "segments" in keys:
-            sizes[name]["segments"] = _fingers(group, "segments", label, where)
+        for count in ("gate_segments", "segments"):
+            if count in keys:
+                sizes[name][count] = _fingers(group, count, label, where)
         if "device" in keys:
             if group["device"] not in RESISTOR_DEVICES:
                 raise NetlistError(f"{where}: {label}.device = {group['device']!r} is not one of "

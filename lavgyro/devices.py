@@ -20,7 +20,7 @@ MIN_POINTS = 4
 # Sweep geometry and bias of the square-law fit. The PMOS is four times wider so that the same
 # current window is reached below the 1.08 V supply of the low corners.
 SQUARE_LAW = {
-    "sg13_lv_nmos": dict(w=0.5e-6, l=2e-6, vsb=0.15, vds=0.5),
+    "sg13_lv_nmos": dict(w=1e-6, l=4e-6, vsb=0.15, vds=0.5),
     "sg13_lv_pmos": dict(w=2e-6, l=2e-6, vsb=0.0, vds=0.5),
 }
 WINDOW = (1e-6, 8e-6)  # A, the currents the cell's devices carry

@@ -1,4 +1,5 @@
 import functools
+import math
 import queue
 import re
 import shutil
@@ -169,3 +170,32 @@ def run_decks(decks, workdir, *, jobs=2, kit=KIT):
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(work, decks))
+
+
+# BENCH LOGS
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def bench_figures(path):
+    """Figures that a bench echoed as name = value in its run log, each a finite number."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise SpiceError(f"{path}: {error.strerror}") from None
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SpiceError(f"{path}: unparsed figure {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{path}: {match.group(1)} is {match.group(2)}")
+        found[match.group(1)] = value
+    if not found:
+        raise SpiceError(f"{path}: the run log holds no figure")
+    return found
+

@@ -358,11 +358,15 @@ def window(nmos_fits, shift_r, corners, gm=G0, fc=FC):
     mim_low = f"the least cap_cmim unit ({MIM_AREA_MIN * 1e12:g} um2, rule MIM.f)"
     mim_high = f"the largest cap_cmim unit ({MIM_AREA_MAX * 1e12:g} um2, rule MIM.g)"
 
-    # phase of the gm zero, fc times the gate capacitance behind the whole chain
-    highest = max(corners, key=lambda name: nmos_fits[name].k_prime)
-    chain = (1 + ratio) * shift_resistance(shift_r, highest, shift_l)
-    budget = found.vb[highest] * PHASE_MAX / (2 * math.pi * chain * V3)
-    phase = f"the {PHASE_MAX * 1e3:g} mrad phase of the gm zero at {highest} (VB {found.vb[highest]:.3f} V)"
+    # phase of the gm zero, fc times the gate capacitance behind the whole chain, at the corner where
+    # the chain's resistance over VB is greatest; the quad at gm goes on its grid as size() puts it
+    width = gm * found.w_per_gm
+    gridded = max(math.ceil(width / WIDTH_STEP - 1e-6) * WIDTH_STEP, width)
+    vb_at_gm = {name: value * width / gridded for name, value in found.vb.items()}
+    per_cg = {name: (1 + ratio) * shift_resistance(shift_r, name, shift_l) / vb_at_gm[name] for name in corners}
+    worst = max(per_cg, key=per_cg.get)
+    budget = PHASE_MAX / (2 * math.pi * per_cg[worst] * V3)
+    phase = f"the {PHASE_MAX * 1e3:g} mrad phase of the gm zero at {worst} (VB {vb_at_gm[worst]:.3f} V)"
     widest = (budget / fc - C_GATE_WIRING) / (COX * QUAD_L)
     gm_phase = widest / found.w_per_gm if widest > 0 else 0.0
 
@@ -382,7 +386,7 @@ def window(nmos_fits, shift_r, corners, gm=G0, fc=FC):
     gm_high = min((Bound(gm_phase, phase), Bound(tail_gm[tightest], tail), Bound(2 * math.pi * fc * most_cu, mim_high)),
                   key=lambda bound: bound.value)
     gm_low = max((gm_low, Bound(2 * math.pi * fc * least_cu, mim_low)), key=lambda bound: bound.value)
-    fc_high = min((Bound(budget / gate_capacitance(gm * found.w_per_gm), phase),
+    fc_high = min((Bound(budget / gate_capacitance(gridded), phase),
                    Bound(gm / (2 * math.pi * least_cu), mim_low)), key=lambda bound: bound.value)
     fc_low = Bound(gm / (2 * math.pi * most_cu), mim_high)
     return Window(gm=gm, fc=fc, gm_low=gm_low, gm_high=gm_high, fc_low=fc_low, fc_high=fc_high)
@@ -435,6 +439,10 @@ def size(nmos_fits, shift_r, corners, gm=G0, fc=FC, a_vt=None):
         if point.input_range < SIGNAL_PEAK:
             raise RangeError(f"{point.name}: input range {point.input_range:.3f} V is short of the "
                              f"{SIGNAL_PEAK:g} V test peak")
+    leading = max(points, key=lambda point: point.phase)
+    if leading.phase > PHASE_MAX:
+        raise RangeError(f"{leading.name}: the gm zero leads by {leading.phase * 1e3:.0f} mrad at fc {_hertz(fc)}, above "
+                         f"the {PHASE_MAX * 1e3:g} mrad that keeps it a decade above fc")
     if not vb_min < vb_max:
         raise RangeError(f"the quad's offset puts the bottom of the VB range ({vb_min:.3f} V) above its top "
                          f"({vb_max:.3f} V)")

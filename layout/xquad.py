@@ -9,7 +9,7 @@ from .rows import Block, Finger, Floorplan, Rail, Resistor, Resistors, Row, dumm
 from .schematic import SchematicError, read
 
 CELL = "xquad"
-PORTS = ("inp", "inn", "outp", "outn", "vcmfb", "vtail", "vcasn", "vcasp", "vtune", "vcast", "vdd", "vss")
+PORTS = ("inp", "inn", "outp", "outn", "vcmfb", "vload", "vtail", "vcasn", "vcasp", "vtune", "vcast", "vdd", "vss")
 PTAP_DEPTH = 780
 NTAP_DEPTH = 1000  # nBuLay under an ntap1 must be 1 um wide (NBL.a)
 WELL_EDGE = 720  # ptap to ntap across the NWell edge, set by NW.f and by nBuLay to P+ Activ (NBL.f)
@@ -25,9 +25,12 @@ class Roles:
     cascodes: tuple
     pmos_cascodes: tuple
     loads: tuple
+    controlled_cascodes: tuple
+    controlled_loads: tuple
     shift_cascodes: tuple
     sinks: tuple
     chains: tuple  # resistors in order from each input to its shifted node
+    taps: tuple  # chain nets that drive M1 and M2
     ports: dict  # role in PORTS: the schematic's net
     probed: list
 
@@ -61,23 +64,53 @@ def find_roles(cell):
         raise tech.LayoutError(f"expected four nmos with their source on {tail_net}, found {len(quad)}")
     for device in quad:
         del left[device.name]
-    m1 = split(quad, "g", net["inp"], "quad device")[0]
-    m2 = split(quad, "g", net["inn"], "quad device")[0]
+    chains = (chain(left, net["inp"]), chain(left, net["inn"]))
+    taps = tuple(tap(steps, quad) for steps in chains)
+    m1 = split(quad, "g", taps[0], "quad device")[0]
+    m2 = split(quad, "g", taps[1], "quad device")[0]
     m4 = [d for d in quad if d not in (m1, m2) and d.nets["d"] == m1.nets["d"]]
     m3 = [d for d in quad if d not in (m1, m2) and d.nets["d"] == m2.nets["d"]]
     if len(m3) != 1 or len(m4) != 1:
         raise tech.LayoutError(f"the quad's shifted devices do not cross over to the drains of {m1.name} and {m2.name}")
+    shifted = (chains[0][-1][2], chains[1][-1][2])
+    if (m3[0].nets["g"], m4[0].nets["g"]) != shifted:
+        raise tech.LayoutError(f"{m3[0].name} and {m4[0].name} must take their gates from the chain ends {shifted[0]} and {shifted[1]}")
 
+    # Cascodes and loads
     cascodes = split(take("nmos", net["vcasn"], 2), "s", m1.nets["d"], "nmos cascode")
-    pmos_cascodes = split(take("pmos", net["vcasp"], 2), "d", cascodes[0].nets["d"], "pmos cascode")
-    loads = split(take("pmos", net["vcmfb"], 2), "d", pmos_cascodes[0].nets["s"], "pmos load")
-    chains = (chain(left, net["inp"]), chain(left, net["inn"]))
-    shift_cascodes = split(take("nmos", net["vcast"], 2), "d", chains[0][-1][2], "shift-current cascode")
+    main = take("pmos", net["vload"], 2)
+    controlled = take("pmos", net["vcmfb"], 2)
+    upper = take("pmos", net["vcasp"], 4)
+    pmos_cascodes = split(fed(upper, main, "load"), "d", cascodes[0].nets["d"], "pmos cascode")
+    loads = split(main, "d", pmos_cascodes[0].nets["s"], "pmos load")
+    controlled_cascodes = split(fed(upper, controlled, "controlled load"), "d", cascodes[0].nets["d"], "controlled-load cascode")
+    controlled_loads = split(controlled, "d", controlled_cascodes[0].nets["s"], "controlled load")
+
+    shift_cascodes = split(take("nmos", net["vcast"], 2), "d", shifted[0], "shift-current cascode")
     sinks = split(take("nmos", net["vtune"], 2), "d", shift_cascodes[0].nets["s"], "shift-current sink")
     if left:
         raise tech.LayoutError(f"{', '.join(left)} has no place in the floorplan")
-    probed = [tail_net, chains[0][-1][2], chains[1][-1][2]]
-    return Roles([m1, m2, m3[0], m4[0]], tail, cascodes, pmos_cascodes, loads, shift_cascodes, sinks, chains, net, probed)
+    probed = [tail_net, *taps, *shifted]
+    return Roles([m1, m2, m3[0], m4[0]], tail, cascodes, pmos_cascodes, loads, controlled_cascodes, controlled_loads,
+                 shift_cascodes, sinks, chains, taps, net, probed)
+
+
+def fed(cascodes, loads, role):
+    """The two cascodes whose sources sit on the drains of loads."""
+    drains = {device.nets["d"] for device in loads}
+    found = [device for device in cascodes if device.nets["s"] in drains]
+    if len(found) != 2:
+        raise tech.LayoutError(f"expected two pmos cascodes on the drains of the {role}s {', '.join(sorted(drains))}, found {len(found)}")
+    return found
+
+
+def tap(steps, quad):
+    """The net where a chain meets a quad gate, short of the chain's far end."""
+    gates = {device.nets["g"] for device in quad}
+    found = [near for _, near, _ in steps if near in gates]
+    if len(found) != 1:
+        raise tech.LayoutError(f"the chain from {steps[0][1]} meets {len(found)} quad gates before its end, not one")
+    return found[0]
 
 
 def chain(left, start):
@@ -151,16 +184,31 @@ def quad_rows(quad, tie):
     return rows
 
 
-def load_rows(a, b):
-    """Interdigitated loads, ABBA in one row and BAAB in the other. The rows face each other with their
-    gates, since a source or drain strip of one lies over a strip of another net in the other."""
+def load_rows(loads, controlled):
+    """Interdigitated loads, ABBA in one row and BAAB in the other, with half of each controlled load at
+    the ends, A left and B right in one row and the other way round in the other. The rows face each other
+    with their gates, since a source or drain strip of one lies over a strip of another net in the other."""
+    a, b = loads
     matched(a, b)
+    matched(*controlled)
     count = a.ng if a.ng > 1 else 2
     width = finger_width(a, count)
     first = [x for x, _ in zip(cycle((a, b, b, a)), range(count))]
     second = [b if x is a else a for x in first]
-    return [Row("loads_low", [Block(a.kind, a.l, width, [finger(x) for x in first])]),
-            Row("loads_high", [Block(a.kind, a.l, width, [finger(x) for x in second])], flip=True)]
+    ends = controlled[0]
+    if ends.ng % 2:
+        raise tech.LayoutError(f"{ends.name}: ng={ends.ng}; a controlled load needs an even ng, half its fingers in each row")
+    end_width = finger_width(ends, ends.ng)
+
+    def end(device, mirror=False):
+        return Block(device.kind, device.l, end_width, [finger(device)] * (device.ng // 2), mirror)
+
+    rows = []
+    for name, order, (left, right), flip in (("loads_low", first, controlled, False),
+                                             ("loads_high", second, controlled[::-1], True)):
+        middle = Block(a.kind, a.l, width, [finger(x) for x in order])
+        rows.append(Row(name, [end(left), middle, end(right, mirror=True)], flip=flip))
+    return rows
 
 
 def pair_row(name, *pairs):
@@ -181,7 +229,8 @@ def resistor_lines(roles, tie):
     """Both chains in one column, line by line in the order ABBA, with a line of dummies above and below.
     A chain folds back at every line, and its strap skips the other chain's lines, which sit one pitch
     to the right so that their ends clear the strap. The inp chain starts on the left and the inn chain
-    on the right, as their risers do, so that the two lanes of a line never overlap."""
+    on the right, as their risers do, so that the two lanes of a line never overlap. A tap to the quad
+    gates is no strap but a lane at each of its two ends, which meet on the tap's riser."""
     chains = roles.chains
     if len(chains[0]) != len(chains[1]):
         raise tech.LayoutError(f"the shift resistors are {len(chains[0])} in series on one side and {len(chains[1])} on the other")
@@ -194,7 +243,7 @@ def resistor_lines(roles, tie):
         device, near, far = chains[side][k]
         ends = (far, near) if (k + side) % 2 else (near, far)
         lines.append([Resistor(device.name, device.kind, *ends, device.w, device.l, offset=side * RESISTOR_SHIFT)])
-        if k:
+        if k and near not in roles.taps:
             joined.add(near)
         taken[side] += 1
     lines.append(spare)
@@ -215,11 +264,12 @@ def floorplan(cell):
         sink_row(roles),
         *quad_rows(roles.quad, vss),
         pair_row("cascodes", roles.cascodes),
+        Rail("ptap_chains", "ptap1", vss, PTAP_DEPTH),
         resistor_lines(roles, vss),
         Rail("ptap_mid", "ptap1", vss, PTAP_DEPTH),
         Rail("ntap_low", "ntap1", vdd, NTAP_DEPTH),
-        pair_row("pmos_cascodes", roles.pmos_cascodes),
-        *load_rows(*roles.loads),
+        pair_row("pmos_cascodes", roles.pmos_cascodes, roles.controlled_cascodes),
+        *load_rows(roles.loads, roles.controlled_loads),
         Rail("ntap_high", "ntap1", vdd, NTAP_DEPTH),
     ]
 
@@ -228,9 +278,9 @@ def floorplan(cell):
 
     # Riser columns of the pairs, from the centre outwards
     shifted = (roles.chains[0][-1][2], roles.chains[1][-1][2])
-    pairs = [sides(roles.cascodes, "s"), shifted, sides(roles.cascodes, "d"),
-             sides(roles.sinks, "d"), sides(roles.loads, "d"), (roles.ports["inp"], roles.ports["inn"])]
-    centre = [roles.tail.nets["d"], roles.ports["vcmfb"]]
+    pairs = [sides(roles.cascodes, "s"), shifted, roles.taps, sides(roles.cascodes, "d"), sides(roles.sinks, "d"),
+             sides(roles.loads, "d"), sides(roles.controlled_loads, "d"), (roles.ports["inp"], roles.ports["inn"])]
+    centre = [roles.tail.nets["d"], roles.ports["vcmfb"], roles.ports["vload"]]
     plan = Floorplan(cell.name, items, {vss: 1, vdd: 1}, pairs, centre, wells=[("ntap_low", "ntap_high")], gaps={"ntap_low": WELL_EDGE})
     return plan, roles
 

@@ -175,11 +175,13 @@ def quad_overdrive(k, vb, tail):
     return (vb + math.sqrt(inside)) / 2
 
 
-def biases(fit, vb, ib, corner, sizes, shift_ratio):
-    """Bias of every distinct device of the cell, from the square law and the bench's bias offsets."""
+def biases(fit, vb, ib, corner, sizes, shift_ratio, gm=tc.G0):
+    """Bias of every distinct device of the cell, from the square law and the bench's bias offsets.
+
+    gm is the cell's unit transconductance, which sets the tail law's constant and VB terms."""
     w, l, ng = sizes["quad"]
     k = fit.k_prime * w / l
-    tail = tc.tail_current(k, vb)
+    tail = tc.tail_current(k, vb, gm)
     a = quad_overdrive(k, vb, tail)
     i1, i3 = k / 2 * a**2, k / 2 * (a - vb) ** 2
     shift = shift_ratio * vb
@@ -309,7 +311,7 @@ def cells(sizing, nmos_fits, corner_names=None, vb=None, *, kit=KIT, jobs=4):
             at = point.vb if vb is None else vb
             if at >= corner.vdd:
                 raise ModelError(f"VB = {at:g} V at {name} is not below the {corner.vdd:g} V supply")
-            bias = biases(nmos_fits[name], at, at / point.rb, corner, sizes, sizing.shift_ratio)
+            bias = biases(nmos_fits[name], at, at / point.rb, corner, sizes, sizing.shift_ratio, sizing.gm)
             points = operating_points(bias, corner, workdir=f"{workdir}/points", jobs=jobs, kit=kit, strict=False)
             c_shift = shift_capacitance(corner, sizing.shift, workdir=f"{workdir}/shift", kit=kit)
             found[name] = predict(nmos_fits[name], at, point.rb, corner, points, c_shift, sizes=sizes, biases=bias,

@@ -359,15 +359,21 @@ def window(nmos_fits, shift_r, corners, gm=G0, fc=FC):
     mim_high = f"the largest cap_cmim unit ({MIM_AREA_MAX * 1e12:g} um2, rule MIM.g)"
 
     # phase of the gm zero, fc times the gate capacitance behind the whole chain, at the corner where
-    # the chain's resistance over VB is greatest; the quad at gm goes on its grid as size() puts it
+    # the chain's resistance over VB is greatest. The fc end takes the quad at gm on its grid, as
+    # size() puts it, and the gm end the continuous width.
+    def lead_per_farad_hertz(vb):
+        per_cg = {name: (1 + ratio) * shift_resistance(shift_r, name, shift_l) / vb[name] for name in corners}
+        worst = max(per_cg, key=per_cg.get)
+        return 2 * math.pi * per_cg[worst] * V3, worst
+
     width = gm * found.w_per_gm
     gridded = max(math.ceil(width / WIDTH_STEP - 1e-6) * WIDTH_STEP, width)
     vb_at_gm = {name: value * width / gridded for name, value in found.vb.items()}
-    per_cg = {name: (1 + ratio) * shift_resistance(shift_r, name, shift_l) / vb_at_gm[name] for name in corners}
-    worst = max(per_cg, key=per_cg.get)
-    budget = PHASE_MAX / (2 * math.pi * per_cg[worst] * V3)
-    phase = f"the {PHASE_MAX * 1e3:g} mrad phase of the gm zero at {worst} (VB {vb_at_gm[worst]:.3f} V)"
-    widest = (budget / fc - C_GATE_WIRING) / (COX * QUAD_L)
+    slope, worst = lead_per_farad_hertz(vb_at_gm)
+    phase_fc = f"the {PHASE_MAX * 1e3:g} mrad phase of the gm zero at {worst} (VB {vb_at_gm[worst]:.3f} V)"
+    slope_gm, worst_gm = lead_per_farad_hertz(found.vb)
+    phase_gm = f"the {PHASE_MAX * 1e3:g} mrad phase of the gm zero at {worst_gm} (VB {found.vb[worst_gm]:.3f} V)"
+    widest = (PHASE_MAX / slope_gm / fc - C_GATE_WIRING) / (COX * QUAD_L)
     gm_phase = widest / found.w_per_gm if widest > 0 else 0.0
 
     # tail sink headroom in square law, M3 at V3_MIN
@@ -383,10 +389,10 @@ def window(nmos_fits, shift_r, corners, gm=G0, fc=FC):
     headroom = tail_headroom(ratio * found.vb[tightest], nmos_fits[tightest].vt, found.vb[tightest], v3=V3_MIN)
     tail = f"the tail sink's headroom at {tightest} ({headroom * 1e3:.0f} mV with M3 at {V3_MIN:g} V)"
 
-    gm_high = min((Bound(gm_phase, phase), Bound(tail_gm[tightest], tail), Bound(2 * math.pi * fc * most_cu, mim_high)),
+    gm_high = min((Bound(gm_phase, phase_gm), Bound(tail_gm[tightest], tail), Bound(2 * math.pi * fc * most_cu, mim_high)),
                   key=lambda bound: bound.value)
     gm_low = max((gm_low, Bound(2 * math.pi * fc * least_cu, mim_low)), key=lambda bound: bound.value)
-    fc_high = min((Bound(budget / gate_capacitance(gridded), phase),
+    fc_high = min((Bound(PHASE_MAX / slope / gate_capacitance(gridded), phase_fc),
                    Bound(gm / (2 * math.pi * least_cu), mim_low)), key=lambda bound: bound.value)
     fc_low = Bound(gm / (2 * math.pi * most_cu), mim_high)
     return Window(gm=gm, fc=fc, gm_low=gm_low, gm_high=gm_high, fc_low=fc_low, fc_high=fc_high)

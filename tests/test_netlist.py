@@ -74,7 +74,7 @@ def test_size_change_reaches_netlist(tmp_path):
     after = cell_netlist(edited(tmp_path, change)).splitlines()
 
     changed = {line.split()[0] for line, old in zip(after[1:], before[1:]) if line != old}
-    shift = {f"X{side}{index}" for side in ("RA", "RB") for index in range(1, 5)}
+    shift = {f"X{side}{index}" for side in ("RA", "RB") for index in range(1, 7)}
     assert changed == {*QUAD, *shift}
     for line in after:
         if line.split()[0] in QUAD:
@@ -85,12 +85,28 @@ def test_size_change_reaches_netlist(tmp_path):
 
 
 def test_shift_resistor_chain(tmp_path):
-    path = edited(tmp_path, lambda record: record["resistor"]["shift"].update(segments=2, device="rhigh", l_um=10.0))
-    lines = [line for line in cell_netlist(path).splitlines() if line.startswith(("XRA", "XRB"))]
+    def change(record):
+        record["resistor"]["shift"].update(gate_segments=1, segments=2, device="rhigh", l_um=10.0)
+    lines = [line for line in cell_netlist(edited(tmp_path, change)).splitlines() if line.startswith(("XRA", "XRB"))]
     assert lines == [
-        "XRA1 inp ra1 vss rhigh w=0.5u l=10u", "XRA2 ra1 shp vss rhigh w=0.5u l=10u",
-        "XRB1 inn rb1 vss rhigh w=0.5u l=10u", "XRB2 rb1 shn vss rhigh w=0.5u l=10u",
+        "XRA1 inp gp vss rhigh w=0.5u l=10u", "XRA2 gp ra2 vss rhigh w=0.5u l=10u", "XRA3 ra2 shp vss rhigh w=0.5u l=10u",
+        "XRB1 inn gn vss rhigh w=0.5u l=10u", "XRB2 gn rb2 vss rhigh w=0.5u l=10u", "XRB3 rb2 shn vss rhigh w=0.5u l=10u",
     ]
+
+
+def test_gate_shift_tap_feeds_m1_and_m2():
+    lines = {line.split()[0]: line.split() for line in cell_netlist().splitlines() if line.startswith("X")}
+    assert lines["XM1"][2] == "gp" and lines["XM2"][2] == "gn"
+    assert lines["XM3"][2] == "shp" and lines["XM4"][2] == "shn"
+    assert lines["XRA2"][1:3] == ["ra1", "gp"] and lines["XRA3"][1:3] == ["gp", "ra3"]
+    assert lines["XRA6"][2] == "shp" and lines["XRB6"][2] == "shn"
+
+
+def test_controlled_loads_sit_on_vcmfb_and_the_rest_on_vload():
+    gates = {line.split()[0]: line.split()[2] for line in cell_netlist().splitlines() if line.startswith("XMP")}
+    assert gates["XMPLA"] == gates["XMPLB"] == "vload"
+    assert gates["XMPFA"] == gates["XMPFB"] == "vcmfb"
+    assert gates["XMPFCA"] == gates["XMPFCB"] == gates["XMPCA"] == "vcasp"
 
 
 @pytest.mark.parametrize("value, text", [
@@ -152,6 +168,9 @@ def _set(value, *keys):
     (_set(1, "resistor", "shift", "ng"), r"unknown key resistor\.shift\.ng"),
     (_set("nokit_res", "resistor", "shift", "device"), r"resistor\.shift\.device = 'nokit_res' is not one of"),
     (_set(0, "resistor", "shift", "segments"), r"resistor\.shift\.segments = 0 is not a positive integer"),
+    (_set(0, "resistor", "shift", "gate_segments"), r"resistor\.shift\.gate_segments = 0 is not a positive integer"),
+    (_drop("resistor", "shift", "gate_segments"), r"resistor\.shift\.gate_segments is missing"),
+    (_drop("device", "ctlcas"), r"device\.ctlcas is missing"),
     (_drop("resistor", "shift", "device"), r"resistor\.shift\.device is missing"),
     (_set(1.0, "device", "mirror", "w_um"), r"unknown key device\.mirror"),
     (_set(5.0, "bias", "current_ua"), r"unknown key bias"),

@@ -99,7 +99,9 @@ Bload vload 0 i=(0.5*i(vtv)+{ib})*{share}
 * COMMON-MODE LOOP
 Bcm 0 ncmi i=1e-4*((v(outp)+v(outn))/2-v(vcm))
 Rcm ncmi ncm 1e6
-Vcmr ncm 0 {vdd-0.55}
+* The loop's rest point is the fixed line, so the controlled part sits at its share while the
+* outputs are held and the open-output op starts near its solution.
+Ecmr ncm 0 vload 0 1
 Ccm ncmi 0 10p
 Bcmfb ncmfb 0 v=max(min(v(ncmi),{vdd}),0)
 Vcmd vcmfb ncmfb dc 0 ac {drive_cm}

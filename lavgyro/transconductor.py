@@ -24,7 +24,7 @@ VCM = 0.72  # V, common mode of every node
 V3 = 0.20  # V, overdrive the tail law holds on M3 and M4
 V3_MIN = 0.10  # V, least M3 overdrive at the top of the range
 TAIL_THERMAL = 2  # thermal voltages across the tail sink at the top of the range
-CHAIN_HEADROOM = 0.34  # V, the shift chain's cascoded sink
+CHAIN_HEADROOM = 0.36  # V, the shift chain's sink at DS under its cascode at 0.17 V (PSP VDSAT at slow_hot)
 M1_MARGIN = 0.01  # V, square-law saturation margin of M1 at the corner of lowest VT
 OFFSET_SIGMAS = 10  # sigma of the quad's VT difference that the bottom of the range holds
 VOV0 = 0.225  # V, delta-VGS of the tail reference loop
@@ -46,7 +46,7 @@ C_GATE_WIRING = 5e-15  # F on each shifted node besides the M3 gate, wiring and 
 # BENCH BIAS OFFSETS
 DQ = 0.17  # V, quad drains below the common mode
 DP = 0.17  # V, PMOS load drain-source voltage
-DS = 0.22  # V, tuning sink drain-source voltage
+DS = 0.19  # V, tuning sink drain-source voltage
 
 BOLTZMANN_Q = 8.617333e-5  # V/K
 

@@ -109,24 +109,25 @@ def test_copy_gives_the_same_capacitors_with_and_without_out(capsys, tmp_path):
     assert f"wrote {default / 'design' / 'lpf5_capacitors.spice'}" in without
     for name in GENERATED:
         assert (tmp_path / name).read_text() == (default / name).read_text(), name
-    assert "quad W/L 1.16/4 um" in with_out
+    assert "quad W/L 1.19/4 um" in with_out
     assert committed() == before and git_status() == status
 
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case, words", [
-    ("lpf5_gm0p5", ["gm 0.5 uA/V lies below the window 1.28", "least quad finger of 0.15 um"]),
+    ("lpf5_gm0p5", ["gm 0.5 uA/V lies below the window 1.25", "least quad finger of 0.15 um"]),
     ("lpf5_gm0p001", ["gm 0.001 uA/V lies below the window", "least quad finger"]),
     ("lpf5_gm20", ["gm 20 uA/V lies above the window", "tail sink's headroom at slow_hot"]),
     ("lpf5_fc10meg", ["fc 10 MHz lies above the window", "100 mrad phase of the gm zero at fast_cold"]),
     ("lpf5_fc1k", ["fc 1 kHz lies below the window", "largest cap_cmim unit"]),
-    ("lpf5_order15", ["order 15", "fill node 1", "orders up to 6 fit"]),
-    ("lpf5_order20", ["order 20", "fill node 1", "orders up to 6 fit"]),
-    ("lpf5_order9", ["order 9", "fill node 1", "orders up to 6 fit"]),
-    ("lpf5_order8", ["order 8", "fill node 1", "orders up to 6 fit"]),
-    ("lpf5_order7", ["order 7", "fill node 1 to 77%", "orders up to 6 fit"]),
-    ("lpf5_gm3", ["order 5 at gm 3 uA/V", "fill node 1 to 69%", "orders up to 4 fit"]),
-    ("lpf5_fc2meg", ["fc 2 MHz", "fill node 1", "fc up to 1.2"]),
+    ("lpf5_order15", ["order 15", "fill node 1", "orders up to 5 fit"]),
+    ("lpf5_order20", ["order 20", "fill node 1", "orders up to 5 fit"]),
+    ("lpf5_order9", ["order 9", "fill node 1", "orders up to 5 fit"]),
+    ("lpf5_order8", ["order 8", "fill node 1", "orders up to 5 fit"]),
+    ("lpf5_order7", ["order 7", "fill node 1 to 86%", "orders up to 5 fit"]),
+    ("lpf5_order6", ["order 6", "fill node 1 to 74%", "orders up to 5 fit"]),
+    ("lpf5_gm3", ["order 5 at gm 3 uA/V", "fill node 1 to 77%", "orders up to 4 fit"]),
+    ("lpf5_fc2meg", ["fc 2 MHz", "fill node 1", "fc up to 1.077 MHz"]),
 ])
 def test_outside_the_window_fails_in_one_line_and_writes_nothing(fitted, case, words, tmp_path, capsys):
     before, status = committed(), git_status()
@@ -148,8 +149,9 @@ def test_failed_run_without_out_changes_no_file(fitted, capsys):
 
 @pytest.mark.ngspice
 def test_order_just_inside_the_fill_limit_is_sized(fitted, tmp_path, capsys):
-    assert main(["design", str(CASES / "lpf5_order6.toml"), "--out", str(tmp_path)]) == 0
-    assert (tmp_path / "design" / "lpf5_capacitors.spice").read_text().count("c6=") == 1
+    assert main(["design", str(ROOT / "specs" / "lpf5.toml"), "--out", str(tmp_path)]) == 0
+    placed = (tmp_path / "design" / "lpf5_capacitors.spice").read_text()
+    assert placed.count("c5=") == 1 and "c6=" not in placed
 
 
 @pytest.mark.ngspice
@@ -237,14 +239,14 @@ def test_model_refuses_a_vb_in_the_designers_terms(fitted, argv, words, capsys):
 def test_model_refuses_a_vb_with_no_operating_point(fitted, capsys):
     assert main(["model", "--vb", "0.6"]) == 1
     line = error_line(capsys)
-    assert "at VB 0.6 V the tail would sit at" in line and "no headroom left" in line and "Bias(" not in line
+    assert "at VB 0.6 V the quad leaves no room for the tail node" in line and "Bias(" not in line
 
 
 @pytest.mark.ngspice
 def test_model_notes_a_vb_outside_the_stated_range(fitted, capsys):
     assert main(["model", "--vb", "0.025"]) == 0
     out = capsys.readouterr().out
-    assert "note: VB 0.025 V lies outside the range 0.029 to 0.246 V" in out
+    assert "note: VB 0.025 V lies outside the range 0.028 to 0.240 V" in out
     assert main(["model", "--vb", "0.2"]) == 0
     assert "note:" not in capsys.readouterr().out
 

@@ -1,9 +1,10 @@
 import dataclasses
 import math
+import re
 
 import pytest
 
-from lavgyro import design, model, spec
+from lavgyro import design, filter, kit, model, network, spec, transconductor
 
 LPF5 = spec.load()
 UNIT = LPF5.gm / (2 * math.pi * LPF5.fc)
@@ -42,3 +43,52 @@ def test_fc_bound_of_the_fill_by_hand():
     with pytest.raises(design.DesignError) as refused:
         design.check_fill(LPF5, cell)
     assert f"fc up to {LPF5.fc * 2 / 3 / fill / 1e3:.4g} kHz" in str(refused.value)
+
+
+# EXTRACTED CELL ON THE PLACED CAPACITORS
+
+# cin_ff and cout_ff of the cell bench on the extracted xquad, from signoff run signoff/xquad.toml on
+# the commit that added this test (doc/xquad.rst gives the table)
+EXTRACTED = {
+    "tt": (114.057, 86.0909), "slow_hot": (114.169, 103.865), "slow_cold": (112.282, 89.7173),
+    "fast_cold": (117.224, 84.7742), "fast_hot": (118.283, 100.582), "sf_cold": (113.53, 89.3847),
+    "fs_cold": (115.923, 91.0392),
+}
+
+
+def mim_shares(placed, extracted):
+    """Share of each node pair's capacitance that is MIM, at each corner, from the placed floating
+    capacitors and the cells' capacitance on each net."""
+    chosen = spec.load(spec.DEFAULT)
+    _, ladder, _, _ = filter.network(chosen)
+    outputs, inputs = network.loads(ladder)
+    shares = {}
+    for corner, (c_in, c_out) in extracted.items():
+        scale = transconductor.CAP_CORNERS.get(kit.corner(corner).cap, 1.0)
+        for node in ladder.capacitors:
+            mim = scale * placed[node]
+            cells = (outputs[node] * c_out + inputs[node] * c_in) * 1e-15 / 2
+            shares[corner, node] = mim / (mim + cells)
+    return shares
+
+
+def placed_capacitors():
+    text = (kit.ROOT / "design" / "lpf5_capacitors.spice").read_text()
+    return {int(node): float(value) for node, value in re.findall(r"c(\d+)=(\S+)", text)}
+
+
+def test_extracted_cell_leaves_a_third_of_every_node_as_mim():
+    shares = mim_shares(placed_capacitors(), EXTRACTED)
+    worst = min(shares, key=shares.get)
+    assert worst == ("fast_hot", 1)
+    assert shares[worst] > 1 / 3
+
+
+def test_mim_share_takes_the_least_in_both_orders():
+    placed = placed_capacitors()
+    low = {"tt": (114.057, 86.0909), "slow_hot": (400.0, 300.0)}
+    high = {"slow_hot": (400.0, 300.0), "tt": (114.057, 86.0909)}
+    for extracted in (low, high):
+        shares = mim_shares(placed, extracted)
+        assert min(shares, key=shares.get) == ("slow_hot", 1)
+        assert shares["slow_hot", 1] < 1 / 3

@@ -59,7 +59,7 @@ def test_tuned_vb_by_hand():
 
 
 def test_quad_size_from_record(tmp_path):
-    assert fitreport.quad_size() == pytest.approx((0.93e-6, 4e-6, 2))
+    assert fitreport.quad_size() == pytest.approx((0.95e-6, 4e-6, 2))
     record = tmp_path / "sizing.toml"
     record.write_text("[device.tail]\nw_um = 16.0\nl_um = 1.0\nng = 4\n")
     with pytest.raises(KitError, match="no quad"):

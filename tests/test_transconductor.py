@@ -97,12 +97,12 @@ def test_phase_lead_by_hand():
 
 
 def test_vb_ceiling_takes_the_lower_of_tail_and_chain_in_both_orders():
-    # tail: (0.72 - VT - 0.1 - 2 UT) / 1.5, chain: (0.72 - 0.34) / 1.5
-    tail = (0.72 - 0.183 - 0.1 - 2 * UT_HOT) / 1.5
-    assert tc.vb_ceiling(0.183, 125, 0.5) == pytest.approx(tail, abs=1e-6)
-    assert tail < 0.38 / 1.5
-    assert tc.vb_ceiling(0.05, 125, 0.5) == pytest.approx(0.38 / 1.5, abs=1e-6)
-    assert (0.72 - 0.05 - 0.1 - 2 * UT_HOT) / 1.5 > 0.38 / 1.5
+    # tail: (0.72 - VT - 0.1 - 2 UT) / 1.5, chain: (0.72 - 0.36) / 1.5
+    tail = (0.72 - 0.2 - 0.1 - 2 * UT_HOT) / 1.5
+    assert tc.vb_ceiling(0.2, 125, 0.5) == pytest.approx(tail, abs=1e-6)
+    assert tail < 0.36 / 1.5
+    assert tc.vb_ceiling(0.05, 125, 0.5) == pytest.approx(0.36 / 1.5, abs=1e-6)
+    assert (0.72 - 0.05 - 0.1 - 2 * UT_HOT) / 1.5 > 0.36 / 1.5
 
 
 def test_offset_floor_by_hand():
@@ -119,7 +119,7 @@ def test_m1_margin_and_tail_headroom_by_hand():
 
 def shift_edge():
     """fast_hot VT at which one segment of shift just keeps M1 at its margin."""
-    top = (0.72 - 0.183 - 0.1 - 2 * UT_HOT) / 1.25
+    top = min(0.72 - 0.183 - 0.1 - 2 * UT_HOT, 0.36) / 1.25
     w_per_gm = 2 * 1.1 * 1.09 * 4e-6 / (169.1e-6 * top)
     vb = 2 * 0.9 * 4e-6 / (180.5e-6 * w_per_gm)
     return 0.17 + 0.01 - 0.25 * vb
@@ -128,7 +128,7 @@ def shift_edge():
 def test_plan_takes_two_segments_and_puts_slow_hot_its_slack_below_the_top():
     found = tc.plan(fits(), {corner.name: corner for corner in CORNERS})
     assert found.gate_segments == 2
-    assert found.vb_max == pytest.approx((0.72 - 0.183 - 0.1 - 2 * UT_HOT) / 1.5, abs=1e-6)
+    assert found.vb_max == pytest.approx(min(0.72 - 0.183 - 0.1 - 2 * UT_HOT, 0.36) / 1.5, abs=1e-6)
     assert found.vb["slow_hot"] * 1.09 == pytest.approx(found.vb_max, rel=1e-9)
 
 
@@ -176,9 +176,9 @@ def test_margins_refuse_a_falling_range():
 def test_size_states_the_range_of_the_shifted_cell():
     sizing = size()
     vb = {point.name: point.vb for point in sizing.points}
-    assert sizing.quad_w == pytest.approx(0.93e-6) and sizing.gate_segments == 2
+    assert sizing.quad_w == pytest.approx(0.95e-6) and sizing.gate_segments == 2
     assert max(vb, key=vb.get) == "slow_hot" and min(vb, key=vb.get) == "fast_cold"
-    assert sizing.vb_min == pytest.approx(tc.offset_floor(A_VT, 0.93e-6))
+    assert sizing.vb_min == pytest.approx(tc.offset_floor(A_VT, 0.95e-6))
     assert sizing.vb_min * 1.09 < vb["fast_cold"] and vb["slow_hot"] * 1.09 < sizing.vb_max
     assert sizing.point("fast_hot").shift == pytest.approx(0.5 * vb["fast_hot"])
 
@@ -195,7 +195,7 @@ def test_size_just_past_the_offset_floor():
     sizing = size()
     edge = A_VT * sizing.point("fast_cold").vb / sizing.vb_min
     tc.size(fits(), shift(), CORNERS, a_vt=edge * 0.995)
-    with pytest.raises(tc.RangeError, match="fast_cold: the sizing needs VB 0.063 V, outside the range 0.063"):
+    with pytest.raises(tc.RangeError, match="fast_cold: the sizing needs VB 0.062 V, outside the range 0.062"):
         tc.size(fits(), shift(), CORNERS, a_vt=edge * 1.005)
 
 
@@ -238,7 +238,7 @@ def window(gm=4e-6, fc=1e6, **changes):
 
 def hand_plan():
     """Top of the range, quad width per gm and VB at slow_hot and fast_cold, by hand."""
-    top = (0.72 - 0.183 - 0.1 - 2 * UT_HOT) / 1.5
+    top = min(0.72 - 0.183 - 0.1 - 2 * UT_HOT, 0.36) / 1.5
     w_per_gm = 2 * 1.1 * 1.09 * 4e-6 / (169.1e-6 * top)
     return top, w_per_gm, top / 1.09, 2 * 0.9 * 4e-6 / (492.9e-6 * w_per_gm)
 
@@ -253,12 +253,13 @@ def test_window_low_end_by_hand():
 
 def test_window_phase_end_by_hand():
     # fc 2 pi (COX W L + 5 fF) 1.5 RB v3 / VB at fast_cold must stay below PHASE_MAX, with W on its
-    # 10 nm grid (0.93 um) and VB lowered by as much
+    # 10 nm grid and VB lowered by as much
     _, w_per_gm, _, vb = hand_plan()
     found = window()
     rb = tc.shift_resistance(shift(), "fast_cold", tc.shift_length(shift()))
-    vb *= 4e-6 * w_per_gm / 0.93e-6
-    cg = tc.COX * 0.93e-6 * 4e-6 + 5e-15
+    width = math.ceil(4e-6 * w_per_gm / 10e-9) * 10e-9
+    vb *= 4e-6 * w_per_gm / width
+    cg = tc.COX * width * 4e-6 + 5e-15
     assert found.fc_high.value == pytest.approx(0.1 * vb / (2 * math.pi * 1.5 * rb * 0.2 * cg), rel=1e-9)
     assert "phase of the gm zero" in found.fc_high.reason and "fast_cold" in found.fc_high.reason
 
@@ -283,9 +284,9 @@ def test_window_picks_the_lower_high_end_in_both_orders():
 
 @pytest.mark.parametrize("gm, fc, words", [
     (1.2e-6, 1e6, "gm 1.2 uA/V lies below the window"),
-    (6.3e-6, 1e6, "gm 6.3 uA/V lies above the window"),
-    (4e-6, 2.3e6, "lies above the window"),
-    (4e-6, 70e3, "above the window 1.28 to 3.72 uA.V that xquad can size at fc 70 kHz, set at this end by the largest cap_cmim"),
+    (7.2e-6, 1e6, "gm 7.2 uA/V lies above the window"),
+    (4e-6, 2.1e6, "lies above the window"),
+    (4e-6, 70e3, "above the window 1.25 to 3.72 uA.V that xquad can size at fc 70 kHz, set at this end by the largest cap_cmim"),
     (4e-6, 10e6, "fc 10 MHz lies above the window"),
 ])
 def test_window_just_past_each_end(gm, fc, words):
@@ -293,7 +294,7 @@ def test_window_just_past_each_end(gm, fc, words):
         window(gm, fc).check()
 
 
-@pytest.mark.parametrize("gm, fc", [(1.3e-6, 1e6), (6.0e-6, 1e6), (4e-6, 2.1e6), (4e-6, 80e3)])
+@pytest.mark.parametrize("gm, fc", [(1.3e-6, 1e6), (7.0e-6, 1e6), (4e-6, 2.0e6), (4e-6, 80e3)])
 def test_window_just_inside_each_end_sizes(gm, fc):
     window(gm, fc).check()
     size(gm=gm, fc=fc)

@@ -2,7 +2,7 @@
 [filter]
 name = "lpf5"
 family = "butterworth"
-order = 6  # the largest order the cells leave room for
+order = 6  # one past the largest order the cells leave room for
 fc_hz = 1.0e6
 gm_ua_v = 4.0  # unit transconductance of the xquad sizing
 cell = "xquad"

@@ -1,7 +1,7 @@
 xquad: offset-biased cross-quad transconductor
 ==============================================
 
-``xquad`` is the unit cell of the filter and of the tuning master. Four sg13_lv_nmos devices M1 to M4 share the source net ``tail``. M1 and M2 take the inputs, and M3 and M4 take copies of the inputs shifted down by VB, so that the drains of M1 and M4 (``outn``) and of M2 and M3 (``outp``) carry a differential current of K·VB times the input. The transconductance of each output is gm = (K/2)·VB (gyrator filter paper, section II, equations 5 and 6). VB is IB·RB, made by a poly resistor from each input to its shifted node and a cascoded NMOS sink carrying the tuning current IB. Both outputs are cascoded with NMOS devices on the quad drains and cascoded PMOS loads, whose gate line ``vcmfb`` comes from the node's common-mode loop.
+``xquad`` is the unit cell of the filter and of the tuning master. Four sg13_lv_nmos devices M1 to M4 share the source net ``tail``. M3 and M4 take copies of the inputs shifted down by VB, and M1 and M2 take copies shifted down by a smaller gate shift VG, so that the drains of M1 and M4 (``outn``) and of M2 and M3 (``outp``) carry a differential current of K·VB times the input. The transconductance of each output is gm = (K/2)·VB (gyrator filter paper, section II, equations 5 and 6), where VB is the difference between the two gate nets of one side. Each input reaches the quad through a chain of six equal rppd segments that carries the tuning current IB to a cascoded NMOS sink. M1 sits at the tap after two segments (``gp``, ``gn``), M3 and M4 at the end of the chain (``shp``, ``shn``), so VG = IB·RA = VB/2. Both outputs are cascoded with NMOS devices on the quad drains and cascoded PMOS loads. Seven eighths of each load hang on the fixed line ``vload``, and one eighth feeds the output through a short cascode of its own from the node's common-mode line ``vcmfb``.
 
 Every size comes from ``lavgyro design``, which fits the kit's NMOS and the shift resistor at the seven sign-off corners and writes ``design/xquad_sizing.toml``. The same run renders ``cells/xquad.spice`` from it, and ``python -m layout.xquad`` draws the layout from that netlist.
 
@@ -16,13 +16,16 @@ Pins
      - Function
    * - inp, inn
      - input
-     - differential input, gates of M1 and M2 and top of the shift resistors
+     - differential input, top of the shift chains
    * - outp, outn
      - output
      - differential output current
    * - vcmfb
      - input
-     - gate line of the PMOS loads, from the node's CMFB
+     - gate line of the controlled part of the PMOS loads, from the node's CMFB
+   * - vload
+     - input
+     - gate line of the fixed part of the PMOS loads
    * - vtail
      - input
      - gate line of the tail sink
@@ -39,7 +42,7 @@ Pins
      - supply
      - 1.2 V supply and ground
 
-The nets ``shp``, ``shn`` and ``tail`` are labelled in the top cell so that a bench can probe them on the layout.
+The nets ``gp``, ``gn``, ``shp``, ``shn`` and ``tail`` are labelled in the top cell so that a bench can probe them on the layout.
 
 Devices
 -------
@@ -53,24 +56,32 @@ Devices
      - Reason
    * - M1 to M4
      - sg13_lv_nmos
-     - 0.4/2, 2
-     - W/L from VB = 0.133 V at tt; one finger of each device in each row of the common-centroid layout
+     - 0.95/4, 2
+     - W/L from the top of the VB range at slow_hot; long for the quad's share of the output resistance at fast_hot
    * - MT (tail)
      - sg13_lv_nmos
      - 16/1, 4
      - weak inversion, least saturation voltage
    * - MCA, MCB
      - sg13_lv_nmos
-     - 32/4, 4
-     - long for output resistance, wide for headroom
+     - 32/3, 4
+     - output resistance against the lag of their gate capacitance at the quad drains
    * - MPCA, MPCB
      - sg13_lv_pmos
      - 64/2, 8
-     - carry half the tail plus IB at 0.34 V of headroom
+     - carry the main part of half the tail plus IB at 0.36 V of headroom
    * - MPLA, MPLB
      - sg13_lv_pmos
-     - 96/2, 16
-     - as above
+     - 84/2, 14
+     - main part of the loads, on ``vload``
+   * - MPFA, MPFB
+     - sg13_lv_pmos
+     - 12/2, 2
+     - controlled part of the loads, on ``vcmfb``
+   * - MPFCA, MPFCB
+     - sg13_lv_pmos
+     - 4/0.5, 1
+     - cascodes of the controlled part, whose small source node keeps its pole far above the CMFB crossing
    * - MSCA, MSCB
      - sg13_lv_nmos
      - 16/4, 2
@@ -79,12 +90,35 @@ Devices
      - sg13_lv_nmos
      - 24/4, 2
      - tuning sinks
-   * - RA, RB
+   * - RA1 to RA6, RB1 to RB6
      - rppd
-     - 4 × 0.5/24.3 in series
-     - RB = 49.9 kΩ at tt; straight segments, no bends
+     - 6 × 0.5/24.3 in series, tap after two
+     - RB = 49.9 kΩ at tt between the taps, RA = RB/2 above them; straight segments, no bends
 
 rppd was chosen over rhigh because its resistance moves by about 3 % from −40 °C to 125 °C, and by 12 % over the seven corners with the process spread. With rhigh, RB falls to 30 kΩ at fast_hot and IB rises by 40 % there, all of which the PMOS loads must carry at the corners with the least headroom.
+
+Gate shift
+----------
+
+The cell's input and output share one common mode, because in the ladder they are the same nodes. Without a shift, M1's drain must stay above its gate minus VT and below the output minus the NMOS cascode's saturation voltage. At fast_hot (1.08 V, 125 °C) VT falls to about 0.10 V, and the first cell left M1 32 mV in triode with 27.5 dB of gain against the 34 dB row. Moving M1 and M2 below the node by VG opens that window by VG.
+
+The shift is taken from the same chain that makes VB, as a whole number of its segments, so it is VB·n/4 and needs no current or bias line of its own. The tool picks the least n that keeps M1 saturated at the corner of lowest VT (square-law margin VG + VT − 0.17 V of at least 10 mV), which is n = 2. A shift proportional to VB is largest at slow_hot, where the tail sink has the least headroom, so every step of n lowers the top of the range and widens the quad. We chose it over a constant drop from a shift current of its own for three reasons:
+
+- The two hot corners need almost the same VB (0.16 V at fast_hot, 0.22 V at slow_hot), so a constant drop that serves fast_hot would take only about 25 mV less from slow_hot's tail.
+- A separate shift current flows from the node as well, so the PMOS loads would carry it and lose output resistance, and every input would need another cascoded sink and bias line.
+- The cold corners need no shift, and a proportional one is small there because VB is small.
+
+A shift that follows VT would serve the tail best, because fast_hot and slow_hot differ mainly in VT. It would need a VT-referenced current from the bias cell and was not tried.
+
+The VB range
+------------
+
+``lavgyro design`` states a VB range of 0.028 V to 0.240 V.
+
+- The top is the lower of two limits at slow_hot, the corner of lowest K. The shift chain's cascoded sink needs 0.36 V (the sink at 0.19 V and its cascode's 0.17 V), so VCM − VG − VB ≥ 0.36 V, which gives 0.240 V. The tail sink, at two thermal voltages (86 % of its saturated current) under M3 at 0.10 V of overdrive, gives 0.246 V.
+- The quad is sized so that slow_hot's VB lies 9 % below the top, because the Monte Carlo samples scatter around that corner.
+- The bottom is ten sigma of the VT difference of two quad devices, 10·A_VT·√2/√(W·L) with the kit's A_VT of 3.9 mV·µm for sg13_lv_nmos, read from its mismatch library. At the bottom a 3σ offset takes 30 % of VB.
+- The gm zero of the chain must stay a decade above fc (at most 100 mrad of lead) at every corner. This is checked, but it does not set the range for lpf5. The lead at fast_cold is 48 mrad in the square-law estimate.
 
 Bias
 ----
@@ -93,25 +127,36 @@ The cell bench makes every bias line from replicas and ideal sources, which stan
 
   I_tail = 2K·v3² + 4·g0·v3 + 2·g0·VB
 
-with v3 = 0.18 V and g0 = 4 µA/V. In square law this holds the overdrive of M3 and M4 at v3 at every corner and VB. The K term comes from a ΔVGS loop on two quad replicas (1:16, 0.225 V), the VB term from a shift-resistor replica carrying IB. A tail with the K term alone starves M3 and M4 at slow_hot, where VB is largest. The filter's bias cell must therefore provide the VB term as well. The common mode is 0.74 V, and the cascode lines sit 0.17 V from the common mode (NMOS) and from the supply (PMOS).
+with v3 = 0.20 V and g0 = 4 µA/V. The K term comes from a ΔVGS loop on two quad replicas (1:16, 0.225 V), the VB term from a replica of the resistance between the taps carrying IB. The common mode is 0.72 V. The NMOS cascode line sits 0.17 V below the common mode, the PMOS line 0.17 V below the supply, and the sink cascodes hold their sinks at 0.19 V. The fixed load line comes from a replica of the main load under its cascode, carrying seven eighths of half the cell's own tail plus IB. The tail is read from a copy of the sink held at the cell's tail voltage, because the tail reference is off by up to 20 % over the corners and the controlled part would have to absorb that.
 
-The tool states the VB range as 0.038 V to 0.300 V. The bottom is where the phase lead of the gm zero reaches 15 mrad at the corner of highest K, and the top leaves the tail sink four thermal voltages at the corner of lowest K (slow_hot) with M3 at 0.10 V of overdrive.
+The ΔVGS loop carries only about 60 % of the square-law K term at tt, because the quad replicas run in moderate inversion. M3 therefore runs at 0.10 to 0.18 V of overdrive rather than v3 (see the operating points), and the model follows the bench's loop. The filter's bias cell must make the same law, and its K coefficient can be raised there.
 
 Cell bench
 ----------
 
-``benches/xquad_cell.sp`` loads the outputs with one cap_cmim unit (20.5 µm square) and draws the tuned IB from each output, as the next cell's input does in the filter. With the outputs held at the common mode, an upward scan and a bisection of IB set the output current per volt of input to 2π·1.00 MHz times the unit's capacitance, which a second, separately driven unit measures at each corner. The bench then prints VB and its margin inside the stated range, the supply current, the gain of one output (gm·Ro, with an ideal sink drawing IB), the gain with the next cell's shift resistor and cascoded sink on each output (``node_gain_db``, no row), gm at 100 kHz and HD3 for 200 mVpp differential at 100 kHz (``benches/xquad_hd3.py`` reads the fourier table).
+``benches/xquad_cell.sp`` loads the outputs with one cap_cmim unit (20.5 µm square) and draws the tuned IB from each output, as the next cell's input does in the filter. With the outputs held at the common mode, an upward scan and a bisection of IB set the output current per volt of input to 2π·1.00 MHz times the unit's capacitance, which a second, separately driven unit measures at each corner. The bench then prints:
+
+- VB between the taps (``gp`` to ``shp``) and its margin inside the stated range,
+- the cell's own supply current, from a supply source of its own, so that no bias replica counts,
+- the gain of one output (gm·Ro, with an ideal sink drawing IB),
+- the gain with the next cell's whole input chain and cascoded sink on each output (``node_gain_db``, no row),
+- gm at 100 kHz and HD3 for 200 mVpp differential at 100 kHz (``benches/xquad_hd3.py`` reads the fourier table),
+- the phase of gm at 1 MHz, the input noise density at 100 kHz and the input and output capacitance at 1 MHz,
+- for the filter's common-mode loop, the current that a volt on ``vcmfb`` drives into each held output (``cmfb_gm_ua_v``) and the capacitance of ``vcmfb`` (``cmfb_cap_ff``).
+
+The bench's common-mode loop rests on ``vload``, so the controlled part carries its share while the outputs are held, and the open-output operating point starts near its solution. With a fixed rest point, mismatch sample 8 at tt failed its operating point on the extracted layout.
+
+The supply current of the first cell's figures included the PMOS cascode replica of the bench (about 6 µA at tt). The cell's own current is tail plus twice IB.
 
 Figures
 -------
 
-``signoff run signoff/xquad.toml`` on the extracted layout at commit 4e50f9e (SIGNOFF OPEN, drc, lvs and pex pass):
+``signoff run signoff/xquad.toml`` on the extracted layout at commit 1c62fcf ends SIGNOFF PASS. drc, lvs and pex pass, and every row holds at every corner:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Cu (fF)
      - IB (µA)
      - VB (V)
      - VB margin (mV)
@@ -121,81 +166,74 @@ Figures
      - gm (µA/V)
      - IDD (µA)
    * - tt
-     - 633.7
-     - 2.55
-     - 0.130
-     - 92
-     - −52.2
-     - 42.6
-     - 35.6
+     - 2.06
+     - 0.103
+     - 75
+     - −51.3
+     - 42.8
+     - 36.5
      - 3.98
-     - 18.2
+     - 11.1
    * - slow_hot
-     - 697.0
-     - 4.55
-     - 0.259
-     - 41
-     - −52.7
-     - 34.9
-     - 29.4
-     - 4.38
-     - 22.3
-   * - slow_cold
-     - 696.5
-     - 1.98
-     - 0.105
-     - 67
-     - −48.8
-     - 44.6
-     - 38.3
-     - 4.38
-     - 15.2
-   * - fast_cold
-     - 570.5
-     - 1.69
-     - 0.077
-     - 39
-     - −52.2
+     - 3.84
+     - 0.216
+     - 24
+     - −52.5
      - 39.5
-     - 35.6
+     - 31.2
+     - 4.38
+     - 12.8
+   * - slow_cold
+     - 1.52
+     - 0.079
+     - 51
+     - −48.0
+     - 43.3
+     - 38.6
+     - 4.37
+     - 9.9
+   * - fast_cold
+     - 1.29
+     - 0.058
+     - 30
+     - −51.6
+     - 39.5
+     - 36.3
      - 3.58
-     - 20.2
+     - 12.7
    * - fast_hot
-     - 570.8
-     - 4.57
-     - 0.227
-     - 73
-     - −47.2
-     - 27.5
-     - 24.1
+     - 3.17
+     - 0.162
+     - 78
+     - −49.6
+     - 35.4
+     - 29.6
      - 3.59
-     - 25.1
+     - 13.3
    * - sf_cold
-     - 633.5
-     - 1.89
-     - 0.092
-     - 54
-     - −50.2
-     - 42.6
-     - 37.2
+     - 1.45
+     - 0.070
+     - 42
+     - −49.1
+     - 41.6
+     - 37.5
      - 3.98
-     - 16.1
+     - 10.5
    * - fs_cold
-     - 633.5
-     - 1.74
-     - 0.087
-     - 49
-     - −52.4
-     - 40.0
-     - 36.0
-     - 3.98
-     - 18.6
+     - 1.34
+     - 0.066
+     - 38
+     - −50.9
+     - 39.9
+     - 36.7
+     - 3.97
+     - 11.9
 
-The limits are a VB margin of at least 0, HD3 of at most −46 dBc and a gain of at least 34 dB. The gain row fails at fast_hot only, and the row stands in ``signoff/pending``. The stretch rows are missed: the supply current at tt is 18.2 µA against 16 µA, and the cell's bounding box is 3,474 µm² against 400 µm², set by the PMOS loads and the long cascodes.
+The limits are a VB margin of at least 0, HD3 of at most −46 dBc and a gain of at least 34 dB. The supply stretch row is met (11.1 µA against 16 µA at tt). The area stretch row is missed, 3,864 µm² against 400 µm², set by the PMOS loads, the long cascodes and the twelve resistor lines.
 
-The tool's predictions at tt (``lavgyro design``) are VB = 0.133 V and Cu = 633.7 fF, against 0.130 V and 633.7 fF in the table above. A test compares both with the schematic bench.
+The same run holds the cell's matching at tt over ten fixed-seed mismatch samples, with IB tuned for each (the project's rows ``hd3_mismatch`` and ``vb_range_mismatch``). HD3 lies between −52.4 and −50.8 dBc, and the VB margin between 72.8 and 80.1 mV. No sample misses.
 
-From commit 3be22be on, the cell bench also prints figures that no row judges; the table below comes from ``signoff run signoff/xquad.toml`` at that commit, whose rows gave the figures above again. The phase of gm at 1 MHz is taken with the outputs held, the input noise density at 100 kHz with the outputs open, and the capacitances at 1 MHz, the output one with the outputs driven in antiphase.
+Figures that no row judges, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -205,80 +243,128 @@ From commit 3be22be on, the cell bench also prints figures that no row judges; t
      - Input noise (nV/√Hz)
      - Input capacitance (fF)
      - Output capacitance (fF)
+     - vcmfb to each output (µA/V)
+     - vcmfb capacitance (fF)
    * - tt
-     - −17.7
-     - 397
-     - 60.9
-     - 91.0
+     - −12.3
+     - 353
+     - 114.1
+     - 86.1
+     - 15.6
+     - 271
    * - slow_hot
-     - −36.9
-     - 370
-     - 64.5
-     - 109.8
+     - −38.6
+     - 329
+     - 114.2
+     - 103.9
+     - 13.7
+     - 261
    * - slow_cold
-     - −14.0
-     - 330
-     - 59.4
-     - 96.5
+     - −5.2
+     - 308
+     - 112.3
+     - 89.7
+     - 17.3
+     - 276
    * - fast_cold
-     - +0.6
-     - 487
-     - 59.9
-     - 89.2
+     - +16.4
+     - 431
+     - 117.2
+     - 84.8
+     - 21.2
+     - 304
    * - fast_hot
-     - −29.2
-     - 485
-     - 65.6
-     - 109.2
+     - −25.0
+     - 415
+     - 118.3
+     - 100.6
+     - 14.3
+     - 271
    * - sf_cold
-     - −10.3
-     - 377
-     - 59.5
-     - 94.8
+     - +1.3
+     - 349
+     - 113.5
+     - 89.4
+     - 18.2
+     - 288
    * - fs_cold
-     - −3.4
-     - 419
-     - 59.7
-     - 98.2
+     - +9.3
+     - 376
+     - 115.9
+     - 91.0
+     - 19.9
+     - 291
 
-The phase is a lag at every corner but fast_cold. The zero of the shift resistor leads by 4 to 13 mrad, and the pole at the quad drains, made by the gate capacitance of the long NMOS cascodes (about 0.4 pF each), lags by 23 to 39 mrad. The capacitance that one cell adds to a node is large: on the extracted layout an input adds 60 fF and an output 91 fF to each net at tt. Node 1 of the ladder, with three outputs and two inputs, then carries about 0.2 pF across the pair against a C1 of 0.393 pF. The network and pre-warping steps must take both from the cell, and the filter may need a larger unit capacitor.
+The phase spreads from −38.6 to +16.4 mrad. The zero of the chain leads most at fast_cold, where VB is least, and the pole at the quad drains lags most at slow_hot. Each input adds 112 to 118 fF and each output 85 to 104 fF to its net. Across the pair, node 1 of lpf5 (three outputs and two inputs) then carries 245 fF at tt and 272 fF at slow_hot. With the placed capacitors, at least 39.8 % of every node is MIM at every corner, the least at node 1 at fast_hot (``test_extracted_cell_leaves_a_third_of_every_node_as_mim`` in ``tests/test_design.py``).
+
+The controlled load carries about 0.7 µA, and its gm and gate capacitance from ``lavgyro model`` are 15.9 µA/V and 2 × 129 fF at tt, against 15.6 µA/V and 271 fF on the bench (``test_common_mode_control_against_the_bench``).
+
+Aims
+----
+
+The cell was sized for margin beyond the bare rows. On the extracted layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Aim
+     - Reached
+   * - 1 dB of gain above the row at fast_hot
+     - yes, 1.4 dB (35.4 dB)
+   * - 1.5 dB of HD3 at every corner
+     - yes, 2.0 dB at slow_cold (−48.0 dBc)
+   * - 15 mV of VB margin at every corner
+     - yes, 24 mV at slow_hot
+   * - the tail sink saturated at slow_hot
+     - no, 54 mV inside triode on the schematic
+   * - a third of every node as MIM with the extracted cell
+     - yes, 39.8 % at node 1, fast_hot
+
+The tail sink at slow_hot carries VG + VB + v3 above the quad's threshold, about 0.54 V of the 0.72 V common mode, and the tail node sits at 99 mV, where the sink needs 153 mV. It then carries about 17 % less than the law asks, which lowers M3's overdrive to 0.10 V. Every row still holds there, and HD3 is −52.5 dBc. What it costs is the cell's rejection of input common mode, which the node's CMFB must absorb. A quad of W/L 0.3 gave −5 mV at slow_hot on the schematic, but only 0.7 dB of gain margin and 0.2 dB of HD3 margin at fast_hot. A wider or longer tail sink (64/1, 32/2, 24/3) did not raise its margin, because its saturation voltage is set by the thermal voltage. Only a shift that shrinks at slow_hot would free this headroom.
 
 Model against simulation
 ------------------------
 
-``lavgyro model`` predicts the cell from the device fit and the sizes. It takes the operating point of each distinct device from a sweep of that device alone, at the current and voltages that the square law and the bias offsets give, and composes the cell from them: gm = (K/2)·VB, the output resistance through both cascodes, the zero of the shift resistor and the pole at the quad drains, the input noise from the quad, the PMOS load, the shift resistor and its sink, and the capacitance of each input and output. At tt and the bench's VB (``lavgyro model --vb 0.129942`` against ``signoff sim signoff/xquad.toml cell --schematic --corner tt``):
+``lavgyro model`` predicts the cell from the device fit and the sizes. It takes the operating point of each distinct device from a sweep of that device alone and composes the cell from them. The tail current is the bench's own: the ΔVGS loop, the tail diode and the tail node are solved from sweeps, where the sink leaves saturation at the slow corners. The zero of the chain comes from the Elmore delays to the tap and to the chain's end, weighted by the gm of M1 and of M3. The drain pole includes the charge partition of the cascode, the cascodes' source nodes appear at their drains scaled by gds over gm, and the controlled path sits in parallel with the main PMOS path. At the bench's VB on the schematic (``lavgyro model --corner C --vb X`` against ``signoff sim signoff/xquad.toml cell --schematic --corner C``):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Model
-     - Bench, schematic
+     - tt, model / bench
+     - slow_hot, model / bench
+     - fast_cold, model / bench
    * - gm (µA/V)
-     - 3.906
-     - 3.981
+     - 3.821 / 3.980
+     - 4.336 / 4.380
+     - 3.408 / 3.580
    * - Output resistance (MΩ)
-     - 31.0
-     - 33.9 (from gain_db and gm)
+     - 34.8 / 35.4
+     - 24.7 / 21.5
+     - 26.2 / 26.8
    * - Phase at 1 MHz (mrad)
-     - −20.4
-     - −21.0
+     - −13.0 / −13.4
+     - −35.4 / −35.6
+     - +10.9 / +9.9
    * - Input noise at 100 kHz (nV/√Hz)
-     - 429
-     - 397
+     - 354 / 351
+     - 332 / 329
+     - 435 / 429
    * - Input capacitance (fF)
-     - 33.8
-     - 39.6
+     - 88.5 / 88.1
+     - 99.3 / 97.9
+     - 91.8 / 91.5
    * - Output capacitance (fF)
-     - 56.9
-     - 74.9
+     - 72.4 / 73.0
+     - 82.7 / 89.1
+     - 72.5 / 72.8
 
-``tests/test_model.py`` holds each of these within 5 % (gm), 25 % (resistance, noise) or 30 % (phase, capacitance) of the bench. The table holds the devices alone. For the network the model adds the wiring of the drawn cell (18.4 fF on each input and 16.7 fF on each output, summed from the extraction), which gives 52.2 fF and 73.6 fF against the extracted bench's 60.9 fF and 91.0 fF. Where a device sits within 10 mV of saturation or past it, the model still predicts and names the device, as it does for the PMOS cascode at slow_hot and for M1 at fast_hot.
+``tests/test_model.py`` holds the tt column within 5 % (gm), 25 % (resistance, noise) or 30 % (phase, capacitance) of the bench, and the tail voltage within 10 mV and the supply within 5 %. The output resistance at slow_hot is 15 % high, because the PMOS cascode's drain junction leaks about 6 nS at 125 °C, which is outside gds. The gm of (K/2)·VB runs 1 to 5 % low, because the fit's K' is taken at one current. For the network the model adds the wiring of the drawn cell, the extracted bench's capacitance less the schematic's at tt (25.2 fF on each input and 13.5 fF on each output).
 
 Gain at fast_hot
 ----------------
 
-At fast_hot (1.08 V, 125 °C, fast devices) the threshold of the quad is about 0.12 V and the NMOS cascode needs about 0.155 V across it to stay saturated. The inputs and outputs of the cell sit at the same common mode, because in the ladder they are the same nodes. M1 is saturated only while its drain stays above roughly the gate voltage minus VT, and the cascode only while the drain stays 0.155 V below the output, which leaves a window of about 9 mV for the quad drain. The operating points below show M1 32 mV inside triode with a gm/gds of 7. A larger quad (lower VB) moves the tail up by as much as it lowers the overdrive, so the window does not open. We therefore list the row as out of reach for this topology at 1.08 V and 125 °C.
+The first cell missed the gain row at fast_hot, where M1 sat in triode. The gate shift met it on the extracted layout in the fifth attempt.
 
 .. list-table::
    :header-rows: 1
@@ -300,25 +386,35 @@ At fast_hot (1.08 V, 125 °C, fast devices) the threshold of the quad is about 0
      - 30.3
      - 34.8
    * - 4
-     - quad as two 0.2 µm fingers (the design above); quad W 0.5 and 0.6 µm; NMOS cascode line 0.16 and 0.15 V below the common mode
+     - quad as two 0.2 µm fingers; quad W 0.5 and 0.6 µm; NMOS cascode line 0.16 and 0.15 V below the common mode
      - 27.5 to 27.9
      - 34.5 to 36.2
+   * - 5
+     - gate shift of VB/2 from the chain, quad 0.95/4, NMOS cascodes 32/3, v3 = 0.20 V, common mode 0.72 V, split loads (the design above), extracted
+     - 35.4
+     - 39.5
 
-All attempts ran the cell bench on the schematic with ``signoff sim signoff/xquad.toml cell --schematic`` over the seven corners. The first attempt's gain included the next cell's input, which lowers it by 3.4 to 7.0 dB, so its figures compare only roughly with the others.
+Attempts 1 to 4 ran the cell bench on the schematic. The first attempt's gain included the next cell's input, so its figures compare only roughly with the others. On the way to attempt 5 the schematic showed what sets the gain at fast_hot:
+
+- With the shift in place, the NMOS side limits: at fast_hot its cascode gave about 17 MΩ against about 87 MΩ for the PMOS side, with the cascode only 21 mV above its saturation voltage.
+- A quad of L = 4 µm gave about 1.5 dB more than one of L = 2 µm at the same W/L, through the quad's output resistance under the cascode.
+- The common mode at 0.72 V rather than 0.74 V gave about 1.5 dB, through the headroom of the PMOS stack.
+- An NMOS cascode of L = 2 µm cut the phase lag at fast_hot from 38 to 11 mrad but cost 0.8 dB, and L = 3 µm lies between them.
+- The gain follows VB/(v3² + v3·VB + VB²/2), so a narrower quad helps it, as it helps HD3 at the cold corners, and costs headroom at slow_hot.
 
 Operating points
 ----------------
 
-``lavgyro margins`` prints the operating point of every device from the cell bench on the schematic at the tuned IB. The margin is VDS minus PSP's saturation voltage. At slow_cold every device has at least 66 mV of margin and the least gm/gds is 24 (the tail sink). At fast_hot M1 and M2 are in triode as explained above, the PMOS cascodes have 9 mV and the NMOS cascodes 21 mV. At slow_hot (``lavgyro margins --corner slow_hot``) the tail sink is 5 mV inside triode, because VB there is 0.26 V. That costs common-mode rejection, which no row of the cell measures.
+``lavgyro margins`` prints the operating point of every device from the cell bench on the schematic at the tuned IB. The margin is VDS minus PSP's saturation voltage. At fast_hot M1 has 47 mV, the NMOS cascodes 20 mV and the PMOS cascodes 31 mV. At slow_cold every device has at least 50 mV. At slow_hot the tail sink is 54 mV inside triode, as explained above, the NMOS cascodes have 15 mV, and the chain's sink and its cascode have 27 and 38 mV.
 
 .. include:: xquad_margins.rst
 
 Layout
 ------
 
-``make layout`` runs ``python -m layout.xquad`` on ``cells/xquad.spice``. The quad is a common-centroid pair of rows (M1 M2 M3 M4 over M2 M1 M4 M3) with dummies, the NMOS and PMOS cascodes are mirrored pairs, the loads are interdigitated, and the shift resistors are interleaved segment by segment with dummy lines. Substrate and NWell taps tie every well inside the cell. The extraction of the run above holds 329 fF of wiring capacitance. The inputs and the shifted nets are not quite symmetric (summed wiring capacitance of ``inp`` 4.9 fF against ``inn`` 6.2 fF, ``shp`` 13.5 fF against ``shn`` 11.6 fF, and 0.64 fF from ``inn`` to ``shp`` against 0.03 fF from ``inp`` to ``shn``), because the vertical connectors of the quad's two halves are placed mirror-wise.
+``make layout`` runs ``python -m layout.xquad`` on ``cells/xquad.spice``. The quad is a common-centroid pair of rows (M1 M2 M3 M4 over M2 M1 M4 M3) with dummies. The NMOS cascodes are a mirrored pair, and the PMOS cascodes and the controlled cascodes a mirrored row of four. The main loads are interdigitated, with half of each controlled load at the ends of the two load rows, so that both share a centroid. The twelve chain segments are interleaved line by line with dummy lines, and each tap meets its lane on its own riser. Substrate and NWell taps tie every well inside the cell, with a row of substrate taps between the cascodes and the resistor lines. The extraction holds 369.6 fF of wiring capacitance. The pair is not quite symmetric: the summed wiring capacitance of ``gp`` is 7.9 fF against 10.2 fF for ``gn``, that of ``shp`` 15.6 fF against 13.1 fF for ``shn``, and ``gn`` couples 0.91 fF to ``shp`` with no matching term from ``gp`` to ``shn``. Most of it comes from the stacked gate lanes in the quad channels.
 
 Timing
 ------
 
-One cell bench run at slow_hot on the extracted netlist (``signoff sim signoff/xquad.toml cell --corner slow_hot``) takes 12.5 s, extraction included. The whole ``signoff run signoff/xquad.toml`` takes about 20 s, and ``.ci/run`` on a clean clone, with the Python environment installed, the unit tests and both sign-off runs, took 2 min 30 s on an eight-core machine.
+One cell bench run at slow_hot on the extracted netlist (``signoff sim signoff/xquad.toml cell --corner slow_hot``) takes about 33 s with extraction on an eight-core machine that was also running the unit tests. The whole ``signoff run signoff/xquad.toml``, seventeen bench runs with the mismatch samples, takes about 45 s.

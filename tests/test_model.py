@@ -412,3 +412,11 @@ def test_note_outside_the_stated_range(vb, noted):
     assert (note is not None) == noted
     if noted:
         assert "0.038 to 0.300 V" in note
+
+
+@pytest.mark.ngspice
+def test_common_mode_control_against_the_bench(bench, predicted):
+    # vcmfb reaches each output through one controlled load, and its line holds the gates of both
+    controlled = predicted.points["ctl"]
+    assert controlled.gm * 1e6 == pytest.approx(bench["cmfb_gm_ua_v"], rel=0.1)
+    assert 2 * controlled.gate * 1e15 == pytest.approx(bench["cmfb_cap_ff"], rel=0.15)

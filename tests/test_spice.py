@@ -7,7 +7,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def test_reads_every_echoed_figure():
-    found = bench_figures(CASES / "xquad_cell_tt.log")
+    found = bench_figures(CASES / "xquad_cell_tt_run.txt")
     assert found["vb_v"] == pytest.approx(0.103346)
     assert found["gain_db"] == pytest.approx(42.8216)
     assert "cmfb_cap_ff" in found

@@ -62,7 +62,7 @@ Findings
      - The plain cell's low gm·Ro and the phase lead of a large shift resistor break the filter's stop-band.
      - serious
      - Cascoded NMOS and PMOS outputs, RB of 50 kΩ or less, and a gain row of gm·Ro ≥ 50 (34 dB) at the tuned VB, derived from the ladder's nodal analysis. Network and pre-warping use the gm zero and the Ro of each corner.
-     - Built here: the cascoded outputs, RB within 50 kΩ and the xquad gain row over seven corners in ``signoff run signoff/xquad.toml``. The row is met at six corners and still open at fast_hot (``xquad:spec:gain`` in ``signoff/pending``, see the xquad notes). Built: ``tests/test_network.py`` holds the corner shift of the nodal analysis within 1 % of an ngspice AC of the same network at three values of gm·Ro, and the corner, ripple and attenuation of a cell with the lpf5 tt zero, pole, input conductance and parasitics within 10 ppm and 1e-4 dB, which the planted reversed phase fails. ``lavgyro design`` pre-warps with the fitted Ro, gm zero and drain pole of every corner. Not built yet: the lpf5 pass-band and stop-band rows (lpf5).
+     - Built here: the cascoded outputs, RB within 50 kΩ and the xquad gain row over seven corners in ``signoff run signoff/xquad.toml``. With the gate shift the row is met at all seven corners on the extracted layout, least 35.4 dB at fast_hot (``signoff run signoff/xquad.toml`` at commit 1c62fcf, see the xquad notes), and its pending row is dropped. Built: ``tests/test_network.py`` holds the corner shift of the nodal analysis within 1 % of an ngspice AC of the same network at three values of gm·Ro, and the corner, ripple and attenuation of a cell with the lpf5 tt zero, pole, input conductance and parasitics within 10 ppm and 1e-4 dB, which the planted reversed phase fails. ``lavgyro design`` pre-warps with the fitted Ro, gm zero and drain pole of every corner. Not built yet: the lpf5 pass-band and stop-band rows (lpf5).
    * - R6
      - Pre-warping ran before the steps that produce Ro, parasitic capacitance and the gm zero.
      - serious
@@ -72,7 +72,7 @@ Findings
      - A fixed tail current leaves no window between HD3 failing cold and the tail sink in triode hot.
      - serious
      - A constant-overdrive tail, whose current follows K through a replica, and node common mode of 0.70 to 0.75 V. Cell figures are taken at the VB each corner needs.
-     - Built here: the constant-overdrive tail in the cell bench's bias, the operating points at slow_cold and fast_hot from ``lavgyro margins`` before layout (see the xquad notes), and ``signoff run signoff/xquad.toml`` over seven corners. At slow_hot the tail sink still sits 5 mV inside triode, because VB there is 0.26 V. No row measures the cell's common-mode gain, so this stays open for the filter's CMFB part.
+     - Built here: the constant-overdrive tail in the cell bench's bias, the operating points at slow_cold and fast_hot from ``lavgyro margins`` before layout (see the xquad notes), and ``signoff run signoff/xquad.toml`` over seven corners. With the gate shift the tail sink at slow_hot sits 54 mV inside triode on the schematic, because VG + VB + v3 take about 0.54 V of the 0.72 V common mode there (VB 0.216 V); every row still holds at that corner. No row measures the cell's common-mode gain, so this stays open for the filter's CMFB part.
    * - R8
      - The Monte Carlo corner sits at the top of the VB range, and about half the samples fall outside it.
      - serious
@@ -121,8 +121,8 @@ Findings
    * - S1
      - The ladder's loss budget left out the shift-current sinks that load each node.
      - serious
-     - The xquad sinks are cascoded on their own bias line (``vcast``), with sizes chosen for output resistance. The gain row keeps the cell's own gm·Ro, as the specification defines it. The cell bench also prints ``node_gain_db``, the gain with the next cell's input (its shift resistor and cascoded sink at the tuned IB) on each output, which is the loss the ladder sees. It lies 3.4 to 7.0 dB below the cell's own gain (see the xquad notes). From the two gains, two inputs on a node load it with 0.012 to 0.040 of g0 (slow_cold to fast_hot), against the 0.14 of the case with plain sinks, and two cell outputs with 0.012 to 0.085. Network and pre-warping count the input conductance and capacitance of every cell input on a node, from ``lavgyro model``.
-     - Built: ``node_gain_db`` of the cell bench, printed by ``signoff run signoff/xquad.toml``, and the input conductance in ``lavgyro design`` (model 38 nS per input at tt against 36 nS from the two gains of the bench).
+     - The xquad sinks are cascoded on their own bias line (``vcast``), with sizes chosen for output resistance. The gain row keeps the cell's own gm·Ro, as the specification defines it. The cell bench also prints ``node_gain_db``, the gain with the next cell's input (its shift resistor and cascoded sink at the tuned IB) on each output, which is the loss the ladder sees. With the gate shift it lies 3.2 to 8.3 dB below the cell's own gain on the extracted layout (see the xquad notes). From the two gains, two inputs on a node load it with 0.009 to 0.034 of g0 (fs_cold to slow_hot), against the 0.14 of the case with plain sinks, and two cell outputs with 0.014 to 0.034. Network and pre-warping count the input conductance and capacitance of every cell input on a node, from ``lavgyro model``.
+     - Built: ``node_gain_db`` of the cell bench, printed by ``signoff run signoff/xquad.toml``, and the input conductance in ``lavgyro design`` (model 33.1 nS per input at tt against 30.7 nS from the two gains of the extracted bench).
    * - S2
      - The cell was to be signed off at a third of the PMOS load current it carries in the filter.
      - serious
@@ -132,7 +132,7 @@ Findings
      - A gate shift proportional to VB does not fit the planned VB range, because it is largest at slow_hot, where the tail sink has the least headroom.
      - serious
      - The tool sizes the shift, the quad, v3 and the tail sink together and states the range of the shifted cell.
-     - The xquad cell bench at slow_hot and fast_cold and the cell's VB margin row. Not built yet (xquad gate shift).
+     - Built: ``transconductor.plan`` picks the least number of chain segments that keeps M1 saturated at the corner of lowest VT (two of six, VG = VB/2) and the narrowest quad that puts the lowest-K corner 9 % below the top of the range. The range (0.028 to 0.240 V) runs from the quad's offset floor to the lower of the tail's and the chain's ceilings. ``tests/test_transconductor.py`` holds the plan and its edges (``test_plan_takes_two_segments_and_puts_slow_hot_its_slack_below_the_top``, ``test_plan_just_past_the_one_segment_edge``, ``test_plan_refuses_when_no_shift_keeps_m1_saturated``, the ceiling in both orders and the offset floor by hand). The xquad VB margin row holds at every corner on the extracted layout, least 24 mV at slow_hot, and the matching row over ten samples at tt gives 72.8 to 80.1 mV (``signoff run signoff/xquad.toml`` at commit 1c62fcf). The tail sink's triode at slow_hot is listed under R7.
    * - T2
      - The CMFB loop cannot reach 45° of phase margin with the whole PMOS load on ``vcmfb``.
      - serious
@@ -142,7 +142,7 @@ Findings
      - The cells' own capacitance fills much of node 1, so too little of its capacitor is MIM to follow the capacitor corner.
      - serious
      - The tool refuses a node whose cells take more than two thirds of its capacitor, with one line that names the node. ``lavgyro design`` prints the fill of every node.
-     - Built: ``test_fill_just_inside_two_thirds_is_placed`` and ``test_fill_just_past_two_thirds_is_refused`` in ``tests/test_prewarp.py`` (66.6 % placed, 66.75 % refused), and the order and fc cases of ``test_outside_the_window_fails_in_one_line_and_writes_nothing`` with ``test_order_just_inside_the_fill_limit_is_sized`` in ``tests/test_cli.py`` (order 8 sized, order 9 refused). For lpf5 the cells take 33.6 % of node 1 after pre-warping (see the engine notes). The estimate is replaced by the extracted node capacitance once lpf5 is drawn (lpf5).
+     - Built: ``test_fill_just_inside_two_thirds_is_placed`` and ``test_fill_just_past_two_thirds_is_refused`` in ``tests/test_prewarp.py`` (66.6 % placed, 66.75 % refused), and the order and fc cases of ``test_outside_the_window_fails_in_one_line_and_writes_nothing`` with ``test_order_just_inside_the_fill_limit_is_sized`` in ``tests/test_cli.py`` (with the shifted cell, order 5 sized and order 6 refused at 74 % of node 1). For lpf5 the cells take 55.2 % of node 1 after pre-warping (see the engine notes). With the extracted cell's capacitance, at least 39.8 % of every node is MIM at every corner, the least at node 1 at fast_hot (``test_extracted_cell_leaves_a_third_of_every_node_as_mim`` in ``tests/test_design.py``). The estimate is replaced by the extracted node capacitance once lpf5 is drawn (lpf5).
    * - T4
      - The CI budget was counted in minutes, not bench runs.
      - serious
@@ -152,4 +152,4 @@ Findings
      - The spread of the gm phase over the corners eats the ripple margin, because the capacitors cannot follow it.
      - serious
      - Pre-warping takes the cell model of every corner and chooses the set that maximises the least margin of the pass-band and stop-band rows, each corner tuned to fc. It prints the least margins and their corners. The rise above DC up to fc is held to the pass-band row as well, so the search cannot hide a peak above fc/2.
-     - Built: ``tests/test_prewarp.py`` holds two corners of unequal phase in both orders (``test_corner_order_changes_nothing``, ``test_least_margin_is_named_at_its_corner``, ``test_peak_is_held_to_the_passband_row_and_named_at_its_corner``), each row just past and just inside its limit, and the result against pre-warping at tt alone. For lpf5 the least margins rise from 0.098 to 0.212 dB of ripple and from 2.90 to 4.24 dB of stop-band (``lavgyro design``, see the engine notes). Not built yet: the lpf5 pass-band and stop-band rows on the filter bench (lpf5).
+     - Built: ``tests/test_prewarp.py`` holds two corners of unequal phase in both orders (``test_corner_order_changes_nothing``, ``test_least_margin_is_named_at_its_corner``, ``test_peak_is_held_to_the_passband_row_and_named_at_its_corner``), each row just past and just inside its limit, and the result against pre-warping at tt alone. For lpf5 with the unshifted cell the least margins rose from 0.098 to 0.212 dB of ripple and from 2.90 to 4.24 dB of stop-band. With the shifted cell, whose gm phase spreads from −35.4 to +9.2 mrad, they are 0.162 dB of ripple at fast_cold and 3.24 dB of stop-band at fs_cold (``lavgyro design`` on this commit, see the engine notes). Not built yet: the lpf5 pass-band and stop-band rows on the filter bench (lpf5).

@@ -57,7 +57,7 @@ With an ideal cell of 28 MΩ output resistance, the unwarped corner falls to 195
 The window of the sizing
 ------------------------
 
-Before the cell is sized, ``lavgyro design`` checks gm and fc against the window that the sizing's own equations reach, from the device fit of the run. VB at every corner follows from VB at tt (0.133 V) and the fits alone, so the ends of the window are set as follows:
+Before the cell is sized, ``lavgyro design`` checks gm and fc against the window that the sizing's own equations reach, from the device fit of the run. VB at every corner follows from VB at tt (0.108 V) and the fits alone, so the ends of the window are set as follows:
 
 .. list-table::
    :header-rows: 1
@@ -67,23 +67,23 @@ Before the cell is sized, ``lavgyro design`` checks gm and fc against the window
      - lpf5 (4 µA/V, 1.00 MHz)
    * - least gm
      - the quad needs two fingers of at least the kit's 0.15 µm
-     - 2.95 µA/V
+     - 1.25 µA/V
    * - greatest gm
-     - the tail sink's square-law VDSAT must fit the headroom VCM − VT − v3 − VB at every corner, because only the quad and the shift resistor scale with gm
-     - 5.76 µA/V, set at slow_hot (91 mV)
+     - the tail sink's square-law VDSAT must fit the headroom VCM − VG − VT − v3 − VB at every corner with M3 at 0.1 V, where VG is the gate shift of half VB, because only the quad and the shift resistor scale with gm
+     - 7.14 µA/V, set at slow_hot (107 mV)
    * - greatest fc
-     - the gm zero's phase at fc stays within 15 mrad at the corner of highest K, where VB is least
-     - 2.02 MHz, set at fast_cold
+     - the gm zero's phase at fc stays within 100 mrad at the corner of highest K, where VB is least, which keeps the zero a decade above fc
+     - 2.07 MHz, set at fast_cold
    * - least fc
      - the unit capacitor g0/(2π·fc) fits in one cap_cmim of at most 5,625 µm² (rule MIM.g)
      - 75.2 kHz
 
-The gm window is given at the specification's fc and the fc window at its gm. After the model, the cells' capacitance is compared with every ideal node capacitor. A node whose cells would take more than two thirds of it is refused, with the largest order and the highest fc that fit. For lpf5 the cells take 41 % of node 1 before pre-warping, so orders up to 8 fit at 1.00 MHz, and a fifth order fits up to 1.61 MHz. Every specification must keep its order between 1 and 153, because the corner search reaches two decades above its estimate, where the response of order N has fallen by about 2N decades, and that must stay in the normal range of a double. A specification with an ideal cell of given Ro is refused where gm·Ro lies below the least value at which a capacitor scale of 0.2 to 5 still restores fc (0.114 for the fifth-order ladder). Each refusal is one line that names the window and the limit that sets its nearer end. The cases in ``tests/cases/`` hold each limit, and ``tests/test_cli.py`` runs them.
+The gm window is given at the specification's fc and the fc window at its gm. After the model, the cells' capacitance is compared with every ideal node capacitor. A node whose cells would take more than two thirds of it is refused, with the largest order and the highest fc that fit. For lpf5 the cells take 62 % of node 1 before pre-warping at tt, so orders up to 5 fit at 1.00 MHz, and a fifth order fits up to 1.077 MHz. The gate shift raised the cell's input capacitance from about 40 to 115 fF, and the input is what fills node 1. Every specification must keep its order between 1 and 153, because the corner search reaches two decades above its estimate, where the response of order N has fallen by about 2N decades, and that must stay in the normal range of a double. A specification with an ideal cell of given Ro is refused where gm·Ro lies below the least value at which a capacitor scale of 0.2 to 5 still restores fc (0.114 for the fifth-order ladder). Each refusal is one line that names the window and the limit that sets its nearer end. The cases in ``tests/cases/`` hold each limit, and ``tests/test_cli.py`` runs them.
 
 Pre-warping lpf5
 ----------------
 
-The cell's gm phase at fc spreads over the corners (−34 to −10 mrad for lpf5), and the capacitors cannot follow it, because only VB is tuned at each corner. Pre-warping therefore takes the cell model of every corner. Each corner's MIM capacitors are the tt set times its cap_cmim factor, and its gm is tuned until the −3 dB corner sits at fc, as the filter's tuning does. The set has one multiplier on each symmetric pair of nodes (nodes 1 and 5, 2 and 4, and 3), and one overall scale that puts the untuned corner at tt on fc. The multipliers are chosen to maximise the least margin over the corners, each margin taken in units of the reserve that the prediction must keep:
+The cell's gm phase at fc spreads over the corners (−35.4 to +9.2 mrad for lpf5), and the capacitors cannot follow it, because only VB is tuned at each corner. Pre-warping therefore takes the cell model of every corner. Each corner's MIM capacitors are the tt set times its cap_cmim factor, and its gm is tuned until the −3 dB corner sits at fc, as the filter's tuning does. The set has one multiplier on each symmetric pair of nodes (nodes 1 and 5, 2 and 4, and 3), and one overall scale that puts the untuned corner at tt on fc. The multipliers are chosen to maximise the least margin over the corners, each margin taken in units of the reserve that the prediction must keep:
 
 - the pass-band row (ripple up to fc/2), against a reserve of 0.05 dB,
 - the stop-band row (attenuation at 2 fc), against 1 dB,
@@ -91,7 +91,7 @@ The cell's gm phase at fc spreads over the corners (−34 to −10 mrad for lpf5
 
 The last term is our own. The pass-band row ends at fc/2, and without it the search moved a peak of 0.58 dB to 774 kHz, just outside the row's band, at slow_hot. The search is a grid of five points on each multiplier within ±50 %, then Nelder–Mead from the best point, both limited by counts of evaluations. The uniform set of pre-warping at tt alone is one of the candidates, so the result is never worse. A node whose cells take more than two thirds of its pre-warped capacitor, a corner whose tuning cannot reach fc, or a set that leaves the untuned corner at tt outside the fc row's ±2 % is an error.
 
-The figures below come from ``lavgyro design`` on this commit.
+The figures below come from ``lavgyro design`` on this commit (the committed ``design/`` files, made at commit 1c62fcf and unchanged since).
 
 .. list-table::
    :header-rows: 1
@@ -104,34 +104,34 @@ The figures below come from ``lavgyro design`` on this commit.
      - Fill by the cells
    * - 1
      - 393.5
-     - 1.2288
-     - 162.7
-     - 320.8
-     - 33.6 %
+     - 1.1220
+     - 243.6
+     - 197.9
+     - 55.2 %
    * - 2
      - 1030.1
-     - 0.9132
-     - 125.9
-     - 814.8
-     - 13.4 %
+     - 0.9566
+     - 200.6
+     - 784.8
+     - 20.4 %
    * - 3
      - 1273.2
-     - 1.2416
-     - 125.9
-     - 1455.0
-     - 8.0 %
+     - 1.1217
+     - 200.6
+     - 1227.7
+     - 14.0 %
    * - 4
      - 1030.1
-     - 0.9132
-     - 125.9
-     - 814.8
-     - 13.4 %
+     - 0.9566
+     - 200.6
+     - 784.8
+     - 20.4 %
    * - 5
      - 393.5
-     - 1.2288
-     - 125.9
-     - 357.6
-     - 26.0 %
+     - 1.1220
+     - 200.6
+     - 240.9
+     - 45.4 %
 
 .. list-table::
    :header-rows: 1
@@ -145,63 +145,63 @@ The figures below come from ``lavgyro design`` on this commit.
      - At 2 fc (dB)
      - Peak (dB)
    * - tt
-     - 123.4
-     - −20.7
-     - 0.9410
+     - 137.1
+     - −13.9
+     - 0.8823
      - 1.0000
-     - 0.022
-     - 32.04
-     - 0.000
+     - 0.033
+     - 31.06
+     - 0.034
    * - slow_hot
-     - 48.9
-     - −34.2
-     - 0.9592
-     - 1.0226
-     - 0.069
-     - 31.71
-     - 0.088
+     - 107.7
+     - −35.4
+     - 0.8984
+     - 1.0234
+     - 0.110
+     - 31.08
+     - 0.132
    * - slow_cold
-     - 114.3
-     - −11.5
-     - 0.9353
-     - 0.9898
-     - 0.084
-     - 31.24
+     - 145.7
+     - −7.6
+     - 0.8863
+     - 1.0010
+     - 0.016
+     - 30.29
      - 0.000
    * - fast_cold
-     - 100.2
-     - −9.7
-     - 0.9157
-     - 0.9692
-     - 0.087
-     - 31.81
+     - 92.9
+     - +9.2
+     - 0.8352
+     - 0.9374
+     - 0.138
+     - 30.31
      - 0.000
    * - fast_hot
-     - 31.4
-     - −33.6
-     - 0.9340
-     - 0.9946
-     - 0.066
-     - 32.03
-     - 0.085
+     - 63.0
+     - −24.5
+     - 0.8617
+     - 0.9812
+     - 0.104
+     - 32.25
+     - 0.138
    * - sf_cold
-     - 101.6
-     - −11.0
-     - 0.9259
-     - 0.9801
-     - 0.084
-     - 31.52
+     - 119.8
+     - −2.6
+     - 0.8660
+     - 0.9766
+     - 0.052
+     - 30.56
      - 0.000
    * - fs_cold
-     - 94.0
-     - −10.4
-     - 0.9246
-     - 0.9784
-     - 0.088
-     - 31.48
+     - 97.4
+     - +3.4
+     - 0.8545
+     - 0.9610
+     - 0.097
+     - 30.24
      - 0.000
 
-The least margins are 0.212 dB of ripple at fs_cold, 4.24 dB of stop-band at slow_cold and 0.212 dB of peak at slow_hot, so both reserves are kept. Pre-warping at tt alone, as the previous engine did, gave 0.098 dB of ripple margin at slow_hot, 2.90 dB of stop-band margin at slow_cold and a peak of 0.30 dB at slow_hot, with the same cell models. The placed set is no longer in Butterworth ratios. Nodes 1, 3 and 5 rise by about 23 % and nodes 2 and 4 fall by 9 %, which flattens the droop of the lossy integrators and the peaking of their phase lag together. The cells' own capacitance counts the devices from ``lavgyro model`` and the wiring of the drawn ``xquad``. The device capacitance of the model lies 15 to 25 % below the cell bench (see the xquad notes), so the extracted node capacitance of the filter must replace the estimate before lpf5 is drawn.
+The least margins are 0.162 dB of ripple at fast_cold, 3.24 dB of stop-band at fs_cold and 0.162 dB of peak at fast_hot, so both reserves are kept. The placed set is no longer in Butterworth ratios. Nodes 1, 3 and 5 rise by about 12 % and nodes 2 and 4 fall by 4 %, which flattens the droop of the lossy integrators and the peaking of their phase lag together. The gate shift moved the gm phase of the fast corners from lag to lead (+9.2 mrad at fast_cold), so the spread that pre-warping must straddle is about as wide as before (45 mrad against 24 mrad before the shift) but no longer one-sided. The cells' own capacitance counts the devices from ``lavgyro model`` and the wiring of the drawn ``xquad``: 25.2 fF on each input and 13.5 fF on each output, the extracted cell bench less the schematic one at tt. The model now follows the cell bench's tail reference and the shifted chain, and at tt, slow_hot and fast_cold its input capacitance lies within 2 % and its output capacitance within 8 % of the schematic cell bench (see the xquad notes); the extracted node capacitance of the filter must still replace the estimate before lpf5 is drawn, because the filter's own wiring between the cells is not in it.
 
 With an ideal cell and no parasitics, pre-warping at one corner meets both rows down to a gm·ro of about 22 in the network's terms (``prewarp.least_gain``), which is 11 for the gm·Ro of one differential output.
 

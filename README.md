@@ -6,7 +6,7 @@ We prove the tool on three IHP SG13G2 blocks:
 
 | Block | Design |
 |---|---|
-| `xquad` | offset-biased cross-quad transconductor, gm = (K/2)·VB, the unit cell of the other two |
+| `xquad` | offset-biased cross-quad transconductor, gm = (K/2)·VB, with the pair's gates shifted below the node by VB/2, the unit cell of the other two |
 | `lpf5` | differential fifth-order Butterworth low-pass, 1.00 MHz, 1.2 V, cap_cmim capacitors |
 | `qosc` | gyrator-C quadrature oscillator, the tuning master |
 
@@ -34,7 +34,7 @@ Run them as `.venv/bin/lavgyro` or `.venv/bin/python -m lavgyro` after `make`. A
 
 ## Sign-off
 
-`signoff` is the machine's sign-off command and a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, one row each with its reason, and the list also names every part of the specification that is not built yet. A block whose failures all stand on that list ends `SIGNOFF OPEN` and exits 0, so `make test` passes while blocks are still open, and it prints `signoff/pending` at the end. Today `xquad` and `lpf5` end `SIGNOFF OPEN`, and `qosc` has no configuration yet.
+`signoff` is the machine's sign-off command and a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, one row each with its reason, and the list also names every part of the specification that is not built yet. A block whose failures all stand on that list ends `SIGNOFF OPEN` and exits 0, so `make test` passes while blocks are still open, and it prints `signoff/pending` at the end. Today `xquad` ends `SIGNOFF PASS` on its extracted layout, over seven corners and ten mismatch samples at tt (see `doc/xquad.rst`), `lpf5` ends `SIGNOFF OPEN`, and `qosc` has no configuration yet.
 
 CI runs `.ci/run`, which installs missing system packages (make, patch, python3-venv), calls `make test` from the repository root and prints `signoff/pending` also when the run fails. It needs no writable home folder.
 

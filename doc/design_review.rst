@@ -127,7 +127,7 @@ Findings
      - The cell was to be signed off at a third of the PMOS load current it carries in the filter.
      - serious
      - The cell bench draws the tuned IB from each output, so each PMOS load carries half the tail current plus IB, as in the filter, and every row is measured in that state. The PMOS stack was resized for that load (wider and longer devices), and the shift resistor became rppd, whose flat temperature coefficient keeps IB from rising by 40 % at the hot corners.
-     - Built here: every row of ``signoff run signoff/xquad.toml``.
+     - Built here: every row of ``signoff run signoff/xquad.toml``. With the gate shift each load is split, seven eighths on ``vload`` and one eighth with a cascode of its own on ``vcmfb``, and the bench's ``vload`` comes from a replica of the main load carrying its share of half the tail current plus IB, so the split load carries the filter's current at every corner (SIGNOFF PASS at commit 1c62fcf).
    * - T1
      - A gate shift proportional to VB does not fit the planned VB range, because it is largest at slow_hot, where the tail sink has the least headroom.
      - serious

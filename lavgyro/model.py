@@ -338,10 +338,10 @@ def crossing(rows, where):
                      f"carry what the quad draws")
 
 
-def cascoded(cascode, device):
-    """Resistance into the drain of a cascode over a device."""
+def cascoded(cascode, below_g):
+    """Resistance into the drain of a cascode over devices of output conductance below_g."""
     r = 1 / cascode.gds
-    return r + (1 + (cascode.gm + cascode.gmb) * r) / device.gds
+    return r + (1 + (cascode.gm + cascode.gmb) * r) / below_g
 
 
 def source_node(cascode, below_g, below_c):
@@ -395,8 +395,8 @@ def predict(fit, vb, rb, corner, points, c_shift, *, sizes, gate_segments, segme
     ra = rb * gate_segments / segments
 
     # output resistance through the cascodes
-    r_n = 1 / ncas.gds + (1 + (ncas.gm + ncas.gmb) / ncas.gds) / (m1.gds + m3.gds)
-    r_main, r_controlled = cascoded(pcas, load), cascoded(ctlcas, ctl)
+    r_n = cascoded(ncas, m1.gds + m3.gds)
+    r_main, r_controlled = cascoded(pcas, load.gds), cascoded(ctlcas, ctl.gds)
     r_p = r_main * r_controlled / (r_main + r_controlled)
     ro = r_n * r_p / (r_n + r_p)
 

@@ -307,6 +307,13 @@ def test_more_drain_capacitance_lags_more():
     assert predict(heavier).lag > predict().lag > 0
 
 
+def test_cascoded_resistance_by_hand():
+    cascode = point(gm=100e-6, gmb=20e-6, gds=1e-6, css=0, cds=0)
+    # 1 Mohm of its own, and 2 Mohm below it raised by 1 + 120 uS x 1 Mohm
+    assert model.cascoded(cascode, 0.5e-6) == pytest.approx(1e6 + 121 * 2e6)
+    assert model.cascoded(cascode, 1e-6) == pytest.approx(1e6 + 121 * 1e6)
+
+
 def test_drain_capacitance_by_hand():
     cascode = points()["pcas"]
     # the source node: the load's 1.2 uS and 45.1 fF, the cascode's own 120.6 uS and 300.4 fF

@@ -118,7 +118,7 @@ The VB range
 - The top is the lower of two limits at slow_hot, the corner of lowest K. The shift chain's cascoded sink needs 0.36 V (the sink at 0.19 V and its cascode's 0.17 V), so VCM − VG − VB ≥ 0.36 V, which gives 0.240 V. The tail sink, at two thermal voltages (86 % of its saturated current) under M3 at 0.10 V of overdrive, gives 0.246 V.
 - The quad is sized so that slow_hot's VB lies 9 % below the top, because the Monte Carlo samples scatter around that corner.
 - The bottom is ten sigma of the VT difference of two quad devices, 10·A_VT·√2/√(W·L) with the kit's A_VT of 3.9 mV·µm for sg13_lv_nmos, read from its mismatch library. At the bottom a 3σ offset takes 30 % of VB.
-- The gm zero of the chain must stay a decade above fc (at most 100 mrad of lead) at every corner. The sizing refuses a cell past it (``test_size_just_past_the_phase_limit`` in ``tests/test_transconductor.py``), but it does not set the range for lpf5. The lead at fast_cold is 48 mrad in the square-law estimate. The first cell held this lead to 15 mrad, a budget of the tool's own and no row of the specification. The shifted cell's chain is three times as long and its quad twice as long, so it would be refused there. The budget is now 100 mrad, because pre-warping takes the phase of every corner (design review T5), and with the phase spread of −35.4 to +9.2 mrad the predicted filter keeps its ripple and stop-band reserves (see the engine notes).
+- The gm zero of the chain must stay a decade above fc (at most 100 mrad of lead) at every corner. The sizing refuses a cell past it (``test_size_just_past_the_phase_limit`` in ``tests/test_transconductor.py``), but it does not set the range for lpf5. The lead at fast_cold is 48 mrad in the square-law estimate. The first cell held this lead to 15 mrad, a budget of the tool's own and no row of the specification. The shifted cell's chain has six segments where it had four and its quad is 4 µm long where it was 2 µm, and at 15 mrad it would be refused. The budget is now 100 mrad, because pre-warping takes the phase of every corner (design review T5), and with the phase spread of −35.4 to +9.2 mrad the predicted filter keeps its ripple and stop-band reserves (see the engine notes).
 
 Bias
 ----

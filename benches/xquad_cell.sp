@@ -88,7 +88,8 @@ XMPR vcasp vcasp np vdd sg13_lv_pmos w={pcas_w} l={pcas_l} ng={pcas_ng}
 * FIXED PART OF THE LOADS
 * A replica of the main load under its cascode carries its share of half the cell's own tail plus
 * IB. The tail is read from a copy of the sink held at the cell's tail voltage, because the tail
-* reference above is off by up to 20 % over the corners and the controlled part would have to absorb it.
+* reference above does not follow the cell's tail where the sink leaves saturation (slow_hot), and the
+* controlled part would have to absorb the difference.
 Btv ntv 0 v=v(xdut.tail)
 Vtv ntv ntd 0
 XMTV ntd vtail vss vss sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng}

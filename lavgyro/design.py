@@ -3,7 +3,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import filter, files, model, netlist, prewarp, spec
+from . import filter, files, ladder, model, netlist, prewarp, spec
 from . import kit as kits
 from . import transconductor as tc
 from .kit import KIT
@@ -37,9 +37,9 @@ def default_output(chosen):
 
 def fill(chosen, cell):
     """Share of every ideal node capacitor that the cells' own capacitance takes."""
-    _, ladder, _, _ = filter.network(chosen)
-    own = prewarp.parasitics(ladder, cell)
-    return {node: own[node] / value for node, value in ladder.capacitors.items()}
+    _, gm_network, _, _ = filter.network(chosen)
+    own = prewarp.parasitics(gm_network, cell)
+    return {node: own[node] / value for node, value in gm_network.capacitors.items()}
 
 
 def check_fill(chosen, prediction):
@@ -55,12 +55,12 @@ def check_fill(chosen, prediction):
         if max(fill(dataclasses.replace(chosen, order=order), cell).values()) > prewarp.FILL_MAX:
             break
         largest = order
-    _, ladder, _, _ = filter.network(chosen)
-    own = prewarp.parasitics(ladder, cell)[node]
+    _, gm_network, _, _ = filter.network(chosen)
+    own = prewarp.parasitics(gm_network, cell)[node]
     orders = f"orders up to {largest} fit" if largest else "no order fits"
     raise DesignError(
         f"order {chosen.order} at gm {chosen.gm * 1e6:.3g} uA/V and fc {filter.engineering(chosen.fc, 'Hz')}: the cells' own "
-        f"{own * 1e15:.0f} fF fill node {node} to {found[node]:.0%} of its {ladder.capacitors[node] * 1e15:.0f} fF, "
+        f"{own * 1e15:.0f} fF fill node {node} to {found[node]:.0%} of its {gm_network.capacitors[node] * 1e15:.0f} fF, "
         f"above the two thirds they may take, so {orders}, or fc up to "
         f"{filter.engineering(chosen.fc * prewarp.FILL_MAX / found[node], 'Hz')} at this order")
 
@@ -80,8 +80,16 @@ def run(chosen, *, kit=KIT, jobs=4):
     warp, rows = filter.corner_rows(chosen, predictions)
 
     texts = tc.files(sizing)
-    texts[Path("design") / f"{chosen.name}_capacitors.spice"] = filter.capacitors_file(chosen, warp)
+    placed = Path("design") / f"{chosen.name}_capacitors.spice"
+    texts[placed] = filter.capacitors_file(chosen, warp)
     texts[netlist.OUTPUT] = netlist.record_netlist(texts[RECORD], RECORD.as_posix())
+
+    # the block takes the placed values as the capacitors file prints them, so a bench that includes
+    # that file and the netlist see the same capacitors
+    _, gm_network, _, _ = filter.network(chosen)
+    texts[ladder.output(chosen.name)] = ladder.netlist(
+        chosen.name, gm_network, ladder.placed(texts[placed], placed.as_posix()), texts[netlist.OUTPUT],
+        kits.shown(chosen.path))
     return Design(spec=chosen, sizing=sizing, predictions=predictions, warp=warp, rows=rows, texts=texts)
 
 

@@ -10,7 +10,7 @@ from lavgyro.kit import ROOT
 
 CASES = ROOT / "tests" / "cases"
 GENERATED = ("design/xquad_sizing.toml", "design/xquad_bench.spice", "design/vb_range.spice",
-             "design/lpf5_capacitors.spice", "cells/xquad.spice")
+             "design/lpf5_capacitors.spice", "cells/xquad.spice", "cells/lpf5.spice")
 
 
 def error_line(capsys):

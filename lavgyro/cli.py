@@ -103,6 +103,17 @@ def _delay(arguments):
     return 0
 
 
+def _cmloop(arguments):
+    from . import cmfb
+
+    kit.corner(arguments.corner)
+    with tempfile.TemporaryDirectory(prefix="lavgyro-cmloop-") as workdir:
+        hand, run = cmfb.study(arguments.netlist, workdir, node=arguments.node, cell=arguments.cell,
+                               run_corner=arguments.corner)
+    print(cmfb.report(hand, run, node=arguments.node, run_corner=arguments.corner))
+    return 0
+
+
 # ARGUMENTS
 
 def _parser():
@@ -152,6 +163,14 @@ def _parser():
     command.add_argument("--out", metavar="DIR", default=str(kit.ROOT / "build" / "delay"),
                          help="write the plot to DIR (default: build/delay)")
     command.set_defaults(run=_delay)
+
+    command = commands.add_parser("cmloop", help="common-mode loops of lpf5 by hand, and one loop-gain run")
+    command.add_argument("--netlist", metavar="FILE", default=str(kit.ROOT / "cells" / "lpf5.spice"),
+                         help="generated filter netlist (default: cells/lpf5.spice)")
+    command.add_argument("--node", type=int, default=2, help="node whose vcmfb line is broken (default: 2)")
+    command.add_argument("--cell", default="x12", help="a cell on that node, for the controlled path (default: x12)")
+    command.add_argument("--corner", default="tt", help="corner of the loop-gain run (default: tt)")
+    command.set_defaults(run=_cmloop)
     return parser
 
 

@@ -137,7 +137,7 @@ Findings
      - The CMFB loop cannot reach 45° of phase margin with the whole PMOS load on ``vcmfb``.
      - serious
      - About a tenth of each load on ``vcmfb``, the rest on ``vload``, with the fraction and the amplifier's gain set by a hand calculation of all three poles at the seven corners.
-     - The filter bench's common-mode step and one AC loop-gain run of the schematic. Not built yet (lpf5).
+     - Built on the schematic: one eighth of each load on ``vcmfb`` (the cell's split), one amplifier a node with a slow integrating path on the node's own fixed load line, and the project's row ``cm_overshoot`` on the filter bench's 10 mV step on ``vcm``, at most 0.75 % at every corner (``signoff run signoff/lpf5.toml`` of this issue, see the filter notes). The hand calculation of the three poles at the seven corners and five nodes gives 41.6 to 60.7° (``lavgyro cmloop``), and the AC loop-gain run by double injection at ``vcmfb2`` gives 30.3° at tt against 55.8° by hand, 22.4° at slow_hot and 26.9° at fast_cold. Not met: the loop as built has less than 45°, and the step row does not measure the phase margin, because the step reaches the nodes through the cells and bias lines as well as through the loop.
    * - T3
      - The cells' own capacitance fills much of node 1, so too little of its capacitor is MIM to follow the capacitor corner.
      - serious
@@ -147,7 +147,7 @@ Findings
      - The CI budget was counted in minutes, not bench runs.
      - serious
      - The budget is stated in runs, and one extracted lpf5 sample at slow_hot is timed before the Monte Carlo is configured.
-     - The timing in the filter's notes and the CI time of every landing. Not built yet (lpf5).
+     - One schematic run of the filter bench takes 31 s at tt and 39 s at slow_hot on one core, and the spec group of ``signoff run signoff/lpf5.toml`` (7 corners and 40 samples) took 252 s on eight cores, so the 47 runs take about 15 minutes on two cores. The extracted sample is timed with the layout (lpf5), before its Monte Carlo is configured. The figures are in the filter notes.
    * - T5
      - The spread of the gm phase over the corners eats the ripple margin, because the capacitors cannot follow it.
      - serious

@@ -71,9 +71,12 @@ def overshoot(margin):
         raise LoopError(f"a phase margin of {margin:g} degrees has no two-pole equivalent")
     # two-pole loop: PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2))
     target = math.radians(margin)
+    critical = math.atan2(2, math.sqrt(math.sqrt(5) - 2))  # damping of one, no overshoot above it
+    if target >= critical:
+        return 0.0
     damping = brentq(lambda z: math.atan2(2 * z, math.sqrt(math.sqrt(1 + 4 * z**4) - 2 * z**2)) - target,
-                     1e-6, 0.999999)
-    return math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
+                     1e-6, 1.0)
+    return math.exp(-math.pi * damping / math.sqrt(1 - damping**2)) if damping < 1 else 0.0
 
 
 def least(margins):

@@ -55,6 +55,11 @@ def test_overshoot_at_45_degrees_is_the_rows_23_percent():
     assert cmfb.overshoot(60) < cmfb.overshoot(45) < cmfb.overshoot(30)
 
 
+def test_overshoot_ends_at_critical_damping():
+    assert cmfb.overshoot(76.2) > 0
+    assert cmfb.overshoot(76.4) == 0.0
+
+
 @pytest.mark.parametrize("margin", [0, -5, 90, 120])
 def test_overshoot_outside_a_two_pole_loop_fails(margin):
     with pytest.raises(LoopError, match="no two-pole equivalent"):

@@ -137,7 +137,7 @@ Findings
      - The CMFB loop cannot reach 45° of phase margin with the whole PMOS load on ``vcmfb``.
      - serious
      - About a tenth of each load on ``vcmfb``, the rest on ``vload``, with the fraction and the amplifier's gain set by a hand calculation of all three poles at the seven corners.
-     - Built on the schematic: one eighth of each load on ``vcmfb`` (the cell's split), one amplifier a node with a slow integrating path on the node's own fixed load line, and the project's row ``cm_overshoot`` on the filter bench's 10 mV step on ``vcm``, at most 0.75 % at every corner (``signoff run signoff/lpf5.toml`` of this issue, see the filter notes). The hand calculation of the three poles at the seven corners and five nodes gives 41.6 to 60.7° (``lavgyro cmloop``), and the AC loop-gain run by double injection at ``vcmfb2`` gives 30.3° at tt against 55.8° by hand, 22.4° at slow_hot and 26.9° at fast_cold. Not met: the loop as built has less than 45°, and the step row does not measure the phase margin, because the step reaches the nodes through the cells and bias lines as well as through the loop.
+     - Built on the schematic: one eighth of each load on ``vcmfb`` (the cell's split), one amplifier a node with a slow integrating path on the node's own fixed load line, and the project's row ``cm_overshoot`` on the filter bench's 10 mV step on ``vcm``, at most 1.55 % at every corner (``signoff run signoff/lpf5.toml`` of this issue, see the filter notes). The hand calculation of the three poles at the seven corners and five nodes gives 65.5 to 79.6° (``lavgyro cmloop``), and the AC loop-gain run by double injection gives 48.4 to 83.7° at tt, slow_hot and fast_cold on nodes 1 and 2, the least at slow_hot on node 2, where the hand calculation overstates it by 31°. An earlier amplifier with a 19/2 µm diode gave 22 to 40° in the same run. The step row does not measure the phase margin, because the step reaches the nodes through the cells and bias lines as well as through the loop.
    * - T3
      - The cells' own capacitance fills much of node 1, so too little of its capacitor is MIM to follow the capacitor corner.
      - serious

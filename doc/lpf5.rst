@@ -500,13 +500,7 @@ The same differences move the placed set off its pre-warped ratios, most on node
 Corner before tuning
 ~~~~~~~~~~~~~~~~~~~~
 
-The tool's two untuned corners are taken with the cell of each corner at the gm that its own tuning gives the unit capacitor, gm = 2π·1.00 MHz times the unit cap_cmim of that corner. "fc before" is the corner of the ideal Butterworth set (times the corner's cap_cmim factor) with the cells' capacitance on top of it, before pre-warping. "fc after" is the corner of the placed set, scaled in the same way, with the cells' capacitance, so it is the pre-warped filter before the filter's own tuning. Neither holds ``itune`` fixed. The testbench's corner before tuning was measured with ``itune`` held at the tt tuned value of 20.41 µA, in a copy of the filter deck whose tuning, noise, transient and step are removed and whose corner search spans 0.3 to 2.5 MHz in 1 kHz steps:
-
-.. code-block:: sh
-
-   cd /work/scratch/doc/CORNER && env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b fixed.sp
-
-Each ``fixed.sp`` is the corner's ``run.sp`` from the ``signoff sim`` run above with ``itune=20.41u``, beside the kit's ``.spiceinit``. To compare the tool with it, the last column scales "fc after" by the tool's own IB ratio, IB at tt over IB at the corner (from ``lavgyro model``), which takes gm as proportional to IB at each corner.
+The tool's two untuned corners are taken with the cell of each corner at the gm that its own tuning gives the unit capacitor, gm = 2π·1.00 MHz times the unit cap_cmim of that corner. "fc before" is the corner of the ideal Butterworth set (times the corner's cap_cmim factor) with the cells' capacitance on top of it, before pre-warping. "fc after" is the corner of the placed set, scaled in the same way, with the cells' capacitance, so it is the pre-warped filter before the filter's own tuning. Neither holds ``itune`` fixed. The testbench's corner before tuning was measured with ``itune`` held at the tt tuned value of 20.41 µA, in a copy of the filter deck whose tuning, noise, transient and step are removed and whose corner search spans 0.3 to 2.5 MHz in 1 kHz steps. Each copy was the corner's ``run.sp`` of the ``signoff sim`` run at commit 361d798 with ``itune=20.41u``, run with plain ngspice beside the kit's ``.spiceinit``. These copies were working files and are not committed. To compare the tool with it, the last column scales "fc after" by the tool's own IB ratio, IB at tt over IB at the corner (from ``lavgyro model``), which takes gm as proportional to IB at each corner.
 
 .. list-table::
    :header-rows: 1

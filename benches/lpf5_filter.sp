@@ -1,7 +1,7 @@
-* lpf5 filter bench: itune tuned to a 1.00 MHz corner, then shape, supply, noise, HD3 and common-mode step
+* lpf5 filter bench: itune tuned to a 1.00 MHz corner, then shape, supply, noise, the settled tone, a kick at rest and a common-mode step
 .include $ROOT/design/vb_range.spice
 .include $ROOT/design/xquad_bench.spice
-.param itune=20u iref=1u tone=0.1 cmstep=0
+.param itune=20u iref=1u tone=0.1 cmstep=0 kick=0
 
 * The 1e15 ohm shunt on every node is kept from the cell bench, where op needed it at some tuning
 * steps on the extracted cell. It lies far above any node impedance of the filter.
@@ -28,6 +28,12 @@ Vvbmax nvbmax 0 {vb_max}
 Vddc vdd_pin vdd 0
 XDUT inp inn outp outn ibias itune vcm vdd_pin vss lpf5
 
+* NODE 3 KICK
+* 10 uA for 1 ns into each net of node 3 at once, 10 fC a net. The post script reads the ring
+* from the kick's start at 0.5 us.
+Ikick3p 0 xdut.n3p pulse(0 {kick} 0.5u 0.1n 0.1n 0.9n 1 1)
+Ikick3n 0 xdut.n3n pulse(0 {kick} 0.5u 0.1n 0.1n 0.9n 1 1)
+
 .control
 set num_threads=1
 
@@ -50,9 +56,9 @@ let previous = 0
 * TUNING
 * The gain at 1.00 MHz over the gain at 10 Hz reaches 1/sqrt(2) once the corner reaches 1.00 MHz.
 * An upward scan finds the first itune past it and bisection refines it. A bisection over the whole
-* span could land past the gm peak at high VB.
-alterparam itune = $&lo
-reset
+* span could land past the gm peak at high VB. The steps change the source with alter, which needs
+* no reset, so each step costs one operating point and the sample keeps its mismatch.
+alter itune = $&lo
 ac lin 3 10 1meg
 let gain = abs(v(outp)-v(outn))
 let ratio = gain[2]/gain[0]
@@ -63,8 +69,7 @@ if ratio >= reached
 end
 while k < 11
   let hi = lo+step
-  alterparam itune = $&hi
-  reset
+  alter itune = $&hi
   ac lin 3 10 1meg
   let gain = abs(v(outp)-v(outn))
   let ratio = gain[2]/gain[0]
@@ -81,8 +86,7 @@ end
 let k = 0
 while k < 9
   let mid = (lo+hi)/2
-  alterparam itune = $&mid
-  reset
+  alter itune = $&mid
   ac lin 3 10 1meg
   let gain = abs(v(outp)-v(outn))
   let ratio = gain[2]/gain[0]
@@ -96,6 +100,7 @@ end
 let mid = (lo+hi)/2
 let itune_ua = 1e6*mid
 echo itune_ua = $&itune_ua
+* The parameter carries the tuned value through the resets of the transients below.
 alterparam itune = $&mid
 reset
 
@@ -112,10 +117,13 @@ foreach cell xin xs x21 x12 x32 x23 x43 x34 x54 x45 xl
   echo $cell $&vb >> lpf5_vb.txt
 end
 
-* DC GAIN
-ac lin 1 10 10
-let dc = abs(v(outp)-v(outn))
+* DC GAIN AND SMALL-SIGNAL GAIN AT THE TONE
+ac dec 1 10 100k
+let gain = abs(v(outp)-v(outn))
+let dc = gain[0]
+let tone_gain = gain[4]
 echo dc_gain = $&dc
+echo gain_100k = $&tone_gain
 
 * CORNER
 * first 1 kHz step whose gain falls below 1/sqrt(2) of DC, then linear between the two steps
@@ -160,14 +168,39 @@ noise v(outp,outn) vid dec 10 1k 1meg
 let noise_uvrms = 1e6*onoise_total
 echo noise_uvrms = $&noise_uvrms
 
-* HD3
-tran 20n 20u
+* SETTLED TONE
+* one fixed length of four tone periods, judged for settling by the post script on its last two
+tran 20n 40u
 let vout = v(outp)-v(outn)
-fourier 100k vout > lpf5_fourier.txt
+let vin = v(vid)
+let cm1 = (v(xdut.n1p)+v(xdut.n1n))/2
+let cm2 = (v(xdut.n2p)+v(xdut.n2n))/2
+let cm3 = (v(xdut.n3p)+v(xdut.n3n))/2
+let cm4 = (v(xdut.n4p)+v(xdut.n4n))/2
+let cm5 = (v(outp)+v(outn))/2
+linearize vin vout cm1 cm2 cm3 cm4 cm5
+set wr_singlescale
+set wr_vecnames
+wrdata lpf5_tone.txt vin vout cm1 cm2 cm3 cm4 cm5
+
+* KICK AT REST
+* tone off and vcm held, node 3 kicked at 0.5 us. The ring is written on the simulator's own time
+* points, because a linearized copy at 10 ns misses the peak in the first nanoseconds after the kick
+* (35 mV against 50 mV at slow_hot).
+alterparam tone = 0
+alterparam kick = 10u
+reset
+tran 10n 4.5u
+let cm1 = (v(xdut.n1p)+v(xdut.n1n))/2
+let cm2 = (v(xdut.n2p)+v(xdut.n2n))/2
+let cm3 = (v(xdut.n3p)+v(xdut.n3n))/2
+let cm4 = (v(xdut.n4p)+v(xdut.n4n))/2
+let cm5 = (v(outp)+v(outn))/2
+wrdata lpf5_kick.txt cm1 cm2 cm3 cm4 cm5
 
 * COMMON-MODE STEP
 * vcm steps by 10 mV at 1 us with the inputs riding on it and the tone off
-alterparam tone = 0
+alterparam kick = 0
 alterparam cmstep = 10m
 reset
 tran 10n 6u
@@ -176,7 +209,5 @@ let cm2 = (v(xdut.n2p)+v(xdut.n2n))/2
 let cm3 = (v(xdut.n3p)+v(xdut.n3n))/2
 let cm4 = (v(xdut.n4p)+v(xdut.n4n))/2
 let cm5 = (v(outp)+v(outn))/2
-set wr_singlescale
-set wr_vecnames
 wrdata lpf5_cm.txt v(vcm) cm1 cm2 cm3 cm4 cm5
 .endc

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-import importlib.util
+import cmath
 import math
 import os
 import re
@@ -10,7 +10,8 @@ from pathlib import Path
 HERE = Path(__file__).absolute().parent
 LIMITS = HERE.parent / "signoff" / "lpf5.limits.toml"
 LOG = "run.log"
-FOURIER = "lpf5_fourier.txt"
+TONE = "lpf5_tone.txt"
+KICK = "lpf5_kick.txt"
 VB = "lpf5_vb.txt"
 CM = "lpf5_cm.txt"
 CELLS = ("xin", "xs", "x21", "x12", "x32", "x23", "x43", "x34", "x54", "x45", "xl")
@@ -18,9 +19,18 @@ NODES = 5
 ROWS = ("fc", "vb_range", "stopband", "passband", "hd3")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
-_spec = importlib.util.spec_from_file_location("xquad_hd3", HERE / "xquad_hd3.py")
-xquad_hd3 = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(xquad_hd3)
+# tone and kick of the deck
+TONE_PERIOD = 10e-6
+KICK_AT = 0.5e-6
+FIRST_WINDOW = (0.0, 1e-6)
+LATE_WINDOW = (2e-6, 4e-6)
+
+# Settling. Between settled periods a node's swing moves by 0.03 % or less on the schematic's
+# corners, so a growth is counted only beyond 0.5 % and 1 uV, which still catches the 2.2 %
+# a period of the mode that grows at rest.
+FUNDAMENTAL_STEP_DB = 0.05
+SWING_GROWTH = 0.005
+SWING_FLOOR_MV = 0.001
 
 
 class PostError(ValueError):
@@ -86,7 +96,7 @@ def vb_margin(text):
 
 # COMMON-MODE STEP
 
-def waveform(text):
+def waveform(text, least=3):
     """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines:
@@ -98,9 +108,30 @@ def waveform(text):
         if len(words) != len(names):
             raise PostError(f"a waveform row has {len(words)} columns for {len(names)} names: {line.strip()!r}")
         rows.append([number(word, "waveform sample") for word in words])
-    if len(rows) < 3:
+    if len(rows) < least:
         raise PostError(f"the waveform has {len(rows)} rows, too few for a step")
+    if len(set(names)) != len(names):
+        raise PostError(f"the waveform names a column twice: {lines[0].strip()!r}")
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def columns_of(text, names, what):
+    columns = waveform(text)
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise PostError(f"the {what} waveform lacks {', '.join(missing)}")
+    return columns
+
+
+def time_step(time, what):
+    """Step of a linearized time axis, which must be uniform."""
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if step <= 0:
+        raise PostError(f"the {what} waveform does not run forward in time")
+    for earlier, later in zip(time, time[1:]):
+        if abs(later - earlier - step) > 1e-3 * step:
+            raise PostError(f"the {what} waveform is not on a uniform time step near {earlier:.6g} s")
+    return step
 
 
 def overshoot(reference, trace):
@@ -124,6 +155,104 @@ def cm_overshoots(text):
     if missing:
         raise PostError(f"the waveform file lacks {', '.join(missing)}")
     return [overshoot(columns["v(vcm)"], columns[f"cm{node}"]) for node in range(1, NODES + 1)]
+
+
+# SETTLED TONE
+
+def harmonic(samples, number):
+    """Amplitude of one harmonic over a whole period of equally spaced samples."""
+    count = len(samples)
+    total = sum(value * cmath.exp(-2j * math.pi * number * index / count) for index, value in enumerate(samples))
+    return 2 * abs(total) / count
+
+
+def tone(text):
+    """Figures of the last two tone periods: {'last': {...}, 'previous': {...}}, each with hd3_dbc, the
+    output fundamental in V, the gain and each node's common-mode swing in mVpp."""
+    names = ["time", "vin", "vout", *(f"cm{node}" for node in range(1, NODES + 1))]
+    columns = columns_of(text, names, "tone")
+    step = time_step(columns["time"], "tone")
+    count = round(TONE_PERIOD / step)
+    if count < 8 or abs(count * step - TONE_PERIOD) > 1e-3 * step:
+        raise PostError(f"the tone waveform's step of {step:.6g} s does not divide the tone period")
+    if len(columns["time"]) < 2 * count + 1:
+        raise PostError(f"the tone waveform spans {columns['time'][-1] - columns['time'][0]:.6g} s, less than two tone periods")
+    periods = {}
+    end = len(columns["time"]) - 1
+    for name, start in (("previous", end - 2 * count), ("last", end - count)):
+        part = {key: values[start:start + count] for key, values in columns.items()}
+        fundamental = harmonic(part["vout"], 1)
+        third = harmonic(part["vout"], 3)
+        drive = harmonic(part["vin"], 1)
+        if fundamental == 0 or drive == 0:
+            raise PostError("the tone has no fundamental at the input or the output")
+        if third == 0:
+            raise PostError("the third harmonic is exactly zero, so the transient did not run as meant")
+        periods[name] = {
+            "hd3_dbc": 20 * math.log10(third / fundamental),
+            "fundamental_v": fundamental,
+            "gain": fundamental / drive,
+            "swing_mvpp": [1000 * (max(part[f"cm{node}"]) - min(part[f"cm{node}"])) for node in range(1, NODES + 1)],
+        }
+    return periods
+
+
+def settled(periods):
+    """1 when the fundamental holds within 0.05 dB and no node's swing grows between the last two periods."""
+    last, previous = periods["last"], periods["previous"]
+    fundamental_step = 20 * math.log10(last["fundamental_v"] / previous["fundamental_v"])
+    if abs(fundamental_step) > FUNDAMENTAL_STEP_DB:
+        return 0
+    for now, before in zip(last["swing_mvpp"], previous["swing_mvpp"]):
+        if now > before * (1 + SWING_GROWTH) + SWING_FLOOR_MV:
+            return 0
+    return 1
+
+
+# KICK AT REST
+
+def detrended_swing(time, values):
+    """Peak-to-peak of the samples less their straight line, fitted by least squares over time. Each
+    sample weighs half the span to its neighbours, so the dense steps that ngspice takes at the kick
+    do not pull the line."""
+    weights = [(later - earlier) / 2 for earlier, later in zip([time[0], *time], [*time[1:], time[-1]])]
+    total = sum(weights)
+    if total <= 0:
+        raise PostError("a kick window spans no time")
+    mean_time = sum(weight * moment for weight, moment in zip(weights, time)) / total
+    mean_value = sum(weight * value for weight, value in zip(weights, values)) / total
+    spread = sum(weight * (moment - mean_time) ** 2 for weight, moment in zip(weights, time))
+    slope = sum(weight * (moment - mean_time) * (value - mean_value)
+                for weight, moment, value in zip(weights, time, values)) / spread
+    residual = [value - mean_value - slope * (moment - mean_time) for moment, value in zip(time, values)]
+    return max(residual) - min(residual)
+
+
+def window(columns, name, bounds):
+    start, stop = KICK_AT + bounds[0], KICK_AT + bounds[1]
+    picked = [(moment, value) for moment, value in zip(columns["time"], columns[name])
+              if start - 1e-12 <= moment <= stop + 1e-12]
+    if len(picked) < 3:
+        raise PostError(f"the kick waveform has too few samples from {start:.6g} to {stop:.6g} s")
+    return [moment for moment, _ in picked], [value for _, value in picked]
+
+
+def ring(text):
+    """(ratio, late swing of each node in mVpp, node 3's first swing in mVpp) of the kick at rest, read on
+    the simulator's own time points."""
+    names = ["time", *(f"cm{node}" for node in range(1, NODES + 1))]
+    columns = columns_of(text, names, "kick")
+    time = columns["time"]
+    for earlier, later in zip(time, time[1:]):
+        if later <= earlier:
+            raise PostError(f"the kick waveform does not run forward in time near {earlier:.6g} s")
+    if time[0] > KICK_AT or time[-1] < KICK_AT + LATE_WINDOW[1] - 1e-12:
+        raise PostError(f"the kick waveform does not span {KICK_AT:.6g} to {KICK_AT + LATE_WINDOW[1]:.6g} s")
+    first = 1000 * detrended_swing(*window(columns, "cm3", FIRST_WINDOW))
+    if first < 0.001:
+        raise PostError(f"node 3 moves less than 1 uV after the kick ({first:.3g} mVpp)")
+    late = [1000 * detrended_swing(*window(columns, f"cm{node}", LATE_WINDOW)) for node in range(1, NODES + 1)]
+    return max(late) / first, late, first
 
 
 # ROWS
@@ -171,18 +300,36 @@ def report(folder, limits_path=LIMITS):
     """Printed lines of the post, as (name, text) pairs."""
     folder = Path(folder)
     table = limits(limits_path)
-    deck_names = sorted({figure for figure, _, _ in table.values()} - {"hd3_dbc", "vb_margin_mv"})
+    deck_names = sorted({figure for figure, _, _ in table.values()} - {"hd3_dbc", "vb_margin_mv"} | {"gain_100k"})
     values = figures((folder / LOG).read_text(), deck_names)
-    hd3 = xquad_hd3.hd3_dbc((folder / FOURIER).read_text())
+    periods = tone((folder / TONE).read_text())
+    ratio, late, first = ring((folder / KICK).read_text())
     margin, vb, _ = vb_margin((folder / VB).read_text())
     shoots = cm_overshoots((folder / CM).read_text())
+    if values["gain_100k"] <= 0:
+        raise PostError(f"the small-signal gain at 100 kHz is not positive: {values['gain_100k']}")
 
     # The rows are judged on the figures as printed, so rows_met agrees with signoff's own rows.
-    lines = [("hd3_dbc", f"{hd3:.2f}"), ("vb_v", f"{vb:.4f}"), ("vb_margin_mv", f"{margin:.2f}")]
+    last, previous = periods["last"], periods["previous"]
+    swings = last["swing_mvpp"]
+    growth = max(100 * (now / before - 1) if before else math.inf
+                 for now, before in zip(swings, previous["swing_mvpp"]))
+    lines = [("hd3_dbc", f"{last['hd3_dbc']:.2f}"),
+             ("fundamental_mv", f"{1000 * last['fundamental_v']:.4f}"),
+             ("fundamental_step_db", f"{20 * math.log10(last['fundamental_v'] / previous['fundamental_v']):.4f}"),
+             ("compression_db", f"{20 * math.log10(values['gain_100k'] / last['gain']):.4f}")]
+    lines += [(f"cm{node}_swing_mvpp", f"{value:.4f}") for node, value in enumerate(swings, start=1)]
+    lines += [("cm_swing_mvpp", f"{max(swings):.4f}"), ("cm_swing_growth_pct", f"{growth:.3f}"),
+              ("settled", str(settled(periods)))]
+    lines += [("cm3_kick_mvpp", f"{first:.4f}")]
+    lines += [(f"cm{node}_ring_mvpp", f"{value:.4f}") for node, value in enumerate(late, start=1)]
+    lines += [("cm_ring_ratio", f"{ratio:.5f}")]
+    lines += [("vb_v", f"{vb:.4f}"), ("vb_margin_mv", f"{margin:.2f}")]
     lines += [(f"cm{node}_overshoot_pct", f"{value:.2f}") for node, value in enumerate(shoots, start=1)]
     lines.append(("cm_overshoot_pct", f"{max(shoots):.2f}"))
     values |= {name: float(text) for name, text in lines}
-    lines.append(("rows_met", str(rows_met(values, table))))
+    met = rows_met(values, table) if values["settled"] == 1 else 0
+    lines.append(("rows_met", str(met)))
     return lines
 
 
@@ -195,7 +342,7 @@ def main(argv=None):
     except OSError as error:
         print(f"lpf5_post: cannot read {error.filename}: {error.strerror}", file=sys.stderr)
         return 1
-    except (PostError, xquad_hd3.FourierError) as error:
+    except PostError as error:
         print(f"lpf5_post: {folder}: {error}", file=sys.stderr)
         return 1
     for name, text in lines:

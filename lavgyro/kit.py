@@ -48,6 +48,9 @@ def read_toml(path, error):
         raise error(f"{shown(path)}: no such file") from None
     except IsADirectoryError:
         raise error(f"{shown(path)}: is a folder, not a file") from None
+    except UnicodeDecodeError as reason:
+        raise error(f"{shown(path)}: not TOML text, because byte {reason.start} (0x{reason.object[reason.start]:02x}) "
+                    f"is not UTF-8") from None
     except tomllib.TOMLDecodeError as reason:
         raise error(f"{shown(path)}: not valid TOML: {reason}") from None
 

@@ -6,6 +6,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,11 +23,67 @@ CELLS = post.CELLS
 VB_MIN, VB_MAX = 0.028, 0.240
 
 
-def folder(path, run="lpf5_run_met.txt", fourier="lpf5_fourier_met.txt", vb="lpf5_vb_met.txt", cm="lpf5_cm_hand.txt"):
+NODES = 5
+PRINTED = ["hd3_dbc", "fundamental_mv", "fundamental_step_db", "compression_db",
+           *(f"cm{node}_swing_mvpp" for node in range(1, 6)), "cm_swing_mvpp", "cm_swing_growth_pct", "settled",
+           "cm3_kick_mvpp", *(f"cm{node}_ring_mvpp" for node in range(1, 6)), "cm_ring_ratio",
+           "vb_v", "vb_margin_mv", *(f"cm{node}_overshoot_pct" for node in range(1, 6)), "cm_overshoot_pct", "rows_met"]
+SWINGS = (1.29, 0.45, 0.40, 0.41, 0.40)  # mVpp, the slow_hot corner's tone
+LATE = (0.10, 0.30, 0.40, 0.30, 0.12)  # mVpp, 2 to 4 us after the kick
+
+
+def tone_text(hd3_dbc=-50.0, gain=0.462, swings=SWINGS, growth=0.0, step_db=0.0, periods=4, count=200,
+              step=None, names=None):
+    """A linearized tone waveform: every period holds its own fundamental and swing, so the last period's
+    figures are exact, the fundamental moves by step_db and every swing grows by growth from one period to
+    the next. Each node's common mode is a cosine at twice the tone, whose peaks fall on samples."""
+    step = post.TONE_PERIOD / count if step is None else step
+    names = names or ["time", "vin", "vout", *(f"cm{node}" for node in range(1, NODES + 1))]
+    rows = [" " + " ".join(names)]
+    total = round(periods * post.TONE_PERIOD / step)
+    for index in range(total + 1):
+        time = index * step
+        period = min(int(time / post.TONE_PERIOD + 1e-9), periods - 1)
+        back = periods - 1 - period
+        amplitude = 0.1 * gain * 10 ** (-step_db * back / 20)
+        phase = 2 * math.pi * time / post.TONE_PERIOD
+        vin = 0.1 * math.sin(phase)
+        vout = amplitude * (math.sin(phase) + 10 ** (hd3_dbc / 20) * math.sin(3 * phase - 0.4))
+        cms = [0.72 + swing / 2000 * (1 + growth) ** -back * math.cos(2 * phase) for swing in swings]
+        rows.append(" ".join(f"{value:.12e}" for value in (time, vin, vout, *cms)))
+    return "\n".join(rows) + "\n"
+
+
+def kick_text(first=30.0, late=LATE, drift=2e3, step=10e-9, stop=4.5e-6, shape=None):
+    """A linearized kick waveform in mVpp terms: node 3 rings with `first` mVpp from the kick to 1 us after
+    it and each node with its `late` mVpp from 2 to 4 us after, as cosines of 2 MHz, so every window
+    holds whole cycles, on a straight drift of `drift` V/s. shape(node, time after the kick) replaces the ring."""
+    rows = [" time " + " ".join(f"cm{node}" for node in range(1, NODES + 1))]
+    for index in range(round(stop / step) + 1):
+        time = index * step
+        after = time - post.KICK_AT
+        values = []
+        for node in range(1, NODES + 1):
+            if after < 0:
+                ring = 0.0
+            elif shape is not None:
+                ring = shape(node, after)
+            else:
+                swing = late[node - 1] if after >= 1.5e-6 else (first if node == 3 else 5.0)
+                ring = swing / 2000 * math.cos(2 * math.pi * 2e6 * after)
+            values.append(0.72 + drift * time + ring)
+        rows.append(" ".join(f"{value:.12e}" for value in (time, *values)))
+    return "\n".join(rows) + "\n"
+
+
+def folder(path, run="lpf5_run_met.txt", vb="lpf5_vb_met.txt", cm="lpf5_cm_hand.txt", tone=None, kick=None):
     """A run folder holding the named cases under the names the deck writes."""
-    for case, name in ((run, post.LOG), (fourier, post.FOURIER), (vb, post.VB), (cm, post.CM)):
+    for case, name in ((run, post.LOG), (vb, post.VB), (cm, post.CM)):
         if case is not None:
             shutil.copy(CASES / case, path / name)
+    for text, name in ((tone, post.TONE), (kick, post.KICK)):
+        if text is not False:
+            (path / name).write_text(text if text is not None else (tone_text() if name == post.TONE else kick_text()))
     return path
 
 
@@ -44,19 +101,6 @@ def with_figure(path, name, value):
     log.write_text("\n".join(lines) + "\n")
 
 
-def fourier_table(dbc):
-    return f"""Fourier analysis for vout:
-  No. Harmonics: 10, THD: 1 %, Gridsize: 200, Interpolation Degree: 1
-
-Harmonic Frequency   Magnitude   Phase       Norm. Mag   Norm. Phase
--------- ---------   ---------   -----       ---------   -----------
- 0       0           1e-10       0           0           0
- 1       100000      0.05        0           1           0
- 2       200000      1e-11       0           2e-10       0
- 3       300000      {0.05 * 10 ** (dbc / 20):.9e}   0   0   0
-"""
-
-
 def vb_text(values):
     return "".join(f"{name} {value}\n" for name, value in [("vb_min", VB_MIN), ("vb_max", VB_MAX), *values])
 
@@ -65,8 +109,8 @@ def vb_text(values):
 
 def test_every_row_met(tmp_path):
     figures = printed(folder(tmp_path))
-    assert figures["rows_met"] == "1"
-    assert float(figures["hd3_dbc"]) == pytest.approx(20 * math.log10(9.02082e-05 / 0.0477692), abs=0.01)
+    assert figures["rows_met"] == "1" and figures["settled"] == "1"
+    assert float(figures["hd3_dbc"]) == pytest.approx(-50.0, abs=0.005)
     assert float(figures["vb_margin_mv"]) == pytest.approx(1000 * (0.101723 - VB_MIN), abs=0.01)
     assert figures["vb_v"] == "0.1017"
 
@@ -74,9 +118,7 @@ def test_every_row_met(tmp_path):
 def test_script_prints_every_figure(tmp_path):
     result = run(folder(tmp_path))
     assert result.returncode == 0, result.stderr
-    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["hd3_dbc", "vb_v", "vb_margin_mv", *(f"cm{node}_overshoot_pct" for node in range(1, 6)),
-                     "cm_overshoot_pct", "rows_met"]
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == PRINTED
 
 
 def test_script_reads_the_signoff_folder(tmp_path):
@@ -86,6 +128,13 @@ def test_script_reads_the_signoff_folder(tmp_path):
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode == 0, result.stderr
     assert "rows_met = 1" in result.stdout
+
+
+def test_post_and_deck_agree_on_tone_and_kick():
+    deck = (ROOT / "benches" / "lpf5_filter.sp").read_text()
+    assert "sin(0 {tone} 100k)" in deck and post.TONE_PERIOD == pytest.approx(1 / 100e3)
+    assert deck.count("pulse(0 {kick} 0.5u ") == 2 and post.KICK_AT == pytest.approx(0.5e-6)
+    assert "tran 20n 40u" in deck and "linearize vin vout" in deck and "linearize cm1" not in deck
 
 
 # JUST PAST EACH LIMIT
@@ -108,10 +157,9 @@ def test_deck_figure_at_limit(tmp_path, row, figure, bound, offset, met):
 
 @pytest.mark.parametrize("offset, met", [(0.01, 0), (-0.01, 1)])
 def test_hd3_at_limit(tmp_path, offset, met):
-    folder(tmp_path)
-    (tmp_path / post.FOURIER).write_text(fourier_table(ROWS["hd3"]["max"] + offset))
+    folder(tmp_path, tone=tone_text(hd3_dbc=ROWS["hd3"]["max"] + offset))
     figures = printed(tmp_path)
-    assert float(figures["hd3_dbc"]) == pytest.approx(ROWS["hd3"]["max"] + offset, abs=1e-6)
+    assert float(figures["hd3_dbc"]) == pytest.approx(ROWS["hd3"]["max"] + offset, abs=0.005)
     assert figures["rows_met"] == str(met)
 
 
@@ -165,15 +213,212 @@ def test_overshoot_printed_per_node(tmp_path):
     assert figures["cm_overshoot_pct"] == "50.00"
 
 
+# SETTLED TONE
+
+def tone_figures(path, **tone):
+    return printed(folder(path, tone=tone_text(**tone)))
+
+
+def test_tone_figures_by_hand(tmp_path):
+    # gain 0.462 against 0.480590 small-signal: 20 log10(0.480590 / 0.462) = 0.3428 dB
+    figures = tone_figures(tmp_path, gain=0.462)
+    assert float(figures["fundamental_mv"]) == pytest.approx(46.2, abs=1e-4)
+    assert float(figures["compression_db"]) == pytest.approx(20 * math.log10(0.480590 / 0.462), abs=1e-4)
+    assert [float(figures[f"cm{node}_swing_mvpp"]) for node in range(1, 6)] == pytest.approx(SWINGS, abs=1e-4)
+    assert float(figures["cm_swing_mvpp"]) == pytest.approx(1.29, abs=1e-4)
+    assert figures["settled"] == "1"
+
+
+def test_compression_reads_the_last_period(tmp_path):
+    # the last period sits 0.04 dB below the one before, so its own gain sets compression
+    figures = tone_figures(tmp_path, gain=0.4, step_db=-0.04)
+    assert float(figures["compression_db"]) == pytest.approx(20 * math.log10(0.480590 / 0.4), abs=1e-4)
+    assert float(figures["fundamental_step_db"]) == pytest.approx(-0.04, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [(0.35, 4.5), (4.5, 0.35)])
+def test_largest_swing_over_five_nodes(tmp_path, order):
+    swings = (order[0], 0.3, 0.3, 0.3, order[1])
+    figures = tone_figures(tmp_path, swings=swings)
+    assert float(figures["cm_swing_mvpp"]) == pytest.approx(4.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("step_db, met", [(0.051, 0), (0.049, 1), (-0.051, 0), (-0.049, 1)])
+def test_fundamental_step_at_limit(tmp_path, step_db, met):
+    figures = tone_figures(tmp_path, step_db=step_db)
+    assert figures["settled"] == str(met)
+    assert figures["rows_met"] == str(met)
+
+
+@pytest.mark.parametrize("growth, met", [(0.0052, 0), (0.0048, 1), (-0.2, 1)])
+def test_swing_growth_at_limit(tmp_path, growth, met):
+    # 10 mVpp on every node, so the 1 uV floor is a hundredth of a percent
+    figures = tone_figures(tmp_path, swings=(10.0,) * 5, growth=growth)
+    assert figures["settled"] == str(met)
+    assert float(figures["cm_swing_growth_pct"]) == pytest.approx(100 * growth, abs=2e-3)
+
+
+@pytest.mark.parametrize("extra, met", [(1.01e-6, 0), (0.99e-6, 1)])
+def test_swing_floor_at_limit(extra, met):
+    swing = 0.01
+    periods = {"previous": {"fundamental_v": 0.046, "swing_mvpp": [swing] * 5},
+               "last": {"fundamental_v": 0.046, "swing_mvpp": [swing] * 4 + [swing * 1.005 + 1000 * extra]}}
+    assert post.settled(periods) == met
+
+
+@pytest.mark.parametrize("grower", [1, 5])
+def test_one_growing_node_is_not_settled(grower):
+    before = [1.29, 0.45, 0.40, 0.41, 0.40]
+    after = list(before)
+    after[grower - 1] *= 1.022
+    periods = {"previous": {"fundamental_v": 0.046, "swing_mvpp": before},
+               "last": {"fundamental_v": 0.046, "swing_mvpp": after}}
+    assert post.settled(periods) == 0
+
+
+def test_slowly_growing_sinusoid_is_not_settled(tmp_path):
+    # the mode that grows at rest: 2.2 % a period, with two periods within 1 mV of each other at 20 mVpp
+    figures = tone_figures(tmp_path, swings=(5.0, 15.0, 20.0, 15.0, 5.0), growth=0.022)
+    assert float(figures["cm_swing_mvpp"]) - 20.0 / 1.022 < 1.0
+    assert figures["settled"] == "0"
+    assert figures["rows_met"] == "0"
+    assert figures["hd3_dbc"] == "-50.00" and "vb_margin_mv" in figures
+
+
+def test_unsettled_run_still_prints_every_figure(tmp_path):
+    result = run(folder(tmp_path, tone=tone_text(step_db=0.2)))
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert lines["settled"] == "0" and lines["rows_met"] == "0"
+    assert list(lines) == PRINTED
+
+
+@pytest.mark.parametrize("edit, message", [
+    (dict(periods=1), "less than two tone periods"),
+    (dict(step=10e-6 / 200.5, periods=3), "does not divide the tone period"),
+    (dict(names=["time", "vin", "vout", "cm1", "cm2", "cm3", "cm4", "cmx"]), "tone waveform lacks cm5"),
+    (dict(names=["time", "vin", "vout", "cm1", "cm2", "cm3", "cm4", "cm4"]), "names a column twice"),
+])
+def test_bad_tone_fails(tmp_path, edit, message):
+    result = run(folder(tmp_path, tone=tone_text(**edit)))
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "rows_met" not in result.stdout
+
+
+def test_tone_off_a_uniform_step_fails():
+    rows = tone_text().splitlines()
+    time, *rest = rows[100].split()
+    rows[100] = " ".join([f"{float(time) + 2e-9:.12e}", *rest])
+    with pytest.raises(post.PostError, match="not on a uniform time step"):
+        post.tone("\n".join(rows) + "\n")
+
+
+def test_tone_with_nan_fails():
+    rows = tone_text().splitlines()
+    rows[300] = rows[300].rsplit(" ", 1)[0] + " nan"
+    with pytest.raises(post.PostError, match="not finite"):
+        post.tone("\n".join(rows) + "\n")
+
+
+def test_tone_without_output_fails():
+    rows = tone_text().splitlines()
+    flat = [rows[0]] + [" ".join(row.split()[:2] + ["0"] + row.split()[3:]) for row in rows[1:]]
+    with pytest.raises(post.PostError, match="no fundamental"):
+        post.tone("\n".join(flat) + "\n")
+
+
+def test_missing_small_signal_gain_fails(tmp_path):
+    folder(tmp_path)
+    log = tmp_path / post.LOG
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("gain_100k")))
+    result = run(tmp_path)
+    assert result.returncode == 1 and "no gain_100k" in result.stderr
+
+
+# KICK AT REST
+
+def test_ring_by_hand():
+    # 0.40 mVpp at node 3 late against 30 mVpp first, on a drift of 2 mV/us that must not count
+    ratio, late, first = post.ring(kick_text())
+    assert first == pytest.approx(30.0, rel=2e-3)
+    assert late == pytest.approx(LATE, rel=2e-3)
+    assert ratio == pytest.approx(0.40 / 30.0, rel=3e-3)
+
+
+@pytest.mark.parametrize("order", [(0.9, 2.1), (2.1, 0.9)])
+def test_largest_ring_over_five_nodes(order):
+    late = (order[0], 0.3, 0.3, 0.3, order[1])
+    ratio, _, _ = post.ring(kick_text(first=30.0, late=late))
+    assert ratio == pytest.approx(2.1 / 30.0, rel=3e-3)
+
+
+@pytest.mark.parametrize("late, above", [(1.53, True), (1.47, False)])
+def test_ring_just_past_its_limit(late, above):
+    # the row's limit is 0.05: 1.53 mVpp over 30 mVpp is 0.051 and 1.47 is 0.049
+    limit = ROWS["cm_ring"]["max"]
+    ratio, _, _ = post.ring(kick_text(first=30.0, late=(0.1, 0.1, late, 0.1, 0.1)))
+    assert (ratio > limit) == above
+
+
+@pytest.mark.parametrize("q", [49, 2.0])
+def test_damped_ring_of_known_q(q):
+    # a ring of exp(-t / tau) cos(w t), tau = 2 Q / w: the late window starts 2 us in, so ratio = exp(-2 us / tau)
+    omega = 2 * math.pi * 2e6
+    tau = 2 * q / omega
+    shape = lambda node, after: (0.015 if node == 3 else 0.005) * math.exp(-after / tau) * math.cos(omega * after)
+    ratio, _, _ = post.ring(kick_text(shape=shape, drift=0))
+    assert ratio == pytest.approx(math.exp(-2e-6 / tau), rel=0.03)
+
+
+def test_growing_ring_reads_above_one():
+    shape = lambda node, after: 0.01 * math.exp(after / 20e-6) * math.cos(2 * math.pi * 1.67e6 * after)
+    ratio, _, _ = post.ring(kick_text(shape=shape))
+    assert ratio > 1
+
+
+def test_dense_steps_at_the_kick_do_not_pull_the_line():
+    # two cycles of 2 MHz on a drift of 5 mV/us, again with 200 more points in the first 20 ns
+    signal = lambda time: 0.72 + 5e3 * time + 0.01 * math.cos(2 * math.pi * 2e6 * time)
+    even = [index * 10e-9 for index in range(101)]
+    dense = sorted(set(even) | {index * 0.1e-9 for index in range(200)})
+    expected = post.detrended_swing(even, [signal(time) for time in even])
+    assert expected == pytest.approx(0.02, rel=2e-3)
+    assert post.detrended_swing(dense, [signal(time) for time in dense]) == pytest.approx(expected, rel=5e-3)
+
+
+def test_spike_on_the_simulator_points_counts():
+    # a 1 ns spike of 20 mV at the kick, which only the simulator's own points hold
+    rows = kick_text().splitlines()
+    index = next(number for number, row in enumerate(rows[1:], start=1) if float(row.split()[0]) >= post.KICK_AT)
+    words = rows[index].split()
+    spike = [f"{post.KICK_AT + 1e-9:.12e}", *(f"{float(word) + 0.02:.12e}" for word in words[1:])]
+    rows.insert(index + 1, " ".join(spike))
+    _, _, first = post.ring("\n".join(rows) + "\n")
+    assert first == pytest.approx(30.0 / 2 + 20.0 + 15.0, rel=5e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (kick_text(stop=4.0e-6), "does not span"),
+    (kick_text().replace(" cm3 ", " cmx ", 1), "kick waveform lacks cm3"),
+    (kick_text().replace("1.000000000000e-08 ", "0.000000000000e+00 ", 1), "does not run forward"),
+    (kick_text(shape=lambda node, after: 0.4e-6 * math.cos(1e7 * after) if node == 3 else 0.001), "node 3 moves less"),
+    ("", "empty"),
+])
+def test_bad_kick_fails(text, message):
+    with pytest.raises(post.PostError, match=message):
+        post.ring(text)
+
+
 # MISSING OR GARBLED INPUT
 
 @pytest.mark.parametrize("cases, message", [
     ({"run": "lpf5_run_no_fc.txt"}, "no fc_mhz"),
     ({"vb": "lpf5_vb_garbled.txt"}, "x32 is not a number"),
     ({"cm": "lpf5_cm_garbled.txt"}, "columns"),
-    ({"fourier": "lpf5_fourier_no_table.txt"}, "no fourier table"),
     ({"run": None}, "cannot read"),
-    ({"fourier": None}, "cannot read"),
+    ({"tone": False}, "cannot read"),
+    ({"kick": False}, "cannot read"),
     ({"vb": None}, "cannot read"),
     ({"cm": None}, "cannot read"),
 ])
@@ -286,3 +531,85 @@ wrdata {post.CM} v(vcm) cm1 cm2 cm3 cm4 cm5
     shoots = post.cm_overshoots((tmp_path / post.CM).read_text())
     assert shoots[0] == pytest.approx(expected, abs=0.2)
     assert shoots[2] == pytest.approx(0, abs=0.1)
+
+
+@pytest.mark.ngspice
+def test_tone_figures_against_ngspice_fourier(tmp_path):
+    # a tanh stage makes a real third harmonic, and ngspice's own fourier reads the same last period
+    deck = f"""* known tone
+Vin vin 0 sin(0 0.1 100k)
+Bout vout 0 v = 0.155*tanh(3*v(vin))
+.control
+tran 20n 40u
+let vin = v(vin)
+let vout = v(vout)
+let cm1 = 0.72 + 0.0005*sin(2*pi*200k*time)
+let cm2 = 0.72 + 0*time
+let cm3 = 0.72 + 0*time
+let cm4 = 0.72 + 0*time
+let cm5 = 0.72 + 0*time
+fourier 100k vout > fourier.txt
+linearize vin vout cm1 cm2 cm3 cm4 cm5
+set wr_singlescale
+set wr_vecnames
+wrdata {post.TONE} vin vout cm1 cm2 cm3 cm4 cm5
+.endc
+.end
+"""
+    (tmp_path / "tone.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    subprocess.run(["ngspice", "-b", "tone.sp"], cwd=tmp_path, capture_output=True, check=True, env=env)
+    table = {}
+    for line in (tmp_path / "fourier.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) == 6 and words[0].isdigit():
+            table[int(words[0])] = float(words[2])
+    periods = post.tone((tmp_path / post.TONE).read_text())
+    last = periods["last"]
+    assert last["hd3_dbc"] == pytest.approx(20 * math.log10(table[3] / table[1]), abs=0.05)
+    assert last["fundamental_v"] == pytest.approx(table[1], rel=1e-3)
+    assert last["gain"] == pytest.approx(table[1] / 0.1, rel=1e-3)
+    assert last["swing_mvpp"][0] == pytest.approx(1.0, rel=1e-3)
+    assert post.settled(periods) == 1
+
+
+@pytest.mark.ngspice
+def test_ring_of_a_kicked_tank_of_known_q(tmp_path):
+    # a parallel RLC at 1.67 MHz and Q = 10 takes 10 fC at 0.5 us on node 3, and rings as
+    # V0 exp(-t / tau) (cos wd t - sin(wd t) / (wd tau)) with tau = 2 R C
+    q, frequency, capacitance = 10.0, 1.67e6, 1e-12
+    omega = 2 * math.pi * frequency
+    inductance = 1 / (omega ** 2 * capacitance)
+    resistance = q / (omega * capacitance)
+    deck = f"""* kicked tank
+I1 0 t pulse(0 10u 0.5u 0.1n 0.1n 0.9n 1 1)
+C1 t 0 {capacitance}
+L1 t 0 {inductance}
+R1 t 0 {resistance}
+.control
+tran 10n 4.5u
+let cm1 = 0.72 + 0.1*v(t)
+let cm2 = 0.72 + 0.2*v(t)
+let cm3 = 0.72 + v(t)
+let cm4 = 0.72 + 0.2*v(t)
+let cm5 = 0.72 + 0.1*v(t)
+set wr_singlescale
+set wr_vecnames
+wrdata {post.KICK} cm1 cm2 cm3 cm4 cm5
+.endc
+.end
+"""
+    (tmp_path / "kick.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    subprocess.run(["ngspice", "-b", "kick.sp"], cwd=tmp_path, capture_output=True, check=True, env=env)
+    ratio, late, first = post.ring((tmp_path / post.KICK).read_text())
+
+    tau = 2 * resistance * capacitance
+    damped = math.sqrt(omega ** 2 - 1 / tau ** 2)
+    def swing(start, stop):
+        time = np.arange(start, stop + 1e-15, 1e-9)
+        value = 10e-3 * np.exp(-time / tau) * (np.cos(damped * time) - np.sin(damped * time) / (damped * tau))
+        return np.ptp(value - np.polyval(np.polyfit(time, value, 1), time))
+    assert first == pytest.approx(1000 * swing(0, 1e-6), rel=0.02)
+    assert ratio == pytest.approx(swing(2e-6, 4e-6) / swing(0, 1e-6), rel=0.03)
+    assert late[2] == pytest.approx(5 * late[1], rel=1e-6) and late.index(max(late)) == 2

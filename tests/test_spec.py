@@ -1,3 +1,5 @@
+import random
+
 import pytest
 
 from lavgyro import spec as specs
@@ -84,4 +86,27 @@ def test_design_refuses_bad_input_and_writes_nothing(tmp_path, capsys, edit, key
     assert main(["design", str(path), "--out", str(out)]) == 1
     error = capsys.readouterr().err
     assert error.startswith("lavgyro: error: ") and key in error
+    assert not out.exists()
+
+
+# TEXT THAT IS NOT UTF-8
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_latin1_specification_names_file_and_byte():
+    with pytest.raises(specs.SpecError, match=r"lpf5_latin1\.toml: not TOML text, because byte 44 \(0xb1\) is not UTF-8"):
+        specs.load(CASES / "lpf5_latin1.toml")
+
+
+def test_random_bytes_fail_in_one_line_and_write_nothing(tmp_path, capsys):
+    # 400 bytes of a fixed seed, as a new user might try a file that is no text at all
+    path = tmp_path / "noise.toml"
+    path.write_bytes(random.Random(400).randbytes(400))
+    out = tmp_path / "out"
+    assert main(["design", str(path), "--out", str(out)]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith(f"lavgyro: error: {path}: not TOML text, because byte ")
+    assert lines[0].endswith("is not UTF-8") and "codec" not in lines[0]
     assert not out.exists()

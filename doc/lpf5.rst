@@ -346,10 +346,145 @@ The loop as built has 48 to 84° of phase margin, the least at slow_hot on node 
 
 The filter testbench steps ``vcm`` by 10 mV and measures the overshoot of each node's common mode. It overshoots by at most 1.55 % (slow_hot), far below the 23 % that a two-pole loop at 45° would give. The step reaches the nodes through the cells and the bias lines as well as through the loop, so the response is dominated by paths that do not ring. The 23 % row catches a loop that rings or runs away. It does not measure the phase margin, and the loop-gain run is the figure to follow.
 
+Common mode at rest and under the tone
+--------------------------------------
+
+A step on ``vcm`` moves every node together, which is the best-damped of the common-mode patterns, so the step cannot show a mode in which neighbouring nodes move against each other. The filter testbench therefore also kicks node 3 at rest and reads the nodes' common mode during the HD3 tone. Both are judged by ``benches/lpf5_post.py``.
+
+- Kick. With the tone off and ``vcm`` held, a 1 ns pulse of 10 µA into each net of node 3 at 0.5 µs puts 10 fC on each net. The post script takes the swing of node 3's common mode from the kick to 1 µs after it, and the largest swing of the five nodes from 2 to 4 µs after it, each less its least-squares straight line, and prints their ratio as ``cm_ring_ratio``. The ring is read on ngspice's own time points, because a copy linearized at 10 ns misses the peak of the first nanoseconds (35 mV against 50 mV at slow_hot). Each point is weighted by the time it spans, so the dense steps at the kick do not pull the line.
+- Tone. One transient of 40 µs, four periods of the 100 kHz tone, at a 20 ns step and linearized onto it. HD3, the fundamental and each node's peak-to-peak common mode are read on the last period (30 to 40 µs) by the post script's own Fourier sums. ``compression_db`` is the small-signal gain at 100 kHz from the AC analysis after tuning, less the settled gain, which is the output's fundamental over the input's on the last period.
+- Settling. A run has settled when the fundamental of its last period lies within 0.05 dB of the period before and no node's swing grows from one period to the next by more than 0.5 % plus 1 µV. Between settled periods the corners' swings move by 0.03 % or less, so the allowance only covers the simulator's noise, and the 2.2 % a period of the mode that grows at rest is still caught. A run that has not settled prints every figure, with ``settled = 0`` and ``rows_met = 0``, and is never voided.
+
+The tuning steps change ``itune`` with ``alter`` on its source rather than ``alterparam`` and ``reset``, so a step costs one operating point and no reload of the circuit, and a sample keeps its mismatch because nothing is reloaded. The tuned value is then set with ``alterparam`` once, so the resets before the kick and the step keep it. The search itself is unchanged and lands on the same ``itune`` to the printed digit at every corner.
+
+The post script's figures were compared with a second calculation once each (``tests/test_lpf5_post.py``). HD3 and the fundamental of a tanh stage agree with ngspice's own ``fourier`` on the same last period within 0.05 dB and 0.1 %. The ratio of a parallel RLC tank of Q = 10 at 1.67 MHz, kicked with 10 fC, agrees with its closed-form ring within 3 %. A sinusoid that grows by 2.2 % a period reads as not settled, although its two last periods agree within 1 mV.
+
+Corners
+~~~~~~~
+
+``signoff run signoff/lpf5.toml`` at the commit that carries these notes gives, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HD3, last period (dBc)
+     - Fundamental (mV)
+     - Compression (dB)
+     - CM swing, node 1 (mVpp)
+     - CM swing, node 3 (mVpp)
+     - Node 3 after the kick (mVpp)
+     - Node 3, 2 to 4 µs (mVpp)
+     - Ring ratio
+   * - tt
+     - −52.72
+     - 47.74
+     - 0.056
+     - 0.89
+     - 0.29
+     - 49.5
+     - 0.005
+     - 0.00010
+   * - slow_hot
+     - −50.35
+     - 46.22
+     - 0.067
+     - 1.29
+     - 0.40
+     - 50.5
+     - 24.2
+     - 0.478
+   * - slow_cold
+     - −49.32
+     - 47.99
+     - 0.084
+     - 1.13
+     - 0.35
+     - 49.0
+     - 0.008
+     - 0.00016
+   * - fast_cold
+     - −51.87
+     - 47.78
+     - 0.060
+     - 1.09
+     - 0.39
+     - 48.3
+     - 0.008
+     - 0.00017
+   * - fast_hot
+     - −49.20
+     - 45.53
+     - 0.078
+     - 0.63
+     - 0.23
+     - 45.1
+     - 0.001
+     - 0.00004
+   * - sf_cold
+     - −49.66
+     - 47.86
+     - 0.081
+     - 1.15
+     - 0.38
+     - 48.7
+     - 0.009
+     - 0.00017
+   * - fs_cold
+     - −51.00
+     - 47.79
+     - 0.069
+     - 1.08
+     - 0.34
+     - 47.8
+     - 0.008
+     - 0.00017
+
+Every corner has settled, and node 1 carries the largest swing of the tone at every corner, 0.63 to 1.29 mVpp against 20 mVpp. HD3 on the last period equals the 10 to 20 µs reading of the earlier testbench to 0.01 dB at every corner, so the filter without mismatch settles within its first period. Compression is 0.056 to 0.084 dB.
+
+The kick separates slow_hot from the other six corners. Elsewhere the common mode has fallen by more than three decades 2 µs after the kick. At slow_hot node 3 still swings 24.2 mVpp from 2 to 4 µs, against 0.05 × 50.5 mVpp allowed, so the ``cm_ring`` row is missed by a factor of ten. The ratio is below 1 although the mode grows at rest, because the first window holds the fast part of the response: node 3 jumps by 41 mV within the 1 ns pulse and falls to about 30 mV within 50 ns before it rings. The late swing agrees with the case at rest of the common-mode bench issue, 22.0 mVpp for 9 fC, which is 24.4 mVpp for 10 fC. The 4.5 µs of the testbench are too short to show that case's growth of 2.2 % a 10 µs period, which the ``cm_ring`` row does not need.
+
+Mismatch samples
+~~~~~~~~~~~~~~~~
+
+The same run, 40 fixed-seed samples at slow_hot, the seeds that ``signoff run`` gives them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Samples that miss
+     - Worst
+   * - ``cm_swing_mismatch`` (at most 20 mVpp)
+     - 21: 2, 3, 4, 7, 8, 10, 14, 16, 18, 19, 20, 24, 25, 28, 30, 31, 32, 33, 35, 36, 40
+     - 452.2 mVpp at node 3, sample 25
+   * - ``compression_mismatch`` (at most 1 dB)
+     - 13: 2, 4, 7, 14, 16, 20, 24, 25, 28, 31, 33, 35, 36
+     - 4.91 dB, sample 25
+   * - ``cm_ring_mismatch`` (at most 0.05)
+     - 37, all but 5, 12 and 26 (0.029 to 0.032)
+     - 5.40, sample 24
+   * - ``settled_mismatch``
+     - 19: 2, 3, 4, 7, 8, 10, 13, 14, 16, 17, 18, 19, 20, 27, 30, 32, 36, 38, 40
+     - growth of 460 % a period, sample 18
+   * - ``yield`` (rows_met, at least 0.95)
+     - 19, the samples that have not settled
+     - 0.525
+
+No sample misses fc, the VB range, the stop band, the pass band or HD3 on its last period, so every miss of the yield row comes from settling. The 21 samples that oscillate are those of the common-mode bench issue, and node 3 carries the largest swing in each of them. Of the 21, six (24, 25, 28, 31, 33 and 35) have reached a steady limit cycle and read as settled, so ``rows_met`` counts them as met, and only the swing and compression rows catch them. Fifteen are still growing at 40 µs and read as not settled. Four more samples (13, 17, 27 and 38) swing only 1.4 to 5.7 mVpp but grow by 5 to 340 % a period, so only the settling row sees them.
+
+The figures differ from the table of the common-mode bench issue where that table read other periods:
+
+- The oscillating samples swing 70 to 452 mVpp at node 3 on the last period, against 53 to 453 mVpp in the issue's table. Fifteen of them still grow between the last two periods, so a later period reads more. Sample 18 gives the low end, and it grows by a factor of 5.6 from one period to the next.
+- Sample 25 settles at a fundamental of 26.50 mV, as in the table, and its compression is 4.91 dB.
+- Sample 36 reads −48.20 dBc on 30 to 40 µs, inside the −47.8 to −51.2 dBc that the table gives from 30 µs on. Its fundamental of 36.47 mV and compression of 2.24 dB agree with the table's 36.5 mV and 2.2 dB. It still grows by 1.25 % a period, so it is not settled and misses the yield row, as it did through HD3 before.
+
+The mend of the mode is the next issue. These rows stand in ``signoff/pending`` with the figures above until it lands.
+
 Results on the schematic
 ------------------------
 
-``signoff run signoff/lpf5.toml`` on the present design meets every binding row on the schematic at the seven corners, and ends SIGNOFF OPEN with those rows waiting in the pending list for the layout. The yield row holds with 39 of 40 fixed-seed samples at slow_hot (0.975 against 0.95). Sample 36 misses HD3 alone, at −37.7 dBc, with every other row met, and its common mode overshoots by 4.5 %, the most of any run. The version with the 19/2 µm diode held all 40. The supply row gives 160.3 µA at tt against 250 µA. Per corner, from the same run:
+``signoff run signoff/lpf5.toml`` on the present design meets every binding row of the differential path on the schematic at the seven corners, and ends SIGNOFF OPEN with those rows waiting in the pending list for the layout. The yield row is missed, 21 of 40 fixed-seed samples at slow_hot (0.525 against 0.95), because 19 samples have not settled (see Common mode at rest and under the tone). At commit 864d6f2, which read HD3 on 10 to 20 µs and judged no settling, it held with 39 of 40, and sample 36 missed HD3 alone at −37.7 dBc. The supply row gives 160.3 µA at tt against 250 µA. Per corner, from the same run, whose figures in this table are those of commit 864d6f2 to the printed digits:
 
 .. list-table::
    :header-rows: 1
@@ -602,6 +737,6 @@ The tool predicts the cells only. It leaves out the bias cell and the five CMFB 
 Time
 ----
 
-One filter run on the schematic (``time signoff sim signoff/lpf5.toml filter --schematic --corner tt --samples 0 -j 1``) takes 31 s at tt and 39 s at slow_hot on one core. The tuning is the larger part, 15 to 16 AC points each with a fresh operating point. All seven corners ran in 58 s on seven cores, and the spec group of ``signoff run signoff/lpf5.toml`` (7 corners and 40 samples) took 252 s on eight cores.
+One filter run on the schematic at slow_hot (``time signoff sim signoff/lpf5.toml filter --schematic --corner slow_hot --samples 0 -j 1``) took 46.6 s with the testbench of commit 864d6f2 and 39.3 s with the present one, on the same machine. The present testbench runs 20 µs more of the tone and the kick at rest, about 13 s together, and pays for them with the tuning. Changing ``itune`` by ``alter`` saves the reload of about 0.6 s and about a third of each operating point, which brings a tuning step from about 2 s to about 0.85 s at slow_hot (ngspice's ``rusage`` around each step of one run). The tone of 40 µs takes about 9 s and the kick about 3 s at slow_hot. The whole ``signoff run signoff/lpf5.toml`` ran its spec group (7 corners and 40 samples) in 311 s on eight cores, against 252 s at 864d6f2. In the eight-core run a sample took 49 to 67 s and a corner 56 to 85 s (the times of each run's files), and slow_hot took 55.8 s there against 39.3 s alone, so eight runs at once are slower each than one alone, and the eight-core figure grew although one run alone got shorter. The cold corners are the slowest runs.
 
 The CI budget of the architecture (Budgets) and the design review (T4) allow about 40 s a run on two cores. On two cores the 47 lpf5 runs would take about 47 × 39 s / 2 = 15 min on the schematic. The extracted netlist is not built yet. The xquad cell testbench took 12.5 s at slow_hot on the extracted netlist (tool notes, signoff on an IHP analog cell) against about 7 s on the schematic, so we estimate an extracted lpf5 run at about twice the schematic's, 80 s at slow_hot. That gives about 31 min on two cores for the lpf5 rows alone, over the 40 s a run that the plan allows. The tuning search (an upward scan in 7 µA steps, then 9 bisection steps) is the first thing to cut, never the samples. The layout issue must settle this with one measured extracted sample at slow_hot before the Monte Carlo is configured.

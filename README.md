@@ -35,7 +35,7 @@ Run them as `.venv/bin/lavgyro` or `.venv/bin/python -m lavgyro` after `make`. A
 
 ## Sign-off
 
-`signoff` is the machine's sign-off command and a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, one row each with its reason, and the list also names every part of the specification that is not built yet. A block whose failures all stand on that list ends `SIGNOFF OPEN` and exits 0, so `make test` passes while blocks are still open, and it prints `signoff/pending` at the end. Today `xquad` ends `SIGNOFF PASS` on its extracted layout, over seven corners and ten mismatch samples at tt (see `doc/xquad.rst`), `lpf5` ends `SIGNOFF OPEN`, with every binding row and the yield row met on its schematic and its rows waiting for the layout (see `doc/lpf5.rst`), and `qosc` has no configuration yet.
+`signoff` is the machine's sign-off command and a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, one row each with its reason, and the list also names every part of the specification that is not built yet. A block whose failures all stand on that list ends `SIGNOFF OPEN` and exits 0, so `make test` passes while blocks are still open, and it prints `signoff/pending` at the end. Today `xquad` ends `SIGNOFF PASS` on its extracted layout, over seven corners and ten mismatch samples at tt (see `doc/xquad.rst`), `lpf5` ends `SIGNOFF OPEN`, with every binding row of the differential path met on its schematic and waiting for the layout, while its common mode misses the kick row at slow_hot and the Monte Carlo misses the yield, swing, compression, ring and settling rows (see `doc/lpf5.rst`), and `qosc` has no configuration yet.
 
 CI runs `.ci/run`, which installs missing system packages (make, patch, python3-venv), calls `make test` from the repository root and prints `signoff/pending` also when the run fails. It needs no writable home folder.
 

@@ -25,9 +25,9 @@ KICK_AT = 0.5e-6
 FIRST_WINDOW = (0.0, 1e-6)
 LATE_WINDOW = (2e-6, 4e-6)
 
-# Settling. Between settled periods a node's swing moves by 0.03 % or less on the schematic's
-# corners, so a growth is counted only beyond 0.5 % and 1 uV, which still catches the 2.2 %
-# a period of the mode that grows at rest.
+# Settling. No node's swing grows by more than 0.03 % between the last two periods at the
+# schematic's corners, so a growth counts only beyond 0.5 % and 1 uV, which still catches the
+# 2.2 % a period of the mode that grows at rest.
 FUNDAMENTAL_STEP_DB = 0.05
 SWING_GROWTH = 0.005
 SWING_FLOOR_MV = 0.001
@@ -188,11 +188,14 @@ def tone(text):
             raise PostError("the tone has no fundamental at the input or the output")
         if third == 0:
             raise PostError("the third harmonic is exactly zero, so the transient did not run as meant")
+        swings = [1000 * (max(part[f"cm{node}"]) - min(part[f"cm{node}"])) for node in range(1, NODES + 1)]
+        if 0 in swings:
+            raise PostError(f"node {swings.index(0) + 1}'s common mode does not move during the tone")
         periods[name] = {
             "hd3_dbc": 20 * math.log10(third / fundamental),
             "fundamental_v": fundamental,
             "gain": fundamental / drive,
-            "swing_mvpp": [1000 * (max(part[f"cm{node}"]) - min(part[f"cm{node}"])) for node in range(1, NODES + 1)],
+            "swing_mvpp": swings,
         }
     return periods
 
@@ -296,6 +299,11 @@ def rows_met(values, table):
 
 # MAIN
 
+def fixed(value, digits):
+    """value with the given decimals, and 0 for a value that rounds to minus zero."""
+    return f"{round(value, digits) + 0.0:.{digits}f}"
+
+
 def report(folder, limits_path=LIMITS):
     """Printed lines of the post, as (name, text) pairs."""
     folder = Path(folder)
@@ -312,21 +320,20 @@ def report(folder, limits_path=LIMITS):
     # The rows are judged on the figures as printed, so rows_met agrees with signoff's own rows.
     last, previous = periods["last"], periods["previous"]
     swings = last["swing_mvpp"]
-    growth = max(100 * (now / before - 1) if before else math.inf
-                 for now, before in zip(swings, previous["swing_mvpp"]))
-    lines = [("hd3_dbc", f"{last['hd3_dbc']:.2f}"),
-             ("fundamental_mv", f"{1000 * last['fundamental_v']:.4f}"),
-             ("fundamental_step_db", f"{20 * math.log10(last['fundamental_v'] / previous['fundamental_v']):.4f}"),
-             ("compression_db", f"{20 * math.log10(values['gain_100k'] / last['gain']):.4f}")]
-    lines += [(f"cm{node}_swing_mvpp", f"{value:.4f}") for node, value in enumerate(swings, start=1)]
-    lines += [("cm_swing_mvpp", f"{max(swings):.4f}"), ("cm_swing_growth_pct", f"{growth:.3f}"),
+    growth = max(100 * (now / before - 1) for now, before in zip(swings, previous["swing_mvpp"]))
+    lines = [("hd3_dbc", fixed(last["hd3_dbc"], 2)),
+             ("fundamental_mv", fixed(1000 * last["fundamental_v"], 4)),
+             ("fundamental_step_db", fixed(20 * math.log10(last["fundamental_v"] / previous["fundamental_v"]), 4)),
+             ("compression_db", fixed(20 * math.log10(values["gain_100k"] / last["gain"]), 4))]
+    lines += [(f"cm{node}_swing_mvpp", fixed(value, 4)) for node, value in enumerate(swings, start=1)]
+    lines += [("cm_swing_mvpp", fixed(max(swings), 4)), ("cm_swing_growth_pct", fixed(growth, 3)),
               ("settled", str(settled(periods)))]
-    lines += [("cm3_kick_mvpp", f"{first:.4f}")]
-    lines += [(f"cm{node}_ring_mvpp", f"{value:.4f}") for node, value in enumerate(late, start=1)]
-    lines += [("cm_ring_ratio", f"{ratio:.5f}")]
-    lines += [("vb_v", f"{vb:.4f}"), ("vb_margin_mv", f"{margin:.2f}")]
-    lines += [(f"cm{node}_overshoot_pct", f"{value:.2f}") for node, value in enumerate(shoots, start=1)]
-    lines.append(("cm_overshoot_pct", f"{max(shoots):.2f}"))
+    lines += [("cm3_kick_mvpp", fixed(first, 4))]
+    lines += [(f"cm{node}_ring_mvpp", fixed(value, 4)) for node, value in enumerate(late, start=1)]
+    lines += [("cm_ring_ratio", fixed(ratio, 5))]
+    lines += [("vb_v", fixed(vb, 4)), ("vb_margin_mv", fixed(margin, 2))]
+    lines += [(f"cm{node}_overshoot_pct", fixed(value, 2)) for node, value in enumerate(shoots, start=1)]
+    lines.append(("cm_overshoot_pct", fixed(max(shoots), 2)))
     values |= {name: float(text) for name, text in lines}
     met = rows_met(values, table) if values["settled"] == 1 else 0
     lines.append(("rows_met", str(met)))

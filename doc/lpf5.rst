@@ -353,7 +353,7 @@ A step on ``vcm`` moves every node together, which is the best-damped of the com
 
 - Kick. With the tone off and ``vcm`` held, a 1 ns pulse of 10 µA into each net of node 3 at 0.5 µs puts 10 fC on each net. The post script takes the swing of node 3's common mode from the kick to 1 µs after it, and the largest swing of the five nodes from 2 to 4 µs after it, each less its least-squares straight line, and prints their ratio as ``cm_ring_ratio``. The ring is read on ngspice's own time points, because a copy linearized at 10 ns misses the peak of the first nanoseconds (35 mV against 50 mV at slow_hot). Each point is weighted by the time it spans, so the dense steps at the kick do not pull the line.
 - Tone. One transient of 40 µs, four periods of the 100 kHz tone, at a 20 ns step and linearized onto it. HD3, the fundamental and each node's peak-to-peak common mode are read on the last period (30 to 40 µs) by the post script's own Fourier sums. ``compression_db`` is the small-signal gain at 100 kHz from the AC analysis after tuning, less the settled gain, which is the output's fundamental over the input's on the last period.
-- Settling. A run has settled when the fundamental of its last period lies within 0.05 dB of the period before and no node's swing grows from one period to the next by more than 0.5 % plus 1 µV. Between settled periods the corners' swings move by 0.03 % or less, so the allowance only covers the simulator's noise, and the 2.2 % a period of the mode that grows at rest is still caught. A run that has not settled prints every figure, with ``settled = 0`` and ``rows_met = 0``, and is never voided.
+- Settling. A run has settled when the fundamental of its last period lies within 0.05 dB of the period before and no node's swing grows from one period to the next by more than 0.5 % plus 1 µV. Between the last two periods no node's swing grows by more than 0.03 % at any corner, so the allowance only covers the simulator's noise, and the 2.2 % a period of the mode that grows at rest is still caught. A run that has not settled prints every figure, with ``settled = 0`` and ``rows_met = 0``, and is never voided.
 
 The tuning steps change ``itune`` with ``alter`` on its source rather than ``alterparam`` and ``reset``, so a step costs one operating point and no reload of the circuit, and a sample keeps its mismatch because nothing is reloaded. The tuned value is then set with ``alterparam`` once, so the resets before the kick and the step keep it. The search itself is unchanged and lands on the same ``itune`` to the printed digit at every corner.
 
@@ -440,7 +440,7 @@ Corners
      - 0.008
      - 0.00017
 
-Every corner has settled, and node 1 carries the largest swing of the tone at every corner, 0.63 to 1.29 mVpp against 20 mVpp. HD3 on the last period equals the 10 to 20 µs reading of the earlier testbench to 0.01 dB at every corner, so the filter without mismatch settles within its first period. Compression is 0.056 to 0.084 dB.
+Every corner has settled, and node 1 carries the largest swing of the tone at every corner, 0.63 to 1.29 mVpp against 20 mVpp. HD3 on the last period equals the 10 to 20 µs reading of the earlier testbench to its printed 0.1 dB at every corner (−50.35 dBc in both at slow_hot), and at tt and slow_hot the fundamental of the last three periods agrees to six digits, so the differential path without mismatch settles within its first period. Compression is 0.056 to 0.084 dB.
 
 The kick separates slow_hot from the other six corners. Elsewhere the common mode has fallen by more than three decades 2 µs after the kick. At slow_hot node 3 still swings 24.2 mVpp from 2 to 4 µs, against 0.05 × 50.5 mVpp allowed, so the ``cm_ring`` row is missed by a factor of ten. The ratio is below 1 although the mode grows at rest, because the first window holds the fast part of the response: node 3 jumps by 41 mV within the 1 ns pulse and falls to about 30 mV within 50 ns before it rings. The late swing agrees with the case at rest of the common-mode bench issue, 22.0 mVpp for 9 fC, which is 24.4 mVpp for 10 fC. The 4.5 µs of the testbench are too short to show that case's growth of 2.2 % a 10 µs period, which the ``cm_ring`` row does not need.
 
@@ -737,6 +737,8 @@ The tool predicts the cells only. It leaves out the bias cell and the five CMFB 
 Time
 ----
 
-One filter run on the schematic at slow_hot (``time signoff sim signoff/lpf5.toml filter --schematic --corner slow_hot --samples 0 -j 1``) took 46.6 s with the testbench of commit 864d6f2 and 39.3 s with the present one, on the same machine. The present testbench runs 20 µs more of the tone and the kick at rest, about 13 s together, and pays for them with the tuning. Changing ``itune`` by ``alter`` saves the reload of about 0.6 s and about a third of each operating point, which brings a tuning step from about 2 s to about 0.85 s at slow_hot (ngspice's ``rusage`` around each step of one run). The tone of 40 µs takes about 9 s and the kick about 3 s at slow_hot. The whole ``signoff run signoff/lpf5.toml`` ran its spec group (7 corners and 40 samples) in 311 s on eight cores, against 252 s at 864d6f2. In the eight-core run a sample took 49 to 67 s and a corner 56 to 85 s (the times of each run's files), and slow_hot took 55.8 s there against 39.3 s alone, so eight runs at once are slower each than one alone, and the eight-core figure grew although one run alone got shorter. The cold corners are the slowest runs.
+The testbench of commit 864d6f2 and the present one were run at once at slow_hot on two cores, beside a CI run on two others, each deck with ngspice's ``rusage`` after every analysis, and took 44.2 s and 42.9 s of processor time. The present testbench adds 20 µs of the tone (3.6 s, because the first period costs most), the kick at rest (2.9 s) and the AC point at 100 kHz (1.1 s). It pays for them with the tuning, whose steps change ``itune`` by ``alter`` with no reload of the circuit, which cuts the resets from 16 (10.9 s) to 3 (2.0 s). The 15 operating points of the tuning cost the same 17.3 s in both. Wall times on this machine moved by up to 20 % from one run to the next (39 to 60 s for the present deck at slow_hot with ``signoff sim -j 1``, with other runs or none beside it), so only the side-by-side figures above compare the two decks.
+
+The whole ``signoff run signoff/lpf5.toml`` ran its spec group (7 corners and 40 samples) in 311 s on eight cores, against 252 s at 864d6f2. In that run a sample took 49 to 67 s and a corner 56 to 85 s (the times of each run's files), and slow_hot took 55.8 s, so eight runs at once are slower each than one alone. The cold corners were the slowest runs.
 
 The CI budget of the architecture (Budgets) and the design review (T4) allow about 40 s a run on two cores. On two cores the 47 lpf5 runs would take about 47 × 39 s / 2 = 15 min on the schematic. The extracted netlist is not built yet. The xquad cell testbench took 12.5 s at slow_hot on the extracted netlist (tool notes, signoff on an IHP analog cell) against about 7 s on the schematic, so we estimate an extracted lpf5 run at about twice the schematic's, 80 s at slow_hot. That gives about 31 min on two cores for the lpf5 rows alone, over the 40 s a run that the plan allows. The tuning search (an upward scan in 7 µA steps, then 9 bisection steps) is the first thing to cut, never the samples. The layout issue must settle this with one measured extracted sample at slow_hot before the Monte Carlo is configured.

@@ -321,6 +321,14 @@ def test_tone_with_nan_fails():
         post.tone("\n".join(rows) + "\n")
 
 
+@pytest.mark.parametrize("node", [1, 5])
+def test_tone_with_a_still_node_fails(node):
+    swings = [0.4] * 5
+    swings[node - 1] = 0.0
+    with pytest.raises(post.PostError, match=f"node {node}'s common mode does not move"):
+        post.tone(tone_text(swings=swings))
+
+
 def test_tone_without_output_fails():
     rows = tone_text().splitlines()
     flat = [rows[0]] + [" ".join(row.split()[:2] + ["0"] + row.split()[3:]) for row in rows[1:]]
@@ -544,10 +552,10 @@ tran 20n 40u
 let vin = v(vin)
 let vout = v(vout)
 let cm1 = 0.72 + 0.0005*sin(2*pi*200k*time)
-let cm2 = 0.72 + 0*time
-let cm3 = 0.72 + 0*time
-let cm4 = 0.72 + 0*time
-let cm5 = 0.72 + 0*time
+let cm2 = 0.72 + 0.0001*sin(2*pi*200k*time)
+let cm3 = 0.72 + 0.0001*sin(2*pi*200k*time)
+let cm4 = 0.72 + 0.0001*sin(2*pi*200k*time)
+let cm5 = 0.72 + 0.0001*sin(2*pi*200k*time)
 fourier 100k vout > fourier.txt
 linearize vin vout cm1 cm2 cm3 cm4 cm5
 set wr_singlescale
@@ -571,6 +579,12 @@ wrdata {post.TONE} vin vout cm1 cm2 cm3 cm4 cm5
     assert last["gain"] == pytest.approx(table[1] / 0.1, rel=1e-3)
     assert last["swing_mvpp"][0] == pytest.approx(1.0, rel=1e-3)
     assert post.settled(periods) == 1
+
+    # by hand: the stage's small-signal gain is 3 x 0.155 and its fundamental a Fourier integral of tanh
+    angles = [2 * math.pi * (index + 0.5) / 4000 for index in range(4000)]
+    fundamental = 2 * sum(0.155 * math.tanh(0.3 * math.sin(angle)) * math.sin(angle) for angle in angles) / 4000
+    assert last["fundamental_v"] == pytest.approx(fundamental, rel=1e-3)
+    assert 20 * math.log10(0.465 / last["gain"]) == pytest.approx(20 * math.log10(0.465 * 0.1 / fundamental), abs=0.01)
 
 
 @pytest.mark.ngspice

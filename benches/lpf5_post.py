@@ -96,7 +96,7 @@ def vb_margin(text):
 
 # COMMON-MODE STEP
 
-def waveform(text, least=3):
+def waveform(text):
     """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines:
@@ -108,7 +108,7 @@ def waveform(text, least=3):
         if len(words) != len(names):
             raise PostError(f"a waveform row has {len(words)} columns for {len(names)} names: {line.strip()!r}")
         rows.append([number(word, "waveform sample") for word in words])
-    if len(rows) < least:
+    if len(rows) < 3:
         raise PostError(f"the waveform has {len(rows)} rows, too few for a step")
     if len(set(names)) != len(names):
         raise PostError(f"the waveform names a column twice: {lines[0].strip()!r}")
@@ -186,8 +186,8 @@ def tone(text):
         drive = harmonic(part["vin"], 1)
         if fundamental == 0 or drive == 0:
             raise PostError("the tone has no fundamental at the input or the output")
-        if third == 0:
-            raise PostError("the third harmonic is exactly zero, so the transient did not run as meant")
+        if third < 1e-12 * fundamental:
+            raise PostError("the output has no third harmonic above -240 dBc, so the transient did not run as meant")
         swings = [1000 * (max(part[f"cm{node}"]) - min(part[f"cm{node}"])) for node in range(1, NODES + 1)]
         if 0 in swings:
             raise PostError(f"node {swings.index(0) + 1}'s common mode does not move during the tone")
@@ -220,8 +220,6 @@ def detrended_swing(time, values):
     do not pull the line."""
     weights = [(later - earlier) / 2 for earlier, later in zip([time[0], *time], [*time[1:], time[-1]])]
     total = sum(weights)
-    if total <= 0:
-        raise PostError("a kick window spans no time")
     mean_time = sum(weight * moment for weight, moment in zip(weights, time)) / total
     mean_value = sum(weight * value for weight, value in zip(weights, values)) / total
     spread = sum(weight * (moment - mean_time) ** 2 for weight, moment in zip(weights, time))

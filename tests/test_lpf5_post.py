@@ -55,7 +55,7 @@ def tone_text(hd3_dbc=-50.0, gain=0.462, swings=SWINGS, growth=0.0, step_db=0.0,
 
 
 def kick_text(first=30.0, late=LATE, drift=2e3, step=10e-9, stop=4.5e-6, shape=None):
-    """A linearized kick waveform in mVpp terms: node 3 rings with `first` mVpp from the kick to 1 us after
+    """A kick waveform on a uniform step, in mVpp terms: node 3 rings with `first` mVpp from the kick to 1 us after
     it and each node with its `late` mVpp from 2 to 4 us after, as cosines of 2 MHz, so every window
     holds whole cycles, on a straight drift of `drift` V/s. shape(node, time after the kick) replaces the ring."""
     rows = [" time " + " ".join(f"cm{node}" for node in range(1, NODES + 1))]
@@ -327,6 +327,19 @@ def test_tone_with_a_still_node_fails(node):
     swings[node - 1] = 0.0
     with pytest.raises(post.PostError, match=f"node {node}'s common mode does not move"):
         post.tone(tone_text(swings=swings))
+
+
+def test_tone_without_third_harmonic_fails():
+    with pytest.raises(post.PostError, match="no third harmonic"):
+        post.tone(tone_text(hd3_dbc=-400.0))
+
+
+@pytest.mark.parametrize("value", ["0", "-0.48"])
+def test_non_positive_small_signal_gain_fails(tmp_path, value):
+    folder(tmp_path)
+    with_figure(tmp_path, "gain_100k", value)
+    with pytest.raises(post.PostError, match="small-signal gain at 100 kHz is not positive"):
+        printed(tmp_path)
 
 
 def test_tone_without_output_fails():

@@ -100,9 +100,13 @@ Bload vload 0 i=(0.5*i(vtv)+{ib})*{share}
 * COMMON-MODE LOOP
 Bcm 0 ncmi i=1e-4*((v(outp)+v(outn))/2-v(vcm))
 Rcm ncmi ncm 1e6
-* The loop's rest point is the fixed line, so the controlled part sits at its share while the
-* outputs are held and the open-output op starts near its solution.
-Ecmr ncm 0 vload 0 1
+* The loop rests on a replica of the controlled part carrying the rest of the same current, so
+* the controlled part sits at its share while the outputs are held and the open-output op starts
+* near its solution. The share is set by the filter's CMFB diode, not by the widths.
+XMFR nfr vctl vdd vdd sg13_lv_pmos w={ctl_w} l={ctl_l} ng={ctl_ng}
+XMFCR vctl vcasp nfr vdd sg13_lv_pmos w={ctlcas_w} l={ctlcas_l} ng={ctlcas_ng}
+Bctl vctl 0 i=(0.5*i(vtv)+{ib})*(1-{share})
+Ecmr ncm 0 vctl 0 1
 Ccm ncmi 0 10p
 Bcmfb ncmfb 0 v=max(min(v(ncmi),{vdd}),0)
 Vcmd vcmfb ncmfb dc 0 ac {drive_cm}

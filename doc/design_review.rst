@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture hunted failures in ordinary operation, in limits and mode changes, and in the budgets. It found ten serious cases (R1 to R10) and six minor ones (M1 to M6). A second review of the plan added two cases about the load that the next cell puts on each node (S1 and S2). A review of the revised plan after the first cell added five more (T1 to T5). The architecture carries the fixes of every round. This note keeps one row per finding with the test or run that covers it.
+The design review of the architecture hunted failures in ordinary operation, in limits and mode changes, and in the budgets. It found ten serious cases (R1 to R10) and six minor ones (M1 to M6). A second review of the plan added two cases about the load that the next cell puts on each node (S1 and S2). A review of the revised plan after the first cell added five more (T1 to T5). Runs of the filter's schematic Monte Carlo with the nodes' common mode written out found six more (T6 to T11), and two reviews of their mend, each by a reviewer who had no part in it, found the rest (U1 to U5). The architecture carries the fixes of every round. This note keeps one row per finding with the test or run that covers it.
 
 Work is split into parts, and a row whose cover belongs to a part that is not built yet names that part:
 
@@ -137,12 +137,12 @@ Findings
      - The CMFB loop cannot reach 45° of phase margin with the whole PMOS load on ``vcmfb``.
      - serious
      - About a tenth of each load on ``vcmfb``, the rest on ``vload``, with the fraction and the amplifier's gain set by a hand calculation of all three poles at the seven corners.
-     - Built on the schematic: one eighth of each load on ``vcmfb`` (the cell's split), one amplifier a node with a slow integrating path on the node's own fixed load line, and the project's row ``cm_overshoot`` on the filter bench's 10 mV step on ``vcm``, at most 1.55 % at every corner (``signoff run signoff/lpf5.toml`` of this issue, see the filter notes). The hand calculation of the three poles at the seven corners and five nodes gives 65.5 to 79.6° (``lavgyro cmloop``), and the AC loop-gain run by double injection gives 48.4 to 83.7° at tt, slow_hot and fast_cold on nodes 1 and 2, the least at slow_hot on node 2, where the hand calculation overstates it by 31°. An earlier amplifier with a 19/2 µm diode gave 22 to 40° in the same run. The step row does not measure the phase margin, because the step reaches the nodes through the cells and bias lines as well as through the loop.
+     - Built on the schematic: one eighth of each load on ``vcmfb`` (the cell's split), one amplifier a node with a slow integrating path on the node's own fixed load line, and the project's row ``cm_overshoot`` on the filter bench's 10 mV step on ``vcm``, at most 1.55 % at every corner (``signoff run signoff/lpf5.toml`` of this issue, see the filter notes). The hand calculation of the three poles at the seven corners and five nodes gives 65.5 to 79.6° (``lavgyro cmloop``), and the AC loop-gain run by double injection gives 48.4 to 83.7° at tt, slow_hot and fast_cold on nodes 1 and 2, the least at slow_hot on node 2, where the hand calculation overstates it by 31°. An earlier amplifier with a 19/2 µm diode gave 22 to 40° in the same run. The step row does not measure the phase margin, because the step reaches the nodes through the cells and bias lines as well as through the loop. What T2 missed: it broke one node's loop with the other four at rest and took the cells as loads with no common-mode transconductance of their own. Each cell's tail sink gives it a gc of 6 to 11 µS, so the five loops are coupled, and the pattern in which neighbouring nodes move against each other sees −1.618·gc, more than a node's own conductance at slow_hot (T7). Neither the hand calculation nor a loop broken at one node can show that mode, so ``lavgyro cmloop`` now also takes the five coupled loops with every cell's gc at every corner.
    * - T3
      - The cells' own capacitance fills much of node 1, so too little of its capacitor is MIM to follow the capacitor corner.
      - serious
      - The tool refuses a node whose cells take more than two thirds of its capacitor, with one line that names the node. ``lavgyro design`` prints the fill of every node.
-     - Built: ``test_fill_just_inside_two_thirds_is_placed`` and ``test_fill_just_past_two_thirds_is_refused`` in ``tests/test_prewarp.py`` (66.6 % placed, 66.75 % refused), and the order and fc cases of ``test_outside_the_window_fails_in_one_line_and_writes_nothing`` with ``test_order_just_inside_the_fill_limit_is_sized`` in ``tests/test_cli.py`` (with the shifted cell, order 5 sized and order 6 refused at 74 % of node 1). For lpf5 the cells take 55.2 % of node 1 after pre-warping (see the engine notes). With the extracted cell's capacitance, at least 39.8 % of every node is MIM at every corner, the least at node 1 at fast_hot (``test_extracted_cell_leaves_a_third_of_every_node_as_mim`` in ``tests/test_design.py``). The estimate is replaced by the extracted node capacitance once lpf5 is drawn (lpf5).
+     - Built: ``test_fill_just_inside_two_thirds_is_placed`` and ``test_fill_just_past_two_thirds_is_refused`` in ``tests/test_prewarp.py`` (66.6 % placed, 66.75 % refused), and the order and fc cases of ``test_outside_the_window_fails_in_one_line_and_writes_nothing`` with ``test_order_just_inside_the_fill_limit_is_sized`` in ``tests/test_cli.py`` (with the shifted cell, order 5 sized and order 6 refused at 75 % of node 1). For lpf5 the cells take 55.5 % of node 1 after pre-warping (see the engine notes). With the extracted cell's capacitance, at least 39.1 % of every node is MIM at every corner, the least at node 1 at fast_hot (``test_extracted_cell_leaves_a_third_of_every_node_as_mim`` in ``tests/test_design.py``). The estimate is replaced by the extracted node capacitance once lpf5 is drawn (lpf5).
    * - T4
      - The CI budget was counted in minutes, not bench runs.
      - serious
@@ -152,4 +152,59 @@ Findings
      - The spread of the gm phase over the corners eats the ripple margin, because the capacitors cannot follow it.
      - serious
      - Pre-warping takes the cell model of every corner and chooses the set that maximises the least margin of the pass-band and stop-band rows, each corner tuned to fc. It prints the least margins and their corners. The rise above DC up to fc is held to the pass-band row as well, so the search cannot hide a peak above fc/2.
-     - Built: ``tests/test_prewarp.py`` holds two corners of unequal phase in both orders (``test_corner_order_changes_nothing``, ``test_least_margin_is_named_at_its_corner``, ``test_peak_is_held_to_the_passband_row_and_named_at_its_corner``), each row just past and just inside its limit, and the result against pre-warping at tt alone. For lpf5 with the unshifted cell the least margins rose from 0.098 to 0.212 dB of ripple and from 2.90 to 4.24 dB of stop-band. With the shifted cell, whose gm phase spreads from −35.4 to +9.2 mrad, they are 0.162 dB of ripple at fast_cold and 3.24 dB of stop-band at fs_cold (``lavgyro design`` on this commit, see the engine notes). Not built yet: the lpf5 pass-band and stop-band rows on the filter bench (lpf5).
+     - Built: ``tests/test_prewarp.py`` holds two corners of unequal phase in both orders (``test_corner_order_changes_nothing``, ``test_least_margin_is_named_at_its_corner``, ``test_peak_is_held_to_the_passband_row_and_named_at_its_corner``), each row just past and just inside its limit, and the result against pre-warping at tt alone. For lpf5 with the unshifted cell the least margins rose from 0.098 to 0.212 dB of ripple and from 2.90 to 4.24 dB of stop-band. With the shifted cell, whose gm phase spreads from −35.4 to +9.2 mrad, they are 0.163 dB of ripple at fast_cold and 3.26 dB of stop-band at fs_cold (``lavgyro design`` on this commit, see the engine notes). Not built yet: the lpf5 pass-band and stop-band rows on the filter bench (lpf5).
+   * - T6
+     - Under the HD3 tone 21 of the 40 samples at slow_hot fall into a common-mode oscillation at 0.95 to 1.2 MHz, up to 452 mVpp at node 3 (sample 25), and the bench counted them as meeting every row.
+     - serious
+     - Rows for the common-mode swing during the tone (at most 20 mVpp) and for compression (at most 1 dB), at the seven corners and in every sample, and the mend of the mode (T7).
+     - Built: the rows ``cm_swing``, ``compression`` and their mismatch twins on the filter bench. Before the mend 21 samples missed the swing row and 13 the compression row (worst 4.91 dB, sample 25). After it, ``signoff run signoff/lpf5.toml`` on the commit of the mend meets both at every corner and in every sample, at most 1.10 mVpp and 0.084 dB at the corners and 2.17 mVpp and 0.082 dB in the samples (see the filter notes).
+   * - T7
+     - The mode that oscillates is never excited by a step on ``vcm``. Every cell inverts the common mode through its tail sink (gc), and the alternating pattern (0.31, −0.81, 1, −0.81, 0.31) sees up to 1.6·gc of negative conductance.
+     - serious
+     - A kick on node 3 at rest held to the ``cm_ring`` row. The mend doubles every node's proportional common-mode conductance: a quarter of each load's current on the controlled part in place of an eighth, through a 48/2 µm diode that carries one load's current, so the line's pole follows the doubled gain. ``lavgyro cmloop`` takes the five coupled loops with every cell's gc, at every corner.
+     - Built: the AC injection runs of ``lavgyro cmloop`` on the netlist of commit 7d4493f give gc = 6.1 to 10.9 µS and an own conductance of 16.4 µS on nodes 2 to 4 at slow_hot, below 1.618 × 10.9 µS, and the coupled model puts that pattern at 1.01 of the gc that makes it grow. On the mend the own conductance is 32.4 µS at slow_hot, and gc must rise by a factor of 1.79 at slow_hot and 3.8 to 3.9 at the other corners before any pattern grows. ``test_coupled_modes_of_the_filter_decay_and_agree_with_a_kicked_run`` holds every corner's modes decaying and that factor above 1.5, and the kicked run at slow_hot agrees with the model's least damped mode (0.90 of its decay, pattern match 0.998).
+   * - T8
+     - At rest the mode grows at slow_hot without mismatch, by about 2.2 % a 10 µs period.
+     - serious
+     - The kick is given with the tone off, and the mend (T7).
+     - Built: ``cm_ring`` at the seven corners and in the 40 samples. Before the mend slow_hot read 0.478 against 0.05 and 37 samples missed. After it the ring ratio is at most 0.00035 at the corners (0.00017 at slow_hot) and 0.00018 in the samples.
+   * - T9
+     - A settle test of two periods that agree passes slow growth, because at 2.2 % a period two periods agree within 1 mV.
+     - serious
+     - The settle test fails any growth of a node's swing between the last two periods beyond 0.5 % plus 1 µV, and the kick carries the stability.
+     - Built: ``test_slowly_growing_sinusoid_is_not_settled``, ``test_swing_growth_at_limit`` and ``test_one_growing_node_is_not_settled`` in ``tests/test_lpf5_post.py``. Before the mend it caught 19 samples, four of which swung only 1.4 to 5.7 mVpp.
+   * - T10
+     - A run that does not settle would be voided and lose its figures.
+     - serious
+     - The run prints every figure with ``settled = 0`` and ``rows_met = 0``, and ``settled`` is a row of the project's own configuration.
+     - Built: ``test_unsettled_run_still_prints_every_figure`` and the rows ``settled`` and ``settled_mismatch``. Before the mend 19 samples printed their figures as not settled; after it every corner and sample has settled.
+   * - T11
+     - The settle bound was not in the CI budget.
+     - serious
+     - One transient of fixed length (40 µs, four periods of the tone), judged in the post script.
+     - The CI time of a clean clone, in the closing note of the mend, and the extracted timing of the layout (lpf5).
+   * - U1
+     - The first form of the mend doubled the proportional gain with a smaller diode (12/1 µm). The crossover doubled to 12 MHz while the line's pole stayed, and the loop-gain run gave 37.5 to 38.4° at fast_cold, with a 30 % undershoot after a kick on node 1. No row saw it.
+     - serious
+     - The diode carries twice the current instead, so its gm and the line's pole rise with the gain. The sensing pairs and their tails are doubled with it. The reviewer's own proposal, controlled devices of 6/1 µm with a quarter of the gate, gave 65 to 68° at fast_cold, but it cost the cell 0.5 dB of gain at fast_hot on the extracted layout (34.87 dB) and the extracted cell bench failed its operating point at fast_cold.
+     - Built: the loop-gain runs of ``lavgyro cmloop`` on the mend give 48.1 to 68.7°, the least at fast_cold on node 1, against 48.4 to 83.7° before the mend (see the filter notes). The ``cm_overshoot`` row does not see this loop, because the step on ``vcm`` barely excites it.
+   * - U2
+     - The margin of the mend against gc was not known. With the first form the mode returned at 0.6 of the new conductance.
+     - serious
+     - None beyond the doubled conductance. The extracted filter must repeat the count.
+     - Built: the coupled model's factor on gc (``lavgyro cmloop``), 1.79 at slow_hot, and the second review's runs, in which samples 24 and 25 ring again only when the proportional conductance is cut to about 0.6 of the mend's. Not built yet: the same on the extracted netlist (lpf5).
+   * - U3
+     - Each controlled device carried 28 to 35 % of its load's current, not a quarter, because the first diode was shorter than the controlled devices. The cell was signed off at a quarter, and at a third its gain at fast_hot falls to 34.2 dB on the schematic.
+     - serious
+     - The diode has the controlled devices' length (48/2 µm), so the mirror ratio is exact. Node 1 still reads a higher share (31 to 33 %), because its loads carry less IB: two inputs draw on three outputs. Its controlled devices carry the same current as those of the other nodes.
+     - Built: the operating point of the filter at slow_hot and fast_hot, where each controlled device carries 1.68 µA at slow_hot on every node, a quarter of the diode's 6.85 µA. That is 26.2 % of a load on node 3 and 32.6 % on node 1 (working runs of the second review's deck on the final netlist, not committed). The cell bench's quarter is that of nodes 2 to 4, and a node-1 cell carries the same controlled current with less in its main part.
+   * - U4
+     - The xquad cell bench rested its common-mode loop on ``vload``, so with the outputs held the controlled part ran at the share its width gives it (an eighth), not the filter's quarter.
+     - serious
+     - The bench's loop rests on a replica of the controlled part under its cascode carrying its share.
+     - Built: ``test_common_mode_control_against_the_bench`` in ``tests/test_model.py``, which found it (model 26.1 µA/V against 13.9 µA/V on the bench), now within 10 % (25.8 µA/V on the bench at tt).
+   * - U5
+     - With twice its current the controlled device XMPFA sat at the edge of saturation behind its 4/0.5 µm cascode, and the cell's gain at fast_hot fell to 34.05 dB on the extracted layout.
+     - serious
+     - The controlled cascode is doubled to 8/0.5 µm, which leaves the controlled device 29 mV out of triode at fast_hot in the cell bench.
+     - Built: ``signoff run signoff/xquad.toml`` on the mended cell's layout, SIGNOFF PASS with 35.2 dB at fast_hot (see the xquad notes), and ``lavgyro margins``.

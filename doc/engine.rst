@@ -78,7 +78,7 @@ Before the cell is sized, ``lavgyro design`` checks gm and fc against the window
      - the unit capacitor g0/(2π·fc) fits in one cap_cmim of at most 5,625 µm² (rule MIM.g)
      - 75.2 kHz
 
-The gm window is given at the specification's fc and the fc window at its gm. After the model, the cells' capacitance is compared with every ideal node capacitor. A node whose cells would take more than two thirds of it is refused, with the largest order and the highest fc that fit. For lpf5 the cells take 62 % of node 1 before pre-warping at tt, so orders up to 5 fit at 1.00 MHz, and a fifth order fits up to 1.077 MHz. The gate shift raised the cell's input capacitance from about 40 to 115 fF, and the input is what fills node 1. Every specification must keep its order between 1 and 153, because the corner search reaches two decades above its estimate, where the response of order N has fallen by about 2N decades, and that must stay in the normal range of a double. A specification with an ideal cell of given Ro is refused where gm·Ro lies below the least value at which a capacitor scale of 0.2 to 5 still restores fc (0.114 for the fifth-order ladder). Each refusal is one line that names the window and the limit that sets its nearer end. The cases in ``tests/cases/`` hold each limit, and ``tests/test_cli.py`` runs them.
+The gm window is given at the specification's fc and the fc window at its gm. After the model, the cells' capacitance is compared with every ideal node capacitor. A node whose cells would take more than two thirds of it is refused, with the largest order and the highest fc that fit. For lpf5 the cells take 62 % of node 1 before pre-warping at tt, so orders up to 5 fit at 1.00 MHz, and a fifth order fits up to 1.068 MHz. The gate shift raised the cell's input capacitance from about 40 to 115 fF, and the input is what fills node 1. Every specification must keep its order between 1 and 153, because the corner search reaches two decades above its estimate, where the response of order N has fallen by about 2N decades, and that must stay in the normal range of a double. A specification with an ideal cell of given Ro is refused where gm·Ro lies below the least value at which a capacitor scale of 0.2 to 5 still restores fc (0.114 for the fifth-order ladder). Each refusal is one line that names the window and the limit that sets its nearer end. The cases in ``tests/cases/`` hold each limit, and ``tests/test_cli.py`` runs them.
 
 Pre-warping lpf5
 ----------------
@@ -91,7 +91,7 @@ The cell's gm phase at fc spreads over the corners (−35.4 to +9.2 mrad for lpf
 
 The last term is our own. The pass-band row ends at fc/2, and without it the search moved a peak of 0.58 dB to 774 kHz, just outside the row's band, at slow_hot. The search is a grid of five points on each multiplier within ±50 %, then Nelder–Mead from the best point, both limited by counts of evaluations. The uniform set of pre-warping at tt alone is one of the candidates, so the result is never worse. A node whose cells take more than two thirds of its pre-warped capacitor, a corner whose tuning cannot reach fc, or a set that leaves the untuned corner at tt outside the fc row's ±2 % is an error.
 
-The figures below come from ``lavgyro design`` on this commit (the committed ``design/`` files, made at commit 1c62fcf and unchanged since).
+The figures below come from ``lavgyro design`` on this commit (the committed ``design/`` files, made for the cell of the common-mode mend).
 
 .. list-table::
    :header-rows: 1
@@ -104,34 +104,34 @@ The figures below come from ``lavgyro design`` on this commit (the committed ``d
      - Fill by the cells
    * - 1
      - 393.5
-     - 1.1220
-     - 243.6
-     - 197.9
-     - 55.2 %
+     - 1.1239
+     - 245.6
+     - 196.6
+     - 55.5 %
    * - 2
      - 1030.1
-     - 0.9566
-     - 200.6
-     - 784.8
-     - 20.4 %
+     - 0.9578
+     - 201.9
+     - 784.7
+     - 20.5 %
    * - 3
      - 1273.2
-     - 1.1217
-     - 200.6
-     - 1227.7
-     - 14.0 %
+     - 1.1203
+     - 201.9
+     - 1224.5
+     - 14.2 %
    * - 4
      - 1030.1
-     - 0.9566
-     - 200.6
-     - 784.8
-     - 20.4 %
+     - 0.9578
+     - 201.9
+     - 784.7
+     - 20.5 %
    * - 5
      - 393.5
-     - 1.1220
-     - 200.6
-     - 240.9
-     - 45.4 %
+     - 1.1239
+     - 201.9
+     - 240.3
+     - 45.7 %
 
 .. list-table::
    :header-rows: 1
@@ -145,63 +145,63 @@ The figures below come from ``lavgyro design`` on this commit (the committed ``d
      - At 2 fc (dB)
      - Peak (dB)
    * - tt
-     - 137.1
+     - 134.1
      - −13.9
-     - 0.8823
+     - 0.8813
      - 1.0000
-     - 0.033
-     - 31.06
      - 0.034
+     - 31.09
+     - 0.035
    * - slow_hot
-     - 107.7
+     - 102.7
      - −35.4
-     - 0.8984
-     - 1.0234
+     - 0.8981
+     - 1.0241
      - 0.110
-     - 31.08
-     - 0.132
+     - 31.05
+     - 0.133
    * - slow_cold
-     - 145.7
+     - 142.4
      - −7.6
-     - 0.8863
-     - 1.0010
-     - 0.016
-     - 30.29
+     - 0.8856
+     - 1.0012
+     - 0.015
+     - 30.32
      - 0.000
    * - fast_cold
-     - 92.9
+     - 91.5
      - +9.2
-     - 0.8352
-     - 0.9374
-     - 0.138
-     - 30.31
+     - 0.8342
+     - 0.9373
+     - 0.137
+     - 30.35
      - 0.000
    * - fast_hot
-     - 63.0
+     - 60.6
      - −24.5
-     - 0.8617
-     - 0.9812
+     - 0.8614
+     - 0.9818
      - 0.104
-     - 32.25
-     - 0.138
+     - 32.22
+     - 0.137
    * - sf_cold
-     - 119.8
+     - 117.2
      - −2.6
-     - 0.8660
-     - 0.9766
-     - 0.052
-     - 30.56
+     - 0.8652
+     - 0.9767
+     - 0.051
+     - 30.58
      - 0.000
    * - fs_cold
-     - 97.4
+     - 95.1
      - +3.4
-     - 0.8545
-     - 0.9610
-     - 0.097
-     - 30.24
+     - 0.8537
+     - 0.9611
+     - 0.096
+     - 30.26
      - 0.000
 
-The least margins are 0.162 dB of ripple at fast_cold, 3.24 dB of stop-band at fs_cold and 0.162 dB of peak at fast_hot, so both reserves are kept. The placed set is no longer in Butterworth ratios. Nodes 1, 3 and 5 rise by about 12 % and nodes 2 and 4 fall by 4 %, which flattens the droop of the lossy integrators and the peaking of their phase lag together. The gate shift moved the gm phase of the fast corners from lag to lead (+9.2 mrad at fast_cold), so the spread that pre-warping must straddle is about as wide as before (45 mrad against 24 mrad before the shift) but no longer one-sided. The cells' own capacitance counts the devices from ``lavgyro model`` and the wiring of the drawn ``xquad``: 25.2 fF on each input and 13.5 fF on each output, the extracted cell bench less the schematic one at tt. The model now follows the cell bench's tail reference and the shifted chain, and at tt, slow_hot and fast_cold its input capacitance lies within 2 % and its output capacitance within 8 % of the schematic cell bench (see the xquad notes); the extracted node capacitance of the filter must still replace the estimate before lpf5 is drawn, because the filter's own wiring between the cells is not in it.
+The least margins are 0.163 dB of ripple at fast_cold, 3.26 dB of stop-band at fs_cold and 0.163 dB of peak at fast_hot, so both reserves are kept. The placed set is no longer in Butterworth ratios. Nodes 1, 3 and 5 rise by about 12 % and nodes 2 and 4 fall by 4 %, which flattens the droop of the lossy integrators and the peaking of their phase lag together. The gate shift moved the gm phase of the fast corners from lag to lead (+9.2 mrad at fast_cold), so the spread that pre-warping must straddle is about as wide as before (45 mrad against 24 mrad before the shift) but no longer one-sided. The cells' own capacitance counts the devices from ``lavgyro model`` and the wiring of the drawn ``xquad``: 25.2 fF on each input and 13.5 fF on each output, the extracted cell bench less the schematic one at tt. The model now follows the cell bench's tail reference and the shifted chain, and at tt, slow_hot and fast_cold its input capacitance lies within 2 % and its output capacitance within 8 % of the schematic cell bench (see the xquad notes); the extracted node capacitance of the filter must still replace the estimate before lpf5 is drawn, because the filter's own wiring between the cells is not in it.
 
 With an ideal cell and no parasitics, pre-warping at one corner meets both rows down to a gm·ro of about 22 in the network's terms (``prewarp.least_gain``), which is 11 for the gm·Ro of one differential output.
 

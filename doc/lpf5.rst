@@ -58,48 +58,48 @@ Nodes and capacitors
    * - 1
      - in (input, +), s (1, −), 21 (2, −)
      - 393.5
-     - 441.5
-     - 243.6
-     - 197.9
-     - 55.2 %
-     - 44.8 %
-     - 7.99 × 8.15
+     - 442.2
+     - 245.6
+     - 196.6
+     - 55.5 %
+     - 44.5 %
+     - 7.985 × 8.1
    * - 2
      - 12 (1, +), 32 (3, −)
      - 1030.1
-     - 985.4
-     - 200.6
-     - 784.8
-     - 20.4 %
-     - 79.6 %
-     - 15.985 × 16.26
+     - 986.6
+     - 201.9
+     - 784.7
+     - 20.5 %
+     - 79.5 %
+     - 16.12 × 16.12
    * - 3
      - 23 (2, +), 43 (4, −)
      - 1273.2
-     - 1428.2
-     - 200.6
-     - 1227.7
-     - 14.0 %
-     - 86.0 %
-     - 20.075 × 20.28
+     - 1426.4
+     - 201.9
+     - 1224.5
+     - 14.2 %
+     - 85.8 %
+     - 20.15 × 20.15
    * - 4
      - 34 (3, +), 54 (5, −)
      - 1030.1
-     - 985.4
-     - 200.6
-     - 784.8
-     - 20.4 %
-     - 79.6 %
-     - 15.985 × 16.26
+     - 986.6
+     - 201.9
+     - 784.7
+     - 20.5 %
+     - 79.5 %
+     - 16.12 × 16.12
    * - 5
      - 45 (4, +), L (5, −)
      - 393.5
-     - 441.5
-     - 200.6
-     - 240.9
-     - 45.4 %
-     - 54.6 %
-     - 8.745 × 9.075
+     - 442.2
+     - 201.9
+     - 240.3
+     - 45.7 %
+     - 54.3 %
+     - 8.765 × 9.03
 
 The figures are those of ``lavgyro design`` on this commit. Total is the pre-warped capacitance of the node, Cells is the cells' own capacitance across the pair at tt from ``lavgyro model`` plus the wiring of the extracted ``xquad``, Placed is Total less Cells, and the MIM share is Placed over Total. Node 1 carries one cell output more than the others. Every node keeps more than a third of its capacitance as MIM.
 
@@ -243,15 +243,16 @@ The bias testbench (``signoff sim signoff/lpf5.toml bias --schematic --samples 0
 Common-mode feedback
 --------------------
 
-``lpf5_cmfb`` serves one node pair. Two NMOS pairs (3/4 µm) sense the two nets of the node against ``vcm``, with no divider on the node. Each pair's tail is two stacked copies of half a tail finger on ``vtail`` and a half-size copy of the tuning sink on ``itune``, so the line's rest current follows (tail/2 + IB)/2 over the corners. The pairs' reference sides feed a PMOS diode (24/1 µm) on the node's ``vcmfb`` line. The diode mirrors into the controlled part of every load on the node, one eighth of each load (12/2 µm against 84/2 µm) with its own short cascode (4/0.5 µm) into the output. The diode is shorter than the loads it mirrors, to keep its own gate capacitance off the line, because the integrating path below sets the node's common mode and the mirror ratio only sets the controlled share. The amplifier's gain is 0.33 at tt. With half the present tails it drew 2.7 µA at tt, so it draws about 5.4 µA now, against the 6 µA it may.
+``lpf5_cmfb`` serves one node pair. Two NMOS pairs (6/4 µm) sense the two nets of the node against ``vcm``, with no divider on the node. Each pair's tail is four stacked copies of half a tail finger on ``vtail`` and a copy of the tuning sink on ``itune``, so the line's rest current follows tail/2 + IB, the current of one load, over the corners. The pairs' reference sides feed a PMOS diode (48/2 µm) on the node's ``vcmfb`` line. The diode mirrors into the controlled part of every load on the node (12/2 µm against the 84/2 µm main part) with its own short cascode (8/0.5 µm) into the output. At a quarter of the diode's width and the same length each controlled device carries a quarter of the diode's current, which is a quarter of its load's current, twice the share its width alone would give it. That share sets the node's common-mode conductance (see The alternating common-mode pattern). The diode's gm rises with its current, which keeps the line's pole above the loop's crossover. The amplifier's gain is 0.40 at tt. Each amplifier draws about twice the 5.4 µA of the previous version, and the filter's supply at tt rose from 160.3 to 191.0 µA.
 
 The same amplifier holds a slow integrating path. A small OTA (1/4 µm pairs on ``vcm``, tails of about IB/100 from ``itune``, a PMOS mirror) drives the node's own fixed load line ``vload{k}``, whose only load is the large gate capacitance of the node's main loads (84/2 µm, two a cell). The common-mode error is integrated on that capacitance.
 
-The design went through three versions:
+The design went through four versions:
 
 - The first took ``vload`` from replicas in the bias cell. With a diode-loaded amplifier of gain near 0.25, any replica error of a few percent of the tail left the node's common mode 50 to 100 mV off, 0.82 to 0.89 V at slow_hot, where the tail sinks sit in triode and a replica could not follow them. With the integrating path every node settles at ``vcm`` at every corner, 0.7197 to 0.7204 V at slow_hot on the schematic.
 - With the amplifier's pairs 0.5 µm and 1 µm wide, the slow_hot filter drifted away from its operating point after a 1 mV step on ``vcm`` without the integrating path, and oscillated near 1 MHz with it (HD3 −35.6 dBc at slow_hot). Pairs of 2 µm and wider were stable, and we chose 3 µm.
-- With a 19/2 µm diode at half the present current, the loop-gain run gave only 22 to 40° of phase margin (30.3° at tt on node 2, 22.4° at slow_hot, 26.9° at fast_cold), although that version met every row and held the yield row with 40 of 40 samples (``signoff run`` at commit 361d798). Doubling the amplifier's current and shortening the diode moved the line's pole from about 6 to 15 MHz at tt, which gives the present figures.
+- With a 19/2 µm diode at a quarter of the present current, the loop-gain run gave only 22 to 40° of phase margin (30.3° at tt on node 2, 22.4° at slow_hot, 26.9° at fast_cold), although that version met every row and held the yield row with 40 of 40 samples (``signoff run`` at commit 361d798). Doubling the amplifier's current and shortening the diode moved the line's pole from about 6 to 15 MHz at tt.
+- With 3/4 µm sensing pairs and an eighth of each load's current on the controlled part (commit 7d4493f), the five coupled loops had a pattern in which neighbouring nodes move against each other. It grew at rest at slow_hot and oscillated under the tone in 21 of 40 samples. The present version doubles the controlled share and the amplifier's current, which is the mend described below.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
@@ -268,49 +269,49 @@ Hand calculation
      - Path pole (MHz)
      - Phase margin, node 1 / 2 (°)
    * - tt
-     - 0.332
-     - 4.11 / 3.38
-     - 10.98 / 15.53
-     - 274.0
-     - 68.6 / 77.0
+     - 0.398
+     - 6.58 / 5.50
+     - 11.29 / 14.29
+     - 285.1
+     - 58.4 / 67.8
    * - slow_hot
-     - 0.308
-     - 3.11 / 2.56
-     - 10.35 / 14.62
-     - 237.4
-     - 72.5 / 79.4
+     - 0.367
+     - 5.10 / 4.24
+     - 10.73 / 13.58
+     - 255.6
+     - 63.4 / 71.7
    * - slow_cold
-     - 0.338
-     - 4.57 / 3.79
-     - 11.48 / 16.24
-     - 282.3
-     - 67.4 / 76.1
+     - 0.410
+     - 7.30 / 6.18
+     - 11.80 / 14.95
+     - 289.8
+     - 56.8 / 66.3
    * - fast_cold
-     - 0.340
-     - 5.55 / 4.60
-     - 12.72 / 17.98
-     - 343.6
-     - 65.5 / 74.9
+     - 0.416
+     - 8.67 / 7.33
+     - 13.02 / 16.48
+     - 344.8
+     - 54.9 / 64.8
    * - fast_hot
-     - 0.309
-     - 3.25 / 2.66
-     - 10.84 / 15.30
-     - 259.7
-     - 72.6 / 79.6
+     - 0.367
+     - 5.30 / 4.38
+     - 11.18 / 14.11
+     - 273.5
+     - 63.5 / 71.8
    * - sf_cold
-     - 0.339
-     - 4.76 / 3.97
-     - 11.31 / 16.01
-     - 291.3
-     - 66.2 / 75.3
+     - 0.410
+     - 7.54 / 6.40
+     - 11.67 / 14.80
+     - 293.2
+     - 55.7 / 65.3
    * - fs_cold
-     - 0.341
-     - 5.11 / 4.25
-     - 12.00 / 16.98
-     - 302.4
-     - 66.0 / 75.1
+     - 0.416
+     - 8.06 / 6.84
+     - 12.36 / 15.68
+     - 308.5
+     - 55.4 / 65.1
 
-By hand the least margin is 65.5° at fast_cold on node 1, where node 1's larger line brings its pole closest to the crossover.
+By hand the least margin is 54.9° at fast_cold on node 1, where node 1's larger line brings its pole closest to the crossover (``lavgyro cmloop`` on the commit that carries these notes). Before the mend it was 65.5° at the same place, with a crossover of 5.55 MHz and the line's pole at 12.72 MHz. The mend raises the crossover by about 1.6 times, while the line's pole moves only from 12.72 to 13.02 MHz, because the diode's doubled gm is spent on its own larger gate (48/2 µm against 24/1 µm).
 
 Loop-gain run
 ~~~~~~~~~~~~~
@@ -323,28 +324,35 @@ The same command breaks one node's ``vcmfb`` line on the schematic and measures 
    * - Corner, node
      - Crossover, run / hand (MHz)
      - Phase margin, run / hand (°)
+     - Phase margin before the mend (°)
    * - tt, 2
-     - 5.36 / 3.38
-     - 59.0 / 77.0
+     - 8.17 / 5.50
+     - 53.5 / 67.8
+     - 59.0
    * - tt, 1
-     - 6.11 / 4.11
-     - 65.2 / 68.6
+     - 9.35 / 6.58
+     - 51.3 / 58.4
+     - 65.2
    * - slow_hot, 2
-     - 2.70 / 2.56
-     - 48.4 / 79.4
+     - 5.40 / 4.24
+     - 59.7 / 71.7
+     - 48.4
    * - slow_hot, 1
-     - 3.84 / 3.11
-     - 83.7 / 72.5
+     - 6.54 / 5.10
+     - 68.7 / 63.4
+     - 83.7
    * - fast_cold, 2
-     - 7.08 / 4.60
-     - 56.4 / 74.9
+     - 10.55 / 7.33
+     - 50.1 / 64.8
+     - 56.4
    * - fast_cold, 1
-     - 8.01 / 5.55
-     - 62.0 / 65.5
+     - 11.98 / 8.67
+     - 48.1 / 54.9
+     - 62.0
 
-The loop as built has 48 to 84° of phase margin, the least at slow_hot on node 2. The run crosses over 1.05 to 1.6 times higher than by hand, chiefly because the cell testbench's input capacitance is a differential figure, while for the common mode the quad's gate-source capacitance is bootstrapped by its tail node, so the node's common mode has less capacitance than the hand calculation gives it. The hand calculation overstates the margin by up to 31° (slow_hot, node 2). The integrating path is not in the three-pole model. It holds the node at low frequencies, so the broken loop's gain rises with frequency up to a peak below 1 MHz, and near the crossover it takes phase that the hand calculation does not count. At slow_hot on node 1 the run gives more margin than the hand calculation.
+The loop as built has 48 to 69° of phase margin, the least at fast_cold on node 1 (48.1°), against 48.4 to 83.7° before the mend, whose least was at slow_hot on node 2. The mend raised the margin at slow_hot and lowered it at tt and fast_cold, so the least margin is the same within 0.3°. Its first form, with a 12/1 µm diode at the previous current, gave 37.5 to 38.4° at fast_cold (see the design review, U1). The run crosses over 1.3 to 1.5 times higher than by hand, chiefly because the cell testbench's input capacitance is a differential figure, while for the common mode the quad's gate-source capacitance is bootstrapped by its tail node, so the node's common mode has less capacitance than the hand calculation gives it. The hand calculation overstates the margin by up to 15° (fast_cold, node 2). The integrating path is not in the three-pole model. It holds the node at low frequencies, so the broken loop's gain rises with frequency up to a peak below 1 MHz, and near the crossover it takes phase that the hand calculation does not count. At slow_hot on node 1 the run gives more margin than the hand calculation.
 
-The filter testbench steps ``vcm`` by 10 mV and measures the overshoot of each node's common mode. It overshoots by at most 1.55 % (slow_hot), far below the 23 % that a two-pole loop at 45° would give. The step reaches the nodes through the cells and the bias lines as well as through the loop, so the response is dominated by paths that do not ring. The 23 % row catches a loop that rings or runs away. It does not measure the phase margin, and the loop-gain run is the figure to follow.
+The filter testbench steps ``vcm`` by 10 mV and measures the overshoot of each node's common mode. It overshoots by at most 0.46 % (fast_hot, 1.55 % at slow_hot before the mend), far below the 23 % that a two-pole loop at 45° would give. The step reaches the nodes through the cells and the bias lines as well as through the loop, so the response is dominated by paths that do not ring. The 23 % row catches a loop that rings or runs away. It does not measure the phase margin, and the loop-gain run is the figure to follow.
 
 Common mode at rest and under the tone
 --------------------------------------
@@ -377,114 +385,252 @@ Corners
      - Node 3, 2 to 4 µs (mVpp)
      - Ring ratio
    * - tt
-     - −52.72
-     - 47.74
+     - −52.71
+     - 47.75
      - 0.056
-     - 0.89
-     - 0.29
-     - 49.5
-     - 0.005
-     - 0.00010
+     - 0.63
+     - 0.22
+     - 41.8
+     - 0.013
+     - 0.00030
    * - slow_hot
-     - −50.35
-     - 46.22
-     - 0.067
-     - 1.29
-     - 0.40
-     - 50.5
-     - 24.2
-     - 0.478
+     - −49.78
+     - 46.01
+     - 0.071
+     - 1.10
+     - 0.36
+     - 35.2
+     - 0.006
+     - 0.00017
    * - slow_cold
-     - −49.32
+     - −49.29
      - 47.99
      - 0.084
-     - 1.13
-     - 0.35
-     - 49.0
-     - 0.008
-     - 0.00016
+     - 0.72
+     - 0.20
+     - 42.8
+     - 0.015
+     - 0.00034
    * - fast_cold
-     - −51.87
-     - 47.78
+     - −51.91
+     - 47.79
      - 0.060
-     - 1.09
-     - 0.39
-     - 48.3
-     - 0.008
-     - 0.00017
+     - 0.72
+     - 0.27
+     - 42.1
+     - 0.013
+     - 0.00030
    * - fast_hot
-     - −49.20
-     - 45.53
-     - 0.078
-     - 0.63
-     - 0.23
-     - 45.1
-     - 0.001
-     - 0.00004
+     - −49.26
+     - 45.50
+     - 0.077
+     - 0.53
+     - 0.21
+     - 35.8
+     - 0.006
+     - 0.00018
    * - sf_cold
-     - −49.66
+     - −49.64
      - 47.86
      - 0.081
-     - 1.15
-     - 0.38
-     - 48.7
-     - 0.009
-     - 0.00017
+     - 0.76
+     - 0.25
+     - 42.7
+     - 0.015
+     - 0.00035
    * - fs_cold
      - −51.00
-     - 47.79
+     - 47.80
      - 0.069
-     - 1.08
-     - 0.34
-     - 47.8
-     - 0.008
-     - 0.00017
+     - 0.68
+     - 0.19
+     - 42.0
+     - 0.014
+     - 0.00032
 
-Every corner has settled, and node 1 carries the largest swing of the tone at every corner, 0.63 to 1.29 mVpp against 20 mVpp. HD3 on the last period equals the 10 to 20 µs reading of the earlier testbench to its printed 0.1 dB at every corner (−50.35 dBc in both at slow_hot), and at tt and slow_hot the fundamental of the last three periods agrees to six digits, so the differential path without mismatch settles within its first period. Compression is 0.056 to 0.084 dB.
+Every corner has settled, and node 1 carries the largest swing of the tone at every corner, 0.53 to 1.10 mVpp against 20 mVpp. Compression is 0.056 to 0.084 dB. After the kick the common mode has fallen by more than three decades 2 µs later at every corner, slow_hot included, and the ring ratio is at most 0.00035 against 0.05. The kick gives node 3 less voltage than before the mend (35 to 43 mVpp against 45 to 51 mVpp), because the wider sensing pairs add to the node's capacitance.
 
-The kick separates slow_hot from the other six corners. Elsewhere the common mode has fallen by more than three decades 2 µs after the kick. At slow_hot node 3 still swings 24.2 mVpp from 2 to 4 µs, against 0.05 × 50.5 mVpp allowed, so the ``cm_ring`` row is missed by a factor of ten. The ratio is below 1 although the mode grows at rest, because the first window holds the fast part of the response: node 3 jumps by 41 mV within the 1 ns pulse and falls to about 30 mV within 50 ns before it rings. The late swing agrees with the case at rest of the common-mode bench issue, 22.0 mVpp for 9 fC, which is 24.4 mVpp for 10 fC. The 4.5 µs of the testbench are too short to show that case's growth of 2.2 % a 10 µs period, which the ``cm_ring`` row does not need.
+Before the mend (commit 7d4493f, the same testbench) slow_hot stood apart. Node 3 still swung 24.2 mVpp from 2 to 4 µs after the kick, a ring ratio of 0.478, and the mode grew at rest by about 2.2 % a 10 µs period. The other six corners read 0.00017 or less, as now.
 
 Mismatch samples
 ~~~~~~~~~~~~~~~~
 
-The same run, 40 fixed-seed samples at slow_hot, the seeds that ``signoff run`` gives them:
+The same run, 40 fixed-seed samples at slow_hot, the seeds that ``signoff run`` gives them, meets every row in every sample:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Samples that miss
-     - Worst
+     - Worst, after the mend
+     - Before the mend (commit 7d4493f)
    * - ``cm_swing_mismatch`` (at most 20 mVpp)
-     - 21: 2, 3, 4, 7, 8, 10, 14, 16, 18, 19, 20, 24, 25, 28, 30, 31, 32, 33, 35, 36, 40
-     - 452.2 mVpp at node 3, sample 25
+     - 2.17 mVpp at node 1, sample 28
+     - 21 samples missed, worst 452.2 mVpp at node 3, sample 25
    * - ``compression_mismatch`` (at most 1 dB)
-     - 13: 2, 4, 7, 14, 16, 20, 24, 25, 28, 31, 33, 35, 36
-     - 4.91 dB, sample 25
+     - 0.082 dB, sample 39
+     - 13 samples missed, worst 4.91 dB, sample 25
    * - ``cm_ring_mismatch`` (at most 0.05)
-     - 37, all but 5, 12 and 26 (0.029 to 0.032)
-     - 5.40, sample 24
+     - 0.00018, sample 3
+     - 37 samples missed, worst 5.40, sample 24
    * - ``settled_mismatch``
-     - 19: 2, 3, 4, 7, 8, 10, 13, 14, 16, 17, 18, 19, 20, 27, 30, 32, 36, 38, 40
-     - growth of 460 % a period, sample 18
+     - every sample settled, largest growth 0.011 % a period (sample 20)
+     - 19 samples had not settled, worst 460 % a period, sample 18
    * - ``yield`` (rows_met, at least 0.95)
-     - 19, the samples that have not settled
+     - 1.0, 40 of 40
      - 0.525
 
-No sample misses fc, the VB range, the stop band, the pass band or HD3 on its last period, so every miss of the yield row comes from settling. The 21 samples that oscillate are those of the common-mode bench issue, and node 3 carries the largest swing in each of them. Of the 21, six (24, 25, 28, 31, 33 and 35) have reached a steady limit cycle and read as settled, so ``rows_met`` counts them as met, and only the swing and compression rows catch them. Fifteen are still growing at 40 µs and read as not settled. Four more samples (13, 17, 27 and 38) swing only 1.4 to 5.7 mVpp but grow by 5 to 340 % a period, so only the settling row sees them.
+Before the mend the 21 samples that missed the swing row oscillated in common mode at 0.95 to 1.2 MHz, with node 3 carrying the largest swing in each. Six of them had reached a steady limit cycle and read as settled, so only the swing and compression rows caught them. Four more samples (13, 17, 27 and 38) swung only 1.4 to 5.7 mVpp but grew by 5 to 340 % a period, so only the settling row saw them. After the mend node 3 swings 0.40 to 1.30 mVpp in the samples, and no sample misses any row.
 
-The figures differ from the table of the common-mode bench issue where that table read other periods:
+The alternating common-mode pattern
+-----------------------------------
 
-- The oscillating samples swing 70 to 452 mVpp at node 3 on the last period, against 53 to 453 mVpp in the issue's table. Fifteen of them still grow between the last two periods, so a later period reads more. Sample 18 gives the low end, and it grows by a factor of 5.6 from one period to the next.
-- Sample 25 settles at a fundamental of 26.50 mV, as in the table, and its compression is 4.91 dB.
-- Sample 36 reads −48.20 dBc on 30 to 40 µs, inside the −47.8 to −51.2 dBc that the table gives from 30 µs on. Its fundamental of 36.47 mV and compression of 2.24 dB agree with the table's 36.5 mV and 2.2 dB. It still grows by 1.25 % a period, so it is not settled and misses the yield row, as it did through HD3 before.
+The five common-mode loops are not independent. Each cell's tail node follows its input common mode, and the uncascoded tail sink (16/1 µm) then draws more current, so every cell inverts the common mode from its input node to its output node with a transconductance gc. A crossing of the output wires does not change the sign. The sink has an Early voltage of about 1 V, and at slow_hot it sits 54 mV inside triode (``lavgyro margins``, gm/gds of 5.3), where gc is largest. Each node's common-mode current then depends on its neighbours' common mode, nodes 1 and 5 also on their own (cells ``s`` and ``L``), and the five loops form one network.
 
-The mend of the mode is the next issue. These rows stand in ``signoff/pending`` with the figures above until it lands.
+In that network the pattern in which every node moves together is the best damped. The pattern in which neighbours move against each other, about (0.3, −0.8, 1, −0.8, 0.3), sees a negative conductance of 1.618·gc on its largest node, node 3. At 1 MHz the integrating path acts as an inductance in parallel with the node's common-mode capacitance, so the node resonates near 1.7 MHz and only the proportional path damps it.
+
+Runs
+~~~~
+
+``lavgyro cmloop`` injects 0.5 A of AC common-mode current into each node in turn at every corner and inverts the node voltages into the 5 × 5 common-mode admittance matrix. On the netlist of commit 7d4493f, before the mend, at 1 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Own conductance, node 3 (µS)
+     - Own conductance, node 1 (µS)
+     - Susceptance over ω, node 3 (fF)
+     - gc, node 2 to 3 (µS)
+     - 1.618·gc (µS)
+   * - tt
+     - 20.3
+     - 37.5
+     - −1094
+     - 6.17
+     - 10.0
+   * - slow_hot
+     - 16.4
+     - 36.3
+     - −1453
+     - 10.79
+     - 17.5
+   * - slow_cold
+     - 22.8
+     - 41.7
+     - −953
+     - 6.61
+     - 10.7
+   * - fast_cold
+     - 28.3
+     - 51.4
+     - −1044
+     - 8.07
+     - 13.1
+   * - fast_hot
+     - 18.0
+     - 33.8
+     - −1494
+     - 5.92
+     - 9.6
+   * - sf_cold
+     - 23.8
+     - 43.1
+     - −925
+     - 6.70
+     - 10.8
+   * - fs_cold
+     - 25.6
+     - 46.6
+     - −977
+     - 7.38
+     - 11.9
+
+At slow_hot the own conductance of nodes 2 to 4, 16.4 µS, is below 1.618 × 10.8 = 17.5 µS, so the alternating pattern grows. At every other corner it is at least 1.9 times the product. In the mismatch samples at slow_hot gc reached about 13 µS in working runs on copies of the deck, which are not committed, and the same pattern oscillated under the tone in 21 of the 40 samples. Without mismatch the tone happened to damp it.
+
+The coupled model (below) puts the alternating pattern at slow_hot at 2.68 MHz with a decay of 0.34 µs⁻¹ (Q of 25), and it stops decaying when every gc rises by 1 %. A kick on node 3 at rest, with the tone off, rings at 1.73 MHz with a decay of 0.04 µs⁻¹ over 1 to 4 µs and the same pattern to two digits, (0.22, −0.76, 1, −0.83, 0.32). The case at rest of the common-mode bench issue read the same mode growing by 2.2 % a period over 40 µs. Close to the edge the model's decay is a small difference of large terms, and its susceptance is 25 to 35 % more inductive than the AC run (see the coupled model), so it gives the pattern and the margin on gc but not the slow decay.
+
+Mend
+~~~~
+
+The tail sink cannot cheaply lower gc. It has no headroom for a cascode at slow_hot, and a longer and wider sink (64/4 µm) raised gc at slow_hot to 13.6 µS in a working run that is not committed, because its saturation voltage is set by the thermal voltage. The mend raises every node's own conductance instead:
+
+- Each controlled device carries a quarter of its load's current instead of an eighth, which doubles the current that a volt on ``vcmfb`` drives into the node (25.8 µA/V a cell output at tt on the extracted cell bench, against 15.6 µA/V before).
+- The line diode carries one load's current, twice the previous, through doubled sensing pairs and tails, so the amplifier's gain stays near its previous value (0.40 against 0.33 at tt by hand) and the diode's gm rises with the current. The diode has the controlled devices' length, so the mirror ratio is exact.
+- The controlled cascode is doubled to 8/0.5 µm, so that the controlled device stays out of triode at twice its current (see the xquad notes).
+
+On the mend at slow_hot the own conductance of nodes 2 to 4 is 32.4 µS against 1.618 × 11.2 = 18.0 µS, 1.8 times the product, and at the other corners 3.8 to 3.9 times.
+
+Three forms were tried before this one (see the design review, U1 to U5):
+
+- A 12/1 µm diode at the previous current doubled the gain but not the line's pole. It mended every failing case, but the loop-gain run gave 37.5 to 38.4° at fast_cold.
+- Controlled devices of 6/1 µm (a quarter of the gate) gave 65 to 74° of phase margin, but the cell's gain at fast_hot fell to 34.87 dB on the extracted layout, 34.72 dB with an 8/1 µm cascode, and the extracted cell bench failed its operating point at fast_cold.
+- A 24/1 µm diode at twice the current gave the present phase margins, but a controlled device carried 28 to 35 % of its load's current, because the diode was shorter than the controlled devices, and with a third the cell's gain at fast_hot falls to 34.2 dB on the schematic.
+
+Coupled model
+~~~~~~~~~~~~~
+
+``lavgyro cmloop`` also builds each node's common-mode admittance from an operating point of the filter at each corner's tuned ``itune``: the node's capacitance, the proportional path with its line and path poles, the integrating path as a conductance over s, and every cell's gc between its input and output nodes. The eigenvalues of the five coupled nodes give the decay, frequency and pattern of every mode. The same command compares the model with the AC runs at 1 MHz and with one kicked run at slow_hot, fitted by Prony's method on 1 to 4 µs after the kick, and fails if the decay differs by more than 30 % or the patterns match by less than 0.9. The model's own conductance lies within 4 % of the AC runs and its gc 5 to 13 % below them. Its susceptance is 25 to 35 % more inductive than the runs', for a reason we have not traced, so the frequencies of slow complex modes come out about 1.5 times high.
+
+On the mend, ``lavgyro cmloop`` at the commit that carries these notes gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Own conductance, node 3, AC run (µS)
+     - gc, AC run (µS)
+     - Least damped mode (µs⁻¹), largest on
+     - Alternating pattern (µs⁻¹)
+     - Factor on gc before a mode grows
+   * - tt
+     - 38.4
+     - 6.21
+     - 0.93, node 1
+     - 2.26
+     - 3.86
+   * - slow_hot
+     - 32.4
+     - 11.15
+     - 1.19, node 1
+     - 6.08
+     - 1.79
+   * - slow_cold
+     - 42.1
+     - 6.63
+     - 0.79, node 1
+     - 1.87
+     - 3.89
+   * - fast_cold
+     - 51.6
+     - 8.10
+     - 0.69, node 1
+     - 1.62
+     - 3.77
+   * - fast_hot
+     - 35.1
+     - 6.02
+     - 1.30, node 1
+     - 3.35
+     - 3.86
+   * - sf_cold
+     - 43.0
+     - 6.73
+     - 0.75, node 1
+     - 1.77
+     - 3.91
+   * - fs_cold
+     - 47.0
+     - 7.42
+     - 0.74, node 1
+     - 1.73
+     - 3.84
+
+Every mode decays at every corner, the slowest at 0.69 µs⁻¹ at fast_cold, a node-1 pattern. The slow modes are real, set by the integrating paths, and the alternating pattern now decays at 1.6 to 6.1 µs⁻¹. The kicked run at slow_hot, on node 1 where the least damped mode there is largest, decays at 1.07 µs⁻¹, 0.90 of the model's rate, with a pattern match of 0.998. The test ``test_coupled_modes_of_the_filter_decay_and_agree_with_a_kicked_run`` runs the same comparison in CI and holds the factor on gc above 1.5 at every corner.
 
 Results on the schematic
 ------------------------
 
-``signoff run signoff/lpf5.toml`` on the present design meets every binding row of the differential path on the schematic at the seven corners, and ends SIGNOFF OPEN with those rows waiting in the pending list for the layout. The yield row is missed, 21 of 40 fixed-seed samples at slow_hot (0.525 against 0.95), because 19 samples have not settled (see Common mode at rest and under the tone). At commit 864d6f2, which read HD3 on 10 to 20 µs and judged no settling, it held with 39 of 40, and sample 36 missed HD3 alone at −37.7 dBc. The supply row gives 160.3 µA at tt against 250 µA. Per corner, from the same run, whose figures in this table are those of commit 864d6f2 to the printed digits:
+``signoff run signoff/lpf5.toml`` on the present design meets every row on the schematic at the seven corners and in the 40 samples, and ends SIGNOFF OPEN with those rows waiting in the pending list for the layout. The yield row holds with 40 of 40 fixed-seed samples at slow_hot. The supply row gives 191.0 µA at tt against 250 µA. Per corner, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -501,91 +647,97 @@ Results on the schematic
      - CM overshoot (%)
      - Noise (µVrms)
    * - tt
-     - 20.47
-     - 0.1036
-     - 75.6
-     - 1.0002
-     - 0.008
-     - 30.38
+     - 20.77
+     - 0.1051
+     - 77.1
+     - 1.0001
+     - 0.016
+     - 31.04
      - -52.7
-     - 160.3
-     - 0.57
-     - 624
+     - 191.0
+     - 0.07
+     - 617
    * - slow_hot
-     - 36.69
-     - 0.2095
-     - 30.4
-     - 1.0001
-     - 0.149
-     - 31.38
-     - -50.4
-     - 181.0
-     - 1.55
-     - 618
-   * - slow_cold
-     - 15.28
-     - 0.0792
-     - 51.2
+     - 37.47
+     - 0.2138
+     - 26.2
      - 0.9999
-     - 0.033
-     - 29.58
+     - 0.159
+     - 32.09
+     - -49.8
+     - 219.3
+     - 0.20
+     - 608
+   * - slow_cold
+     - 15.48
+     - 0.0802
+     - 52.2
+     - 1.0003
+     - 0.025
+     - 30.19
      - -49.3
-     - 139.6
-     - 0.39
-     - 528
+     - 165.6
+     - 0.00
+     - 523
    * - fast_cold
-     - 13.77
-     - 0.0617
-     - 33.7
-     - 1.0002
-     - 0.131
-     - 29.89
+     - 13.99
+     - 0.0627
+     - 34.7
+     - 1.0000
+     - 0.122
+     - 30.60
      - -51.9
-     - 179.8
-     - 0.16
-     - 674
+     - 212.4
+     - 0.00
+     - 665
    * - fast_hot
-     - 32.10
-     - 0.1646
-     - 75.4
+     - 32.85
+     - 0.1679
+     - 72.1
      - 1.0001
-     - 0.071
-     - 31.91
-     - -49.2
-     - 201.8
-     - 1.21
-     - 746
+     - 0.083
+     - 32.63
+     - -49.3
+     - 243.3
+     - 0.46
+     - 735
    * - sf_cold
-     - 15.04
-     - 0.0716
-     - 43.6
-     - 0.9997
-     - 0.053
-     - 29.94
-     - -49.7
-     - 142.8
-     - 0.35
-     - 574
+     - 15.26
+     - 0.0726
+     - 44.6
+     - 1.0004
+     - 0.043
+     - 30.59
+     - -49.6
+     - 169.3
+     - 0.00
+     - 567
    * - fs_cold
-     - 14.19
-     - 0.0691
-     - 41.1
-     - 0.9995
-     - 0.092
-     - 29.70
+     - 14.40
+     - 0.0701
+     - 42.1
+     - 0.9999
+     - 0.083
+     - 30.36
      - -51.0
-     - 160.6
-     - 0.28
-     - 596
+     - 190.0
+     - 0.00
+     - 589
 
-The limits are fc within 1.00 MHz ±2 %, a VB margin of at least 0, at most 0.3 dB of ripple to fc/2, at least 27 dB at 2 fc, HD3 of at most −40 dBc, at most 250 µA at tt and at most 23 % of overshoot. The least margins are 30 mV of VB at slow_hot, 2.6 dB of stop-band at slow_cold and 9.2 dB of HD3 at fast_hot. The supply row judges tt only. The stretch noise row is missed, 528 to 746 µVrms against 70 µVrms, as the architecture (Budgets) expected.
+The limits are fc within 1.00 MHz ±2 %, a VB margin of at least 0, at most 0.3 dB of ripple to fc/2, at least 27 dB at 2 fc, HD3 of at most −40 dBc, at most 250 µA at tt and at most 23 % of overshoot. The least margins are 26.2 mV of VB at slow_hot, 3.2 dB of stop-band at slow_cold and 9.3 dB of HD3 at fast_hot. In the samples the VB margin falls to 17.9 mV (sample 39), HD3 to −48.8 dBc (sample 16), the ripple rises to 0.179 dB (sample 15) and the stop-band keeps 4.8 dB (sample 19). The supply row judges tt only. The stretch noise row is missed, 523 to 735 µVrms against 70 µVrms, as the architecture (Budgets) expected.
+
+The mend moved the other rows as follows, against the run of commit 7d4493f:
+
+- The supply at tt rose by 30.7 µA (160.3 to 191.0 µA), which leaves 59 µA of the row's margin where it left 90 µA.
+- VB rose by about 1 to 2 %, because the wider sensing pairs load every node. The VB margin at slow_hot fell by 4.2 mV (30.4 to 26.2 mV), and at fast_cold it rose by 1.0 mV. The least margin of the samples is 17.9 mV.
+- HD3 at slow_hot moved from −50.4 to −49.8 dBc. The least HD3 margin, at fast_hot, moved from 9.2 to 9.3 dB.
+- The ripple at slow_hot rose from 0.149 to 0.159 dB, and the stop-band gained 0.6 to 0.7 dB at every corner.
+- The cell's own gain at fast_hot fell from 35.4 to 35.2 dB on the extracted layout (see the xquad notes).
 
 Prediction against the testbench
 --------------------------------
 
-The testbench figures of this section come from the run at commit 361d798, whose amplifier had the 19/2 µm diode at half the present current. The present amplifier moves VB by at most 0.6 mV, the attenuation at 2 fc by at most 0.11 dB and the ripple by at most 0.002 dB, and it raises the supply by 14 to 22 µA (the results above).
-
-``lavgyro design`` predicts the tuned VB, the shape after tuning and the untuned corner of every sign-off corner from the cell model. The testbench figures below are those of the run above.
+``lavgyro design`` predicts the tuned VB, the shape after tuning and the untuned corner of every sign-off corner from the cell model. It was run again on the mended cell, and the testbench figures below are those of the run in Results on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -595,42 +747,42 @@ The testbench figures of this section come from the run at commit 361d798, whose
      - Ripple, tool / bench (dB)
      - At 2 fc, tool / bench (dB)
    * - tt
-     - 0.108 / 0.1033
-     - 0.033 / 0.007
-     - 31.06 / 30.27
+     - 0.108 / 0.1051
+     - 0.034 / 0.016
+     - 31.09 / 31.04
    * - slow_hot
-     - 0.219 / 0.2090
-     - 0.110 / 0.148
-     - 31.08 / 31.28
+     - 0.219 / 0.2138
+     - 0.110 / 0.159
+     - 31.05 / 32.09
    * - slow_cold
-     - 0.081 / 0.0790
-     - 0.016 / 0.035
-     - 30.29 / 29.48
+     - 0.081 / 0.0802
+     - 0.015 / 0.025
+     - 30.32 / 30.19
    * - fast_cold
-     - 0.062 / 0.0615
-     - 0.138 / 0.133
-     - 30.31 / 29.77
+     - 0.062 / 0.0627
+     - 0.137 / 0.122
+     - 30.35 / 30.60
    * - fast_hot
-     - 0.168 / 0.1641
-     - 0.104 / 0.070
-     - 32.25 / 31.81
+     - 0.168 / 0.1679
+     - 0.104 / 0.083
+     - 32.22 / 32.63
    * - sf_cold
-     - 0.072 / 0.0715
-     - 0.052 / 0.054
-     - 30.56 / 29.83
+     - 0.072 / 0.0726
+     - 0.051 / 0.043
+     - 30.58 / 30.59
    * - fs_cold
-     - 0.070 / 0.0690
-     - 0.097 / 0.093
-     - 30.24 / 29.59
+     - 0.070 / 0.0701
+     - 0.096 / 0.083
+     - 30.26 / 30.36
 
-The testbench resolves VB to about 0.1 mV (the bisection's last step of 14 nA of ``itune``), ripple to a few mdB and the attenuation exactly at its one frequency, so every difference above is real. The bench's VB is that of the cell nearest its bound, but the eleven cells agree within 2 µV on the schematic at tt, slow_hot and fast_cold. The tool needs 1 to 5 % more VB, the most at tt and slow_hot:
+The testbench resolves VB to about 0.1 mV (the bisection's last step of 14 nA of ``itune``), ripple to a few mdB and the attenuation exactly at its one frequency, so every difference above is real. The bench's VB is that of the cell nearest its bound, but the eleven cells agree within 2 µV on the schematic at tt, slow_hot and fast_cold. The tool asks for 2.8 % more VB than the bench at tt and 1.1 % less at fast_cold. Several effects pull against each other:
 
 - The model's gm of (K/2)·VB runs 1 to 5 % below the cell testbench (see the xquad notes, Model against simulation), so the tool asks for more VB for the same gm.
 - The cells' capacitance in the tool includes the wiring of the extracted ``xquad`` (25.2 fF on each input, 13.5 fF on each output). The schematic has none, which leaves about 45 fF less across node 1 and about 39 fF less across the other nodes, so the schematic needs less gm.
-- The CMFB amplifiers add their pairs' gate capacitance to each node, which the tool does not count, and which works the other way.
+- The CMFB amplifiers add their sensing pairs' gate capacitance to each node, which the tool does not count, and which works the other way. Doubling the pairs in the mend raised the bench's VB by 1 to 2 % at every corner, which brought it closer to the tool.
 - The filter's wiring between the cells is not in the schematic.
 
-The same differences move the placed set off its pre-warped ratios, most on nodes 1 and 5, where the missing wiring is about a tenth of the node. The testbench gives 0.2 to 0.8 dB less attenuation at 2 fc than the tool, and a ripple within 0.04 dB of the prediction. Both rows keep their margin. The extracted filter must replace the tool's estimate before the prediction is compared again.
+The same differences move the placed set off its pre-warped ratios, most on nodes 1 and 5. The testbench now gives up to 1.0 dB more attenuation at 2 fc than the tool (slow_hot) and at most 0.13 dB less (slow_cold), and a ripple within 0.05 dB of the prediction. Before the mend it gave 0.2 to 0.8 dB less attenuation. Both rows keep their margin. The extracted filter must replace the tool's estimate before the prediction is compared again.
 
 Corner before tuning
 ~~~~~~~~~~~~~~~~~~~~
@@ -686,7 +838,7 @@ At a fixed ``itune`` the corner spreads from 0.57 to 1.53 MHz, set mainly by K, 
 Supply
 ~~~~~~
 
-``lavgyro model`` prints the cell's own supply, tail plus twice IB, at the tool's VB. Eleven times that against the testbench's supply:
+``lavgyro model`` prints the cell's own supply, tail plus twice IB, at the tool's VB. Eleven times that against the testbench's supply of the run at commit 361d798, whose amplifiers drew a quarter of the present current (the present bench draws 191.0 µA at tt, see Results on the schematic):
 
 .. list-table::
    :header-rows: 1
@@ -732,13 +884,13 @@ Supply
      - 144.8
      - 9.9
 
-The tool predicts the cells only. It leaves out the bias cell and the five CMFB amplifiers, each of which now draws about (tail + 2·IB)/2 in its sensing pairs. It counts the IB of the input cell, which the source on ``inp`` and ``inn`` supplies and not ``vdd``, and it takes the tail from the law, where the block's ``vtail`` gives 12.5 % less at fs_cold and 2 to 7 % more at the hot corners. The rest is smallest at sf_cold and fs_cold, where the block's tail lies 10 to 12 % below the law. The tool's IB also differs from the testbench's itune/10, by −3 % at sf_cold to +15 % at fast_hot, and each cell counts twice IB. The bias cell alone draws 12.9 µA at tt, with ``itune`` at 20.41 µA and ``ibias`` at 1 µA from their own sources, and one amplifier 2.7 µA before its tails were doubled (an operating point of each subcircuit alone, with the fixed load line on a diode of two main loads).
+The tool predicts the cells only. It leaves out the bias cell and the five CMFB amplifiers, each of which now draws about tail + 2·IB in its sensing pairs. It counts the IB of the input cell, which the source on ``inp`` and ``inn`` supplies and not ``vdd``, and it takes the tail from the law, where the block's ``vtail`` gives 12.5 % less at fs_cold and 2 to 7 % more at the hot corners. The rest is smallest at sf_cold and fs_cold, where the block's tail lies 10 to 12 % below the law. The tool's IB also differs from the testbench's itune/10, by −3 % at sf_cold to +15 % at fast_hot, and each cell counts twice IB. The bias cell alone draws 12.9 µA at tt, with ``itune`` at 20.41 µA and ``ibias`` at 1 µA from their own sources, and one amplifier 2.7 µA before its tails were doubled (an operating point of each subcircuit alone, with the fixed load line on a diode of two main loads).
 
 Time
 ----
 
 The testbench of commit 864d6f2 and the present one were run at once at slow_hot on two cores, beside a CI run on two others, each deck with ngspice's ``rusage`` after every analysis, and took 44.2 s and 42.9 s of processor time. The present testbench adds 20 µs of the tone (3.6 s, because the first period costs most), the kick at rest (2.9 s) and the AC point at 100 kHz (1.1 s). It pays for them with the tuning, whose steps change ``itune`` by ``alter`` with no reload of the circuit, which cuts the resets from 16 (10.9 s) to 3 (2.0 s). The 15 operating points of the tuning cost the same 17.3 s in both. Wall times on this machine moved by up to 20 % from one run to the next (39 to 60 s for the present deck at slow_hot with ``signoff sim -j 1``, with other runs or none beside it), so only the side-by-side figures above compare the two decks.
 
-The whole ``signoff run signoff/lpf5.toml`` ran its spec group (7 corners and 40 samples) in 311 s on eight cores, against 252 s at 864d6f2. In that run a sample took 49 to 67 s and a corner 56 to 85 s (the times of each run's files), and slow_hot took 55.8 s, so eight runs at once are slower each than one alone. The cold corners were the slowest runs.
+The whole ``signoff run signoff/lpf5.toml`` ran its spec group (7 corners and 40 samples) in 311 s on eight cores, against 252 s at 864d6f2. In that run a sample took 49 to 67 s and a corner 56 to 85 s (the times of each run's files), and slow_hot took 55.8 s, so eight runs at once are slower each than one alone. The cold corners were the slowest runs. On the mend the spec group took 668 s on eight cores, with the loop-gain runs of this issue beside it, and 1046 s for the previous form of the mend while a review ran on three of the cores.
 
 The CI budget of the architecture (Budgets) and the design review (T4) allow about 40 s a run on two cores. A clean clone's ``.ci/run`` pinned to two cores (``taskset -c 0,1``, empty HOME) took 34.5 min at commit 54871af, of which the spec group of lpf5 took 1275 s, 54 s a run a core. At 864d6f2 the same took 31 min, 19 of them for lpf5. The extracted netlist is not built yet. The xquad cell testbench took 12.5 s at slow_hot on the extracted netlist (tool notes, signoff on an IHP analog cell) against about 7 s on the schematic, so we estimate an extracted lpf5 run at about twice the schematic's, 80 s at slow_hot. That gives about 31 min on two cores for the lpf5 rows alone, over the 40 s a run that the plan allows. The tuning search (an upward scan in 7 µA steps, then 9 bisection steps) is the first thing to cut, never the samples. The layout issue must settle this with one measured extracted sample at slow_hot before the Monte Carlo is configured.

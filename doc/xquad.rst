@@ -1,7 +1,7 @@
 xquad: offset-biased cross-quad transconductor
 ==============================================
 
-``xquad`` is the unit cell of the filter and of the tuning master. Four sg13_lv_nmos devices M1 to M4 share the source net ``tail``. M3 and M4 take copies of the inputs shifted down by VB, and M1 and M2 take copies shifted down by a smaller gate shift VG, so that the drains of M1 and M4 (``outn``) and of M2 and M3 (``outp``) carry a differential current of K·VB times the input. The transconductance of each output is gm = (K/2)·VB (gyrator filter paper, section II, equations 5 and 6), where VB is the difference between the two gate nets of one side. Each input reaches the quad through a chain of six equal rppd segments that carries the tuning current IB to a cascoded NMOS sink. M1 sits at the tap after two segments (``gp``, ``gn``), M3 and M4 at the end of the chain (``shp``, ``shn``), so VG = IB·RA = VB/2. Both outputs are cascoded with NMOS devices on the quad drains and cascoded PMOS loads. Seven eighths of each load hang on the fixed line ``vload``, and one eighth feeds the output through a short cascode of its own from the node's common-mode line ``vcmfb``.
+``xquad`` is the unit cell of the filter and of the tuning master. Four sg13_lv_nmos devices M1 to M4 share the source net ``tail``. M3 and M4 take copies of the inputs shifted down by VB, and M1 and M2 take copies shifted down by a smaller gate shift VG, so that the drains of M1 and M4 (``outn``) and of M2 and M3 (``outp``) carry a differential current of K·VB times the input. The transconductance of each output is gm = (K/2)·VB (gyrator filter paper, section II, equations 5 and 6), where VB is the difference between the two gate nets of one side. Each input reaches the quad through a chain of six equal rppd segments that carries the tuning current IB to a cascoded NMOS sink. M1 sits at the tap after two segments (``gp``, ``gn``), M3 and M4 at the end of the chain (``shp``, ``shn``), so VG = IB·RA = VB/2. Both outputs are cascoded with NMOS devices on the quad drains and cascoded PMOS loads. Seven eighths of each load's width hang on the fixed line ``vload``. The other eighth feeds the output through a short cascode of its own from the node's common-mode line ``vcmfb``, and the filter's CMFB diode sets it to a quarter of the load's current.
 
 Every size comes from ``lavgyro design``, which fits the kit's NMOS and the shift resistor at the seven sign-off corners and writes ``design/xquad_sizing.toml``. The same run renders ``cells/xquad.spice`` from it, and ``python -m layout.xquad`` draws the layout from that netlist.
 
@@ -80,8 +80,8 @@ Devices
      - controlled part of the loads, on ``vcmfb``
    * - MPFCA, MPFCB
      - sg13_lv_pmos
-     - 4/0.5, 1
-     - cascodes of the controlled part, whose small source node keeps its pole far above the CMFB crossing
+     - 8/0.5, 2
+     - cascodes of the controlled part, whose small source node keeps its pole far above the CMFB crossing; twice the first cut's width, to keep the controlled part 29 mV out of triode at fast_hot at a quarter of the load's current
    * - MSCA, MSCB
      - sg13_lv_nmos
      - 16/4, 2
@@ -127,7 +127,7 @@ The cell bench makes every bias line from replicas and ideal sources, which stan
 
   I_tail = 2K·v3² + 4·g0·v3 + 2·g0·VB
 
-with v3 = 0.20 V and g0 = 4 µA/V. The K term comes from a ΔVGS loop on two quad replicas (1:16, 0.225 V), the VB term from a replica of the resistance between the taps carrying IB. The common mode is 0.72 V. The NMOS cascode line sits 0.17 V below the common mode, the PMOS line 0.17 V below the supply, and the sink cascodes hold their sinks at 0.19 V. The fixed load line comes from a replica of the main load under its cascode, carrying seven eighths of half the cell's own tail plus IB. The tail is read from a copy of the sink held at the cell's tail voltage, because the tail reference is off by up to 20 % over the corners and the controlled part would have to absorb that.
+with v3 = 0.20 V and g0 = 4 µA/V. The K term comes from a ΔVGS loop on two quad replicas (1:16, 0.225 V), the VB term from a replica of the resistance between the taps carrying IB. The common mode is 0.72 V. The NMOS cascode line sits 0.17 V below the common mode, the PMOS line 0.17 V below the supply, and the sink cascodes hold their sinks at 0.19 V. The fixed load line comes from a replica of the main load under its cascode, carrying three quarters of half the cell's own tail plus IB. The tail is read from a copy of the sink held at the cell's tail voltage, because the tail reference is off by up to 20 % over the corners and the controlled part would have to absorb that.
 
 The ΔVGS loop carries only about 60 % of the square-law K term at tt, because the quad replicas run in moderate inversion. M3 therefore runs at 0.10 to 0.18 V of overdrive rather than v3 (see the operating points), and the model follows the bench's loop. The filter's bias cell must make the same law, and its K coefficient can be raised there.
 
@@ -144,14 +144,14 @@ Cell bench
 - the phase of gm at 1 MHz, the input noise density at 100 kHz and the input and output capacitance at 1 MHz,
 - for the filter's common-mode loop, the current that a volt on ``vcmfb`` drives into each held output (``cmfb_gm_ua_v``) and the capacitance of ``vcmfb`` (``cmfb_cap_ff``).
 
-The bench's common-mode loop rests on ``vload``, so the controlled part carries its share while the outputs are held, and the open-output operating point starts near its solution. With a fixed rest point, mismatch sample 8 at tt failed its operating point on the extracted layout.
+The bench's common-mode loop rests on a replica of the controlled part under its cascode, carrying the other quarter of the same current, so the controlled part carries its share while the outputs are held, and the open-output operating point starts near its solution. With a fixed rest point, mismatch sample 8 at tt failed its operating point on the extracted layout. While the share was that of the widths (one eighth) the loop rested on ``vload``. With a quarter it must not, or the held outputs measure the controlled part at an eighth (13.9 µA/V at tt against 25.8 µA/V in the filter's state).
 
 The supply current of the first cell's figures included the PMOS cascode replica of the bench (about 6 µA at tt). The cell's own current is tail plus twice IB.
 
 Figures
 -------
 
-``signoff run signoff/xquad.toml`` on the extracted layout at commit 1c62fcf ends SIGNOFF PASS. drc, lvs and pex pass, and every row holds at every corner:
+``signoff run signoff/xquad.toml`` on the extracted layout at the commit of the common-mode mend ends SIGNOFF PASS. drc, lvs and pex pass, and every row holds at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +170,8 @@ Figures
      - 0.103
      - 75
      - −51.3
-     - 42.8
-     - 36.5
+     - 42.7
+     - 36.4
      - 3.98
      - 11.1
    * - slow_hot
@@ -179,8 +179,8 @@ Figures
      - 0.216
      - 24
      - −52.5
-     - 39.5
-     - 31.2
+     - 39.2
+     - 31.1
      - 4.38
      - 12.8
    * - slow_cold
@@ -188,8 +188,8 @@ Figures
      - 0.079
      - 51
      - −48.0
-     - 43.3
-     - 38.6
+     - 43.1
+     - 38.5
      - 4.37
      - 9.9
    * - fast_cold
@@ -197,8 +197,8 @@ Figures
      - 0.058
      - 30
      - −51.6
-     - 39.5
-     - 36.3
+     - 39.4
+     - 36.2
      - 3.58
      - 12.7
    * - fast_hot
@@ -206,8 +206,8 @@ Figures
      - 0.162
      - 78
      - −49.6
-     - 35.4
-     - 29.6
+     - 35.2
+     - 29.4
      - 3.59
      - 13.3
    * - sf_cold
@@ -215,8 +215,8 @@ Figures
      - 0.070
      - 42
      - −49.1
-     - 41.6
-     - 37.5
+     - 41.4
+     - 37.4
      - 3.98
      - 10.5
    * - fs_cold
@@ -224,14 +224,16 @@ Figures
      - 0.066
      - 38
      - −50.9
-     - 39.9
-     - 36.7
+     - 39.7
+     - 36.6
      - 3.97
      - 11.9
 
+The mend put a quarter of each load's current on ``vcmfb`` in place of an eighth and doubled the controlled cascode. Against the run at commit 1c62fcf it costs 0.1 to 0.2 dB of gain at every corner (35.4 to 35.2 dB at fast_hot) and of node gain, and leaves VB, HD3, gm and the supply unchanged to the printed digits.
+
 The limits are a VB margin of at least 0, HD3 of at most −46 dBc and a gain of at least 34 dB. The supply stretch row is met (11.1 µA against 16 µA at tt). The area stretch row is missed, 3,864 µm² against 400 µm², set by the PMOS loads, the long cascodes and the twelve resistor lines.
 
-The same run holds the cell's matching at tt over ten fixed-seed mismatch samples, with IB tuned for each (the project's rows ``hd3_mismatch`` and ``vb_range_mismatch``). HD3 lies between −52.4 and −50.8 dBc, and the VB margin between 72.8 and 80.1 mV. No sample misses.
+The same run holds the cell's matching at tt over ten fixed-seed mismatch samples, with IB tuned for each (the project's rows ``hd3_mismatch`` and ``vb_range_mismatch``). HD3 lies between −52.0 and −50.3 dBc, and the VB margin between 70.9 and 79.3 mV (−52.4 to −50.8 dBc and 72.8 to 80.1 mV at commit 1c62fcf, whose layout differed only in the controlled cascodes). No sample misses.
 
 Figures that no row judges, from the same run:
 
@@ -247,57 +249,57 @@ Figures that no row judges, from the same run:
      - vcmfb capacitance (fF)
    * - tt
      - −12.3
-     - 353
+     - 352
      - 114.1
-     - 86.1
-     - 15.6
-     - 271
+     - 89.6
+     - 25.8
+     - 316
    * - slow_hot
      - −38.6
      - 329
      - 114.2
-     - 103.9
-     - 13.7
-     - 261
+     - 108.4
+     - 22.8
+     - 304
    * - slow_cold
      - −5.2
      - 308
      - 112.3
-     - 89.7
-     - 17.3
-     - 276
+     - 93.2
+     - 28.4
+     - 318
    * - fast_cold
      - +16.4
-     - 431
+     - 430
      - 117.2
-     - 84.8
-     - 21.2
-     - 304
+     - 88.1
+     - 34.2
+     - 348
    * - fast_hot
      - −25.0
      - 415
      - 118.3
-     - 100.6
-     - 14.3
-     - 271
+     - 104.8
+     - 23.8
+     - 317
    * - sf_cold
      - +1.3
-     - 349
+     - 348
      - 113.5
-     - 89.4
-     - 18.2
-     - 288
+     - 92.7
+     - 29.8
+     - 332
    * - fs_cold
      - +9.3
      - 376
      - 115.9
-     - 91.0
-     - 19.9
-     - 291
+     - 94.4
+     - 32.3
+     - 333
 
-The phase spreads from −38.6 to +16.4 mrad. The zero of the chain leads most at fast_cold, where VB is least, and the pole at the quad drains lags most at slow_hot. Each input adds 112 to 118 fF and each output 85 to 104 fF to its net. Across the pair, node 1 of lpf5 (three outputs and two inputs) then carries 245 fF at tt and 272 fF at slow_hot. With the placed capacitors, at least 39.8 % of every node is MIM at every corner, the least at node 1 at fast_hot (``test_extracted_cell_leaves_a_third_of_every_node_as_mim`` in ``tests/test_design.py``).
+The phase spreads from −38.6 to +16.4 mrad. The zero of the chain leads most at fast_cold, where VB is least, and the pole at the quad drains lags most at slow_hot. Each input adds 112 to 118 fF and each output 88 to 108 fF to its net. Across the pair, node 1 of lpf5 (three outputs and two inputs) then carries 248 fF at tt and 277 fF at slow_hot. With the placed capacitors, at least 39.1 % of every node is MIM at every corner, the least at node 1 at fast_hot (``test_extracted_cell_leaves_a_third_of_every_node_as_mim`` in ``tests/test_design.py``).
 
-The controlled load carries about 0.7 µA, and its gm and gate capacitance from ``lavgyro model`` are 15.9 µA/V and 2 × 129 fF at tt, against 15.6 µA/V and 271 fF on the bench (``test_common_mode_control_against_the_bench``).
+The controlled load carries about 1.76 µA at tt, and its gm and gate capacitance from ``lavgyro model`` are 26.1 µA/V and 2 × 165 fF, against 25.8 µA/V and 316 fF on the bench (``test_common_mode_control_against_the_bench``).
 
 Aims
 ----
@@ -310,7 +312,7 @@ The cell was sized for margin beyond the bare rows. On the extracted layout:
    * - Aim
      - Reached
    * - 1 dB of gain above the row at fast_hot
-     - yes, 1.4 dB (35.4 dB)
+     - yes, 1.2 dB (35.2 dB)
    * - 1.5 dB of HD3 at every corner
      - yes, 2.0 dB at slow_cold (−48.0 dBc)
    * - 15 mV of VB margin at every corner
@@ -318,7 +320,7 @@ The cell was sized for margin beyond the bare rows. On the extracted layout:
    * - the tail sink saturated at slow_hot
      - no, 54 mV inside triode on the schematic
    * - a third of every node as MIM with the extracted cell
-     - yes, 39.8 % at node 1, fast_hot
+     - yes, 39.1 % at node 1, fast_hot
 
 The tail sink at slow_hot carries VG + VB + v3 above the quad's threshold, about 0.54 V of the 0.72 V common mode, and the tail node sits at 99 mV, where the sink needs 153 mV. It then carries about 17 % less than the law asks, which lowers M3's overdrive to 0.10 V. Every row still holds there, and HD3 is −52.5 dBc. What it costs is the cell's rejection of input common mode, which the node's CMFB must absorb. A quad of W/L 0.3 gave −5 mV at slow_hot on the schematic, but only 0.7 dB of gain margin and 0.2 dB of HD3 margin at fast_hot. A wider or longer tail sink (64/1, 32/2, 24/3) did not raise its margin, because its saturation voltage is set by the thermal voltage. Only a shift that shrinks at slow_hot would free this headroom.
 
@@ -335,31 +337,31 @@ Model against simulation
      - slow_hot, model / bench
      - fast_cold, model / bench
    * - gm (µA/V)
-     - 3.821 / 3.980
-     - 4.336 / 4.380
-     - 3.408 / 3.580
+     - 3.823 / 3.980
+     - 4.332 / 4.380
+     - 3.407 / 3.580
    * - Output resistance (MΩ)
-     - 34.8 / 35.4
-     - 24.7 / 21.5
-     - 26.2 / 26.8
+     - 33.5 / 34.3
+     - 23.5 / 20.9
+     - 25.3 / 25.9
    * - Phase at 1 MHz (mrad)
-     - −13.0 / −13.4
-     - −35.4 / −35.6
-     - +10.9 / +9.9
+     - −12.6 / −13.0
+     - −35.0 / −35.1
+     - +11.7 / +10.7
    * - Input noise at 100 kHz (nV/√Hz)
-     - 354 / 351
-     - 332 / 329
-     - 435 / 429
+     - 354 / 352
+     - 330 / 329
+     - 435 / 430
    * - Input capacitance (fF)
-     - 88.5 / 88.1
-     - 99.3 / 97.9
-     - 91.8 / 91.5
+     - 89.3 / 88.9
+     - 89.2 / 88.6
+     - 92.7 / 92.5
    * - Output capacitance (fF)
-     - 72.4 / 73.0
-     - 82.7 / 89.1
-     - 72.5 / 72.8
+     - 73.8 / 74.1
+     - 82.9 / 91.0
+     - 74.0 / 74.0
 
-``tests/test_model.py`` holds the tt column within 5 % (gm), 25 % (resistance, noise) or 30 % (phase, capacitance) of the bench, and the tail voltage within 10 mV and the supply within 5 %. The output resistance at slow_hot is 15 % high, because the PMOS cascode's drain junction leaks about 6 nS at 125 °C, which is outside gds. The gm of (K/2)·VB runs 1 to 5 % low, because the fit's K' is taken at one current. For the network the model adds the wiring of the drawn cell, the extracted bench's capacitance less the schematic's at tt (25.2 fF on each input and 13.5 fF on each output).
+``tests/test_model.py`` holds the tt column within 5 % (gm), 25 % (resistance, noise) or 30 % (phase, capacitance) of the bench, and the tail voltage within 10 mV and the supply within 5 %. The table is of the mended cell and bench, at the commit of the common-mode mend. The output resistance at slow_hot is 12 % high, because the PMOS cascode's drain junction leaks about 6 nS at 125 °C, which is outside gds. At slow_hot the model also warns that the controlled device lies within 8 mV of saturation, where the bench (``lavgyro margins``) gives it 32 mV. The gm of (K/2)·VB runs 1 to 5 % low, because the fit's K' is taken at one current. For the network the model adds the wiring of the drawn cell, the extracted bench's capacitance less the schematic's at tt (25.2 fF on each input and 13.5 fF on each output).
 
 Gain at fast_hot
 ----------------
@@ -405,14 +407,14 @@ Attempts 1 to 4 ran the cell bench on the schematic. The first attempt's gain in
 Operating points
 ----------------
 
-``lavgyro margins`` prints the operating point of every device from the cell bench on the schematic at the tuned IB. The margin is VDS minus PSP's saturation voltage. At fast_hot M1 has 47 mV, the NMOS cascodes 20 mV and the PMOS cascodes 31 mV. At slow_cold every device has at least 50 mV. At slow_hot the tail sink is 54 mV inside triode, as explained above, the NMOS cascodes have 15 mV, and the chain's sink and its cascode have 27 and 38 mV.
+``lavgyro margins`` prints the operating point of every device from the cell bench on the schematic at the tuned IB. The margin is VDS minus PSP's saturation voltage. At fast_hot M1 has 47 mV, the NMOS cascodes 20 mV, the PMOS cascodes 26 mV (31 mV before the common-mode mend), and the controlled part and its cascode 29 and 20 mV. At slow_cold every device has at least 50 mV. At slow_hot the tail sink is 54 mV inside triode, as explained above, the NMOS cascodes have 15 mV, the controlled cascode 17 mV, and the chain's sink and its cascode have 27 and 38 mV.
 
 .. include:: xquad_margins.rst
 
 Layout
 ------
 
-``make layout`` runs ``python -m layout.xquad`` on ``cells/xquad.spice``. The quad is a common-centroid pair of rows (M1 M2 M3 M4 over M2 M1 M4 M3) with dummies. The NMOS cascodes are a mirrored pair, and the PMOS cascodes and the controlled cascodes a mirrored row of four. The main loads are interdigitated, with half of each controlled load at the ends of the two load rows, so that both share a centroid. The twelve chain segments are interleaved line by line with dummy lines, and each tap meets its lane on its own riser. Substrate and NWell taps tie every well inside the cell, with a row of substrate taps between the cascodes and the resistor lines. The extraction holds 369.6 fF of wiring capacitance. The pair is not quite symmetric: the summed wiring capacitance of ``gp`` is 7.9 fF against 10.2 fF for ``gn``, that of ``shp`` 15.6 fF against 13.1 fF for ``shn``, and ``gn`` couples 0.91 fF to ``shp`` with no matching term from ``gp`` to ``shn``. Most of it comes from the stacked gate lanes in the quad channels.
+``make layout`` runs ``python -m layout.xquad`` on ``cells/xquad.spice``. The quad is a common-centroid pair of rows (M1 M2 M3 M4 over M2 M1 M4 M3) with dummies. The NMOS cascodes are a mirrored pair, and the PMOS cascodes and the controlled cascodes a mirrored row of four. The main loads are interdigitated, with half of each controlled load at the ends of the two load rows, so that both share a centroid. The twelve chain segments are interleaved line by line with dummy lines, and each tap meets its lane on its own riser. Substrate and NWell taps tie every well inside the cell, with a row of substrate taps between the cascodes and the resistor lines. The extraction of commit 1c62fcf held 369.6 fF of wiring capacitance, and the figures of this paragraph are from it. The mend's controlled cascodes of two fingers keep the cell at 45.12 × 85.7 µm, and it was not extracted again for these figures. The pair is not quite symmetric: the summed wiring capacitance of ``gp`` is 7.9 fF against 10.2 fF for ``gn``, that of ``shp`` 15.6 fF against 13.1 fF for ``shn``, and ``gn`` couples 0.91 fF to ``shp`` with no matching term from ``gp`` to ``shn``. Most of it comes from the stacked gate lanes in the quad channels.
 
 Timing
 ------

@@ -107,10 +107,18 @@ def _cmloop(arguments):
     from . import cmfb
 
     kit.corner(arguments.corner)
+    kit.corner(arguments.kick_corner)
     with tempfile.TemporaryDirectory(prefix="lavgyro-cmloop-") as workdir:
         hand, run = cmfb.study(arguments.netlist, workdir, node=arguments.node, cell=arguments.cell,
                                run_corner=arguments.corner)
+        found, kicked = cmfb.coupled(arguments.netlist, Path(workdir) / "coupled", kick_corner=arguments.kick_corner)
     print(cmfb.report(hand, run, node=arguments.node, run_corner=arguments.corner))
+    print()
+    text, agree = cmfb.coupled_report(found, kicked, kick_corner=arguments.kick_corner)
+    print(text)
+    if not agree:
+        print("lavgyro: error: the kicked run does not agree with the coupled model", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -164,12 +172,15 @@ def _parser():
                          help="write the plot to DIR (default: build/delay)")
     command.set_defaults(run=_delay)
 
-    command = commands.add_parser("cmloop", help="common-mode loops of lpf5 by hand, and one loop-gain run")
+    command = commands.add_parser("cmloop", help="common-mode loops of lpf5 by hand, one loop-gain run, and the "
+                                                  "modes of the five coupled loops against a kicked run")
     command.add_argument("--netlist", metavar="FILE", default=str(kit.ROOT / "cells" / "lpf5.spice"),
                          help="generated filter netlist (default: cells/lpf5.spice)")
     command.add_argument("--node", type=int, default=2, help="node whose vcmfb line is broken (default: 2)")
     command.add_argument("--cell", default="x12", help="a cell on that node, for the controlled path (default: x12)")
     command.add_argument("--corner", default="tt", help="corner of the loop-gain run (default: tt)")
+    command.add_argument("--kick-corner", default="slow_hot",
+                         help="corner of the kicked run that the coupled model is compared with (default: slow_hot)")
     command.set_defaults(run=_cmloop)
     return parser
 

@@ -124,10 +124,10 @@ def test_copy_gives_the_same_capacitors_with_and_without_out(capsys, tmp_path):
     ("lpf5_order20", ["order 20", "fill node 1", "orders up to 5 fit"]),
     ("lpf5_order9", ["order 9", "fill node 1", "orders up to 5 fit"]),
     ("lpf5_order8", ["order 8", "fill node 1", "orders up to 5 fit"]),
-    ("lpf5_order7", ["order 7", "fill node 1 to 86%", "orders up to 5 fit"]),
-    ("lpf5_order6", ["order 6", "fill node 1 to 74%", "orders up to 5 fit"]),
-    ("lpf5_gm3", ["order 5 at gm 3 uA/V", "fill node 1 to 77%", "orders up to 4 fit"]),
-    ("lpf5_fc2meg", ["fc 2 MHz", "fill node 1", "fc up to 1.077 MHz"]),
+    ("lpf5_order7", ["order 7", "fill node 1 to 87%", "orders up to 5 fit"]),
+    ("lpf5_order6", ["order 6", "fill node 1 to 75%", "orders up to 5 fit"]),
+    ("lpf5_gm3", ["order 5 at gm 3 uA/V", "fill node 1 to 78%", "orders up to 4 fit"]),
+    ("lpf5_fc2meg", ["fc 2 MHz", "fill node 1", "fc up to 1.068 MHz"]),
 ])
 def test_outside_the_window_fails_in_one_line_and_writes_nothing(fitted, case, words, tmp_path, capsys):
     before, status = committed(), git_status()

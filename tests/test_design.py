@@ -48,11 +48,11 @@ def test_fc_bound_of_the_fill_by_hand():
 # EXTRACTED CELL ON THE PLACED CAPACITORS
 
 # cin_ff and cout_ff of the cell bench on the extracted xquad, from signoff run signoff/xquad.toml on
-# the commit that added this test (doc/xquad.rst gives the table)
+# the commit of the common-mode mend (doc/xquad.rst gives the table)
 EXTRACTED = {
-    "tt": (114.057, 86.0909), "slow_hot": (114.169, 103.865), "slow_cold": (112.282, 89.7173),
-    "fast_cold": (117.224, 84.7742), "fast_hot": (118.283, 100.582), "sf_cold": (113.53, 89.3847),
-    "fs_cold": (115.923, 91.0392),
+    "tt": (114.057, 89.5522), "slow_hot": (114.169, 108.394), "slow_cold": (112.282, 93.1507),
+    "fast_cold": (117.224, 88.1371), "fast_hot": (118.283, 104.751), "sf_cold": (113.53, 92.6974),
+    "fs_cold": (115.923, 94.4198),
 }
 
 

@@ -173,8 +173,9 @@ def test_biases_from_a_given_quad_by_hand():
     assert (found["m1"].current, found["m3"].current, found["ncas"].current) == (3e-6, 1e-6, 4e-6)
     assert found["m1"].vsb == found["m3"].vsb == 0.15
     assert found["m1"].vds == pytest.approx(0.55 - 0.15)
-    assert found["load"].current == pytest.approx(84 / 96 * 6.6e-6)
-    assert found["ctl"].current == pytest.approx(12 / 96 * 6.6e-6)
+    # a quarter of each load's current hangs on vcmfb, whatever the widths
+    assert found["load"].current == pytest.approx(0.75 * 6.6e-6)
+    assert found["ctl"].current == pytest.approx(0.25 * 6.6e-6)
     assert found["pcas"].vds == pytest.approx(1.2 - 0.17 - 0.72)
     assert found["sinkcas"].vds == pytest.approx(0.72 - 0.065 - 0.13 - 0.19)
 

@@ -28,14 +28,14 @@ make test    # unit tests, netlists and layouts from source, signoff run on ever
 | `lavgyro fit [--corner NAME] [--record FILE] [--out DIR]` | fits sg13_lv_nmos and sg13_lv_pmos at each corner and at −40, 27 and 125 °C (square law and its error, Early voltage against L) and compares the cross quad of the sizing record with (K/2)·VB. It writes the report and one figure per corner to `build/fit/`, and `doc/device_fit.rst` when every corner is fitted |
 | `lavgyro model [--corner NAME] [--vb VOLTS]` | predicted gm, output resistance, phase at fc, input noise and node capacitance of the tool's `xquad` sizing, with a note where VB lies outside the range the sizing states |
 | `lavgyro margins [--corner NAME] [--out FILE]` | saturation margin and gm/gds of every `xquad` device from the cell bench (default slow_cold and fast_hot) |
-| `lavgyro cmloop [--netlist FILE] [--node N] [--cell NAME] [--corner NAME]` | the common-mode loops of `lpf5` by hand at every corner and node (the node's common mode, the `vcmfb` line and the controlled path, from the cell bench's figures and the amplifier's operating point), and one AC loop-gain run of the schematic broken at one node's `vcmfb` line by double injection (default node 2 at tt) |
+| `lavgyro cmloop [--netlist FILE] [--node N] [--cell NAME] [--corner NAME] [--kick-corner NAME]` | the common-mode loops of `lpf5` by hand at every corner and node (the node's common mode, the `vcmfb` line and the controlled path, from the cell bench's figures and the amplifier's operating point), one AC loop-gain run of the schematic broken at one node's `vcmfb` line by double injection (default node 2 at tt), and the modes of the five coupled loops with each cell's common-mode transconductance at every corner, compared with one kicked run (default slow_hot); exits 1 if the kicked run disagrees |
 | `lavgyro delay [--fc HZ] [--q Q] [--out DIR]` | group delay of a second-order low-pass section and its sensitivities, with G1/C1 = G2/C2 against G2 = 0 (default the group-delay paper's 2.3 MHz, Q = 0.68 example). The plot goes to `build/delay/` |
 
 Run them as `.venv/bin/lavgyro` or `.venv/bin/python -m lavgyro` after `make`. A run hands every result to the next step in memory and reads no file of the checkout that the user did not name. It writes its files only at its end, all of them or none, so a failed run leaves every file as it was. An input outside what the steps can size ends with one line of error that names the window and the limit that sets it. The committed files under `design/` and `cells/` are generated. `make test` regenerates them into `build/` and sign-off checks that the two copies are equal.
 
 ## Sign-off
 
-`signoff` is the machine's sign-off command and a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, one row each with its reason, and the list also names every part of the specification that is not built yet. A block whose failures all stand on that list ends `SIGNOFF OPEN` and exits 0, so `make test` passes while blocks are still open, and it prints `signoff/pending` at the end. Today `xquad` ends `SIGNOFF PASS` on its extracted layout, over seven corners and ten mismatch samples at tt (see `doc/xquad.rst`), `lpf5` ends `SIGNOFF OPEN`, with every binding row of the differential path met on its schematic and waiting for the layout, while its common mode misses the kick row at slow_hot and the Monte Carlo misses the yield, swing, compression, ring and settling rows (see `doc/lpf5.rst`), and `qosc` has no configuration yet.
+`signoff` is the machine's sign-off command and a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, one row each with its reason, and the list also names every part of the specification that is not built yet. A block whose failures all stand on that list ends `SIGNOFF OPEN` and exits 0, so `make test` passes while blocks are still open, and it prints `signoff/pending` at the end. Today `xquad` ends `SIGNOFF PASS` on its extracted layout, over seven corners and ten mismatch samples at tt (see `doc/xquad.rst`), `lpf5` ends `SIGNOFF OPEN`, with every row, the common-mode rows among them, met on its schematic at the seven corners and in the 40 samples and waiting for the layout (see `doc/lpf5.rst`), and `qosc` has no configuration yet.
 
 CI runs `.ci/run`, which installs missing system packages (make, patch, python3-venv), calls `make test` from the repository root and prints `signoff/pending` also when the run fails. It needs no writable home folder.
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture hunted failures in ordinary operation, in limits and mode changes, and in the budgets. It found ten serious cases (R1 to R10) and six minor ones (M1 to M6). A second review of the plan added two cases about the load that the next cell puts on each node (S1 and S2). A review of the revised plan after the first cell added five more (T1 to T5). Runs of the filter's schematic Monte Carlo with the nodes' common mode written out found six more (T6 to T11), and two reviews of their mend, each by a reviewer who had no part in it, found the rest (U1 to U5). The architecture carries the fixes of every round. This note keeps one row per finding with the test or run that covers it.
+The design review of the architecture hunted failures in ordinary operation, in limits and mode changes, and in the budgets. It found ten serious cases (R1 to R10) and six minor ones (M1 to M6). A second review of the plan added two cases about the load that the next cell puts on each node (S1 and S2). A review of the revised plan after the first cell added five more (T1 to T5). Runs of the filter's schematic Monte Carlo with the nodes' common mode written out found six more (T6 to T11), and the mend's own runs and two reviews of it, each by a reviewer who had no part in it, found five more (U1 to U5). The architecture carries the fixes of every round. This note keeps one row per finding with the test or run that covers it.
 
 Work is split into parts, and a row whose cover belongs to a part that is not built yet names that part:
 
@@ -137,7 +137,7 @@ Findings
      - The CMFB loop cannot reach 45° of phase margin with the whole PMOS load on ``vcmfb``.
      - serious
      - About a tenth of each load on ``vcmfb``, the rest on ``vload``, with the fraction and the amplifier's gain set by a hand calculation of all three poles at the seven corners.
-     - Built on the schematic: one eighth of each load on ``vcmfb`` (the cell's split), one amplifier a node with a slow integrating path on the node's own fixed load line, and the project's row ``cm_overshoot`` on the filter bench's 10 mV step on ``vcm``, at most 1.55 % at every corner (``signoff run signoff/lpf5.toml`` of this issue, see the filter notes). The hand calculation of the three poles at the seven corners and five nodes gives 65.5 to 79.6° (``lavgyro cmloop``), and the AC loop-gain run by double injection gives 48.4 to 83.7° at tt, slow_hot and fast_cold on nodes 1 and 2, the least at slow_hot on node 2, where the hand calculation overstates it by 31°. An earlier amplifier with a 19/2 µm diode gave 22 to 40° in the same run. The step row does not measure the phase margin, because the step reaches the nodes through the cells and bias lines as well as through the loop. What T2 missed: it broke one node's loop with the other four at rest and took the cells as loads with no common-mode transconductance of their own. Each cell's tail sink gives it a gc of 6 to 11 µS, so the five loops are coupled, and the pattern in which neighbouring nodes move against each other sees −1.618·gc, more than a node's own conductance at slow_hot (T7). Neither the hand calculation nor a loop broken at one node can show that mode, so ``lavgyro cmloop`` now also takes the five coupled loops with every cell's gc at every corner.
+     - Built on the schematic: one eighth of each load on ``vcmfb`` (the cell's split), one amplifier a node with a slow integrating path on the node's own fixed load line, and the project's row ``cm_overshoot`` on the filter bench's 10 mV step on ``vcm``, at most 1.55 % at every corner (``signoff run signoff/lpf5.toml`` of this issue, see the filter notes). The hand calculation of the three poles at the seven corners and five nodes gives 65.5 to 79.6° (``lavgyro cmloop``), and the AC loop-gain run by double injection gives 48.4 to 83.7° at tt, slow_hot and fast_cold on nodes 1 and 2, the least at slow_hot on node 2, where the hand calculation overstates it by 31°. An earlier amplifier with a 19/2 µm diode gave 22 to 40° in the same run. The step row does not measure the phase margin, because the step reaches the nodes through the cells and bias lines as well as through the loop. What T2 missed: it broke one node's loop with the other four at rest and took the cells as loads with no common-mode transconductance of their own. Each cell's tail sink gives it a gc of 6 to 11 µS, so the five loops are coupled, and the pattern in which neighbouring nodes move against each other sees −1.618·gc, more than a node's own conductance at slow_hot (T7). Neither the hand calculation nor a loop broken at one node can show that mode, so ``lavgyro cmloop`` now also takes the five coupled loops with every cell's gc at every corner. The mend put a quarter of each load's current on ``vcmfb``, and the loop-gain runs now give 48.1 to 68.7° (U1).
    * - T3
      - The cells' own capacitance fills much of node 1, so too little of its capacitor is MIM to follow the capacitor corner.
      - serious
@@ -162,7 +162,7 @@ Findings
      - The mode that oscillates is never excited by a step on ``vcm``. Every cell inverts the common mode through its tail sink (gc), and the alternating pattern (0.31, −0.81, 1, −0.81, 0.31) sees up to 1.6·gc of negative conductance.
      - serious
      - A kick on node 3 at rest held to the ``cm_ring`` row. The mend doubles every node's proportional common-mode conductance: a quarter of each load's current on the controlled part in place of an eighth, through a 48/2 µm diode that carries one load's current, so the line's pole follows the doubled gain. ``lavgyro cmloop`` takes the five coupled loops with every cell's gc, at every corner.
-     - Built: the AC injection runs of ``lavgyro cmloop`` on the netlist of commit 7d4493f give gc = 6.1 to 10.9 µS and an own conductance of 16.4 µS on nodes 2 to 4 at slow_hot, below 1.618 × 10.9 µS, and the coupled model puts that pattern at 1.01 of the gc that makes it grow. On the mend the own conductance is 32.4 µS at slow_hot, and gc must rise by a factor of 1.79 at slow_hot and 3.8 to 3.9 at the other corners before any pattern grows. ``test_coupled_modes_of_the_filter_decay_and_agree_with_a_kicked_run`` holds every corner's modes decaying and that factor above 1.5, and the kicked run at slow_hot agrees with the model's least damped mode (0.90 of its decay, pattern match 0.998).
+     - Built: the AC injection runs of ``lavgyro cmloop`` on the netlist of commit 7d4493f give gc = 5.9 to 10.8 µS and an own conductance of 16.4 µS on nodes 2 to 4 at slow_hot, below 1.618 × 10.8 µS, and the coupled model puts that pattern at 1.01 of the gc that makes it grow. On the mend the own conductance is 32.4 µS at slow_hot, and gc must rise by a factor of 1.79 at slow_hot and 3.8 to 3.9 at the other corners before any pattern grows. ``test_coupled_modes_of_the_filter_decay_and_agree_with_a_kicked_run`` holds every corner's modes decaying and that factor above 1.5, and the kicked run at slow_hot agrees with the model's least damped mode (0.90 of its decay, pattern match 0.998).
    * - T8
      - At rest the mode grows at slow_hot without mismatch, by about 2.2 % a 10 µs period.
      - serious
@@ -192,9 +192,9 @@ Findings
      - The margin of the mend against gc was not known. With the first form the mode returned at 0.6 of the new conductance.
      - serious
      - None beyond the doubled conductance. The extracted filter must repeat the count.
-     - Built: the coupled model's factor on gc (``lavgyro cmloop``), 1.79 at slow_hot, and the second review's runs, in which samples 24 and 25 ring again only when the proportional conductance is cut to about 0.6 of the mend's. Not built yet: the same on the extracted netlist (lpf5).
+     - Built: the coupled model's factor on gc (``lavgyro cmloop``), 1.79 at slow_hot, and the second review's runs on the form with a 24/1 µm diode, in which samples 24 and 25 ring again only when the proportional conductance is cut to about 0.6 of that form's. The final form has 6 % less conductance at slow_hot (32.4 against 34.3 µS), so the same count gives it about 0.66. Not built yet: the same on the extracted netlist (lpf5).
    * - U3
-     - Each controlled device carried 28 to 35 % of its load's current, not a quarter, because the first diode was shorter than the controlled devices. The cell was signed off at a quarter, and at a third its gain at fast_hot falls to 34.2 dB on the schematic.
+     - Each controlled device carried 28 to 35 % of its load's current, not a quarter, because the diode of both earlier forms was 1 µm long and the controlled devices are 2 µm long. The cell was signed off at a quarter, and at a third its gain at fast_hot falls to 34.2 dB on the schematic.
      - serious
      - The diode has the controlled devices' length (48/2 µm), so the mirror ratio is exact. Node 1 still reads a higher share (31 to 33 %), because its loads carry less IB: two inputs draw on three outputs. Its controlled devices carry the same current as those of the other nodes.
      - Built: the operating point of the filter at slow_hot and fast_hot, where each controlled device carries 1.68 µA at slow_hot on every node, a quarter of the diode's 6.85 µA. That is 26.2 % of a load on node 3 and 32.6 % on node 1 (working runs of the second review's deck on the final netlist, not committed). The cell bench's quarter is that of nodes 2 to 4, and a node-1 cell carries the same controlled current with less in its main part.

@@ -311,7 +311,7 @@ Hand calculation
      - 308.5
      - 55.4 / 65.1
 
-By hand the least margin is 54.9° at fast_cold on node 1, where node 1's larger line brings its pole closest to the crossover (``lavgyro cmloop`` on the commit that carries these notes). Before the mend it was 65.5° at the same place, with a crossover of 5.55 MHz and the line's pole at 12.72 MHz. The mend raises the crossover by about 1.6 times, while the line's pole moves only from 12.72 to 13.02 MHz, because the diode's doubled gm is spent on its own larger gate (48/2 µm against 24/1 µm).
+By hand the least margin is 54.9° at fast_cold on node 1, where node 1's larger line brings its pole closest to the crossover (``lavgyro cmloop`` on the commit that carries these notes). Before the mend it was 65.5° at the same place, with a crossover of 5.55 MHz and the line's pole at 12.72 MHz. The mend raises the crossover by about 1.6 times, while the line's pole moves only from 12.72 to 13.02 MHz, because the diode's doubled gm is spent mostly on its own gate, four times the area of the 24/1 µm diode.
 
 Loop-gain run
 ~~~~~~~~~~~~~
@@ -558,7 +558,7 @@ The tail sink cannot cheaply lower gc. It has no headroom for a cascode at slow_
 - The line diode carries one load's current, twice the previous, through doubled sensing pairs and tails, so the amplifier's gain stays near its previous value (0.40 against 0.33 at tt by hand) and the diode's gm rises with the current. The diode has the controlled devices' length, so the mirror ratio is exact.
 - The controlled cascode is doubled to 8/0.5 µm, so that the controlled device stays out of triode at twice its current (see the xquad notes).
 
-On the mend at slow_hot the own conductance of nodes 2 to 4 is 32.4 µS against 1.618 × 11.2 = 18.0 µS, 1.8 times the product, and at the other corners 3.8 to 3.9 times.
+On the mend at slow_hot the own conductance of nodes 2 to 4 is 32.4 µS against 1.618 × 11.2 = 18.0 µS, 1.8 times the product, and at the other corners 3.6 to 3.9 times.
 
 Three forms were tried before this one (see the design review, U1 to U5):
 

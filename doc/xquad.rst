@@ -299,7 +299,7 @@ Figures that no row judges, from the same run:
 
 The phase spreads from −38.6 to +16.4 mrad. The zero of the chain leads most at fast_cold, where VB is least, and the pole at the quad drains lags most at slow_hot. Each input adds 112 to 118 fF and each output 88 to 108 fF to its net. Across the pair, node 1 of lpf5 (three outputs and two inputs) then carries 248 fF at tt and 277 fF at slow_hot. With the placed capacitors, at least 39.1 % of every node is MIM at every corner, the least at node 1 at fast_hot (``test_extracted_cell_leaves_a_third_of_every_node_as_mim`` in ``tests/test_design.py``).
 
-The controlled load carries about 1.76 µA at tt, and its gm and gate capacitance from ``lavgyro model`` are 26.1 µA/V and 2 × 165 fF, against 25.8 µA/V and 316 fF on the bench (``test_common_mode_control_against_the_bench``).
+The controlled load carries 1.40 µA at tt in ``lavgyro model``, a quarter of its load's current, and its gm and gate capacitance there are 26.1 µA/V and 2 × 151 fF, against 25.8 µA/V and 316 fF on the bench (``test_common_mode_control_against_the_bench``).
 
 Aims
 ----

@@ -893,4 +893,4 @@ The testbench of commit 864d6f2 and the present one were run at once at slow_hot
 
 The whole ``signoff run signoff/lpf5.toml`` ran its spec group (7 corners and 40 samples) in 311 s on eight cores, against 252 s at 864d6f2. In that run a sample took 49 to 67 s and a corner 56 to 85 s (the times of each run's files), and slow_hot took 55.8 s, so eight runs at once are slower each than one alone. The cold corners were the slowest runs. On the mend the spec group took 668 s on eight cores, with the loop-gain runs of this issue beside it, and 1046 s for the previous form of the mend while a review ran on three of the cores.
 
-The CI budget of the architecture (Budgets) and the design review (T4) allow about 40 s a run on two cores. A clean clone's ``.ci/run`` pinned to two cores (``taskset -c 0,1``, empty HOME) took 34.5 min at commit 54871af, of which the spec group of lpf5 took 1275 s, 54 s a run a core. With the mend it took 48.1 min at commit 9fbd84e: the unit tests 11 min 44 s (8 min 25 s at 864d6f2), xquad's spec group 171 s, and the spec group of lpf5 1891 s, 80 s a run a core. The coupled-loop test adds about 40 decks to the unit tests. We have not separated what makes each filter run slower. The mend adds 60 devices to the 500 of the block and doubles the speed of its common-mode loops, and the step count of the transients was not compared. At 864d6f2 the same took 31 min, 19 of them for lpf5. The extracted netlist is not built yet. The xquad cell testbench took 12.5 s at slow_hot on the extracted netlist (tool notes, signoff on an IHP analog cell) against about 7 s on the schematic, so we estimate an extracted lpf5 run at about twice the schematic's, 80 s at slow_hot. That gives about 31 min on two cores for the lpf5 rows alone, over the 40 s a run that the plan allows. The tuning search (an upward scan in 7 µA steps, then 9 bisection steps) is the first thing to cut, never the samples. The layout issue must settle this with one measured extracted sample at slow_hot before the Monte Carlo is configured.
+The CI budget of the architecture (Budgets) and the design review (T4) allow about 40 s a run on two cores. A clean clone's ``.ci/run`` pinned to two cores (``taskset -c 0,1``, empty HOME) took 34.5 min at commit 54871af, of which the spec group of lpf5 took 1275 s, 54 s a run a core. With the mend it took 48.1 min at commit 9fbd84e: the unit tests 11 min 44 s (8 min 25 s at 864d6f2), xquad's spec group 171 s, and the spec group of lpf5 1891 s, 80 s a run a core. The coupled-loop test adds about 40 decks to the unit tests. We have not separated what makes each filter run slower. The mend adds 40 devices to the 523 of the block (kit devices of the flattened netlist) and doubles the speed of its common-mode loops, and the step count of the transients was not compared. At 864d6f2 the same took 31 min, 19 of them for lpf5. The extracted netlist is not built yet. The xquad cell testbench took 12.5 s at slow_hot on the extracted netlist (tool notes, signoff on an IHP analog cell) against about 7 s on the schematic, so we estimate an extracted lpf5 run at about twice the schematic's, 80 s at slow_hot. That gives about 31 min on two cores for the lpf5 rows alone, over the 40 s a run that the plan allows. The tuning search (an upward scan in 7 µA steps, then 9 bisection steps) is the first thing to cut, never the samples. The layout issue must settle this with one measured extracted sample at slow_hot before the Monte Carlo is configured.

@@ -192,7 +192,7 @@ Findings
      - The margin of the mend against gc was not known. With the first form the mode returned at 0.6 of the new conductance.
      - serious
      - None beyond the doubled conductance. The extracted filter must repeat the count.
-     - Built: the coupled model's factor on gc (``lavgyro cmloop``), 1.79 at slow_hot, and the second review's runs on the form with a 24/1 µm diode, in which samples 24 and 25 ring again only when the proportional conductance is cut to about 0.6 of that form's. The final form has 6 % less conductance at slow_hot (32.4 against 34.3 µS), so the same count gives it about 0.66. Not built yet: the same on the extracted netlist (lpf5).
+     - Built: the coupled model's factor on gc (``lavgyro cmloop``), 1.79 at slow_hot, and the second review's runs on the form with a 24/1 µm diode, in which samples 24 and 25 ring again only when the proportional conductance is cut to about 0.6 of that form's. The final form has 6 % less conductance at slow_hot (32.4 against 34.3 µS), which would put its edge near 0.66 by that scaling. The stress was not run on the final form. Not built yet: the same on the extracted netlist (lpf5).
    * - U3
      - Each controlled device carried 28 to 35 % of its load's current, not a quarter, because the diode of both earlier forms was 1 µm long and the controlled devices are 2 µm long. The cell was signed off at a quarter, and at a third its gain at fast_hot falls to 34.2 dB on the schematic.
      - serious

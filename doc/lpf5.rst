@@ -545,14 +545,14 @@ Runs
      - 7.38
      - 11.9
 
-At slow_hot the own conductance of nodes 2 to 4, 16.4 µS, is below 1.618 × 10.8 = 17.5 µS, so the alternating pattern grows. At every other corner it is at least 1.9 times the product. In the mismatch samples at slow_hot gc reached about 13 µS in working runs on copies of the deck, which are not committed, and the same pattern oscillated under the tone in 21 of the 40 samples. Without mismatch the tone happened to damp it.
+At slow_hot the own conductance of nodes 2 to 4, 16.4 µS, is below 1.618 × 10.8 = 17.5 µS, so the alternating pattern grows. At every other corner it is at least 1.9 times the product. Mismatch moves gc and the nodes' own conductance from sample to sample, and the same pattern oscillated under the tone in 21 of the 40 samples at slow_hot. We did not measure gc per sample. Without mismatch the tone happened to damp it.
 
 The coupled model (below) puts the alternating pattern at slow_hot at 2.68 MHz with a decay of 0.34 µs⁻¹ (Q of 25), and it stops decaying when every gc rises by 1 %. A kick on node 3 at rest, with the tone off, rings at 1.73 MHz with a decay of 0.04 µs⁻¹ over 1 to 4 µs and the same pattern to two digits, (0.22, −0.76, 1, −0.83, 0.32). The case at rest of the common-mode bench issue read the same mode growing by 2.2 % a period over 40 µs. Close to the edge the model's decay is a small difference of large terms, and its susceptance is 25 to 35 % more inductive than the AC run (see the coupled model), so it gives the pattern and the margin on gc but not the slow decay.
 
 Mend
 ~~~~
 
-The tail sink cannot cheaply lower gc. It has no headroom for a cascode at slow_hot, and a longer and wider sink (64/4 µm) raised gc at slow_hot to 13.6 µS in a working run that is not committed, because its saturation voltage is set by the thermal voltage. The mend raises every node's own conductance instead:
+The tail sink cannot cheaply lower gc. It has no headroom for a cascode at slow_hot, and a wider or longer sink does not leave triode there, because its saturation voltage is set by the thermal voltage (see the xquad notes, Aims). The mend raises every node's own conductance instead:
 
 - Each controlled device carries a quarter of its load's current instead of an eighth, which doubles the current that a volt on ``vcmfb`` drives into the node (25.8 µA/V a cell output at tt on the extracted cell bench, against 15.6 µA/V before).
 - The line diode carries one load's current, twice the previous, through doubled sensing pairs and tails, so the amplifier's gain stays near its previous value (0.40 against 0.33 at tt by hand) and the diode's gm rises with the current. The diode has the controlled devices' length, so the mirror ratio is exact.

@@ -144,7 +144,7 @@ Cell bench
 - the phase of gm at 1 MHz, the input noise density at 100 kHz and the input and output capacitance at 1 MHz,
 - for the filter's common-mode loop, the current that a volt on ``vcmfb`` drives into each held output (``cmfb_gm_ua_v``) and the capacitance of ``vcmfb`` (``cmfb_cap_ff``).
 
-The bench's common-mode loop rests on a replica of the controlled part under its cascode, carrying the other quarter of the same current, so the controlled part carries its share while the outputs are held, and the open-output operating point starts near its solution. With a fixed rest point, mismatch sample 8 at tt failed its operating point on the extracted layout. While the share was that of the widths (one eighth) the loop rested on ``vload``. With a quarter it must not, or the held outputs measure the controlled part at an eighth (13.9 µA/V at tt against 25.8 µA/V in the filter's state).
+The bench's common-mode loop rests on a replica of the controlled part under its cascode, carrying the other quarter of the same current, so the controlled part carries its share while the outputs are held, and the open-output operating point starts near its solution. With a fixed rest point, mismatch sample 8 at tt failed its operating point on the extracted layout. While the share was that of the widths (one eighth) the loop rested on ``vload``. With a quarter it must not, or the held outputs measure the controlled part at an eighth (13.9 µA/V at tt on the schematic, against 25.8 µA/V in the filter's state).
 
 The supply current of the first cell's figures included the PMOS cascode replica of the bench (about 6 µA at tt). The cell's own current is tail plus twice IB.
 

@@ -15,6 +15,12 @@ class LoopError(ValueError):
     pass
 
 
+def _all_positive(figures):
+    for name, value in vars(figures).items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+            raise LoopError(f"{name} = {value!r} must be a positive number")
+
+
 @dataclass(frozen=True)
 class Loop:
     """Common-mode loop of one net of a node, in SI units.
@@ -32,9 +38,7 @@ class Loop:
     path: float  # F of its source node
 
     def __post_init__(self):
-        for name, value in vars(self).items():
-            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
-                raise LoopError(f"{name} = {value!r} must be a positive number")
+        _all_positive(self)
 
     @property
     def line_pole(self):
@@ -275,9 +279,7 @@ class Node:
     integrator: float  # S/s
 
     def __post_init__(self):
-        for name, value in vars(self).items():
-            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
-                raise LoopError(f"{name} = {value!r} must be a positive number")
+        _all_positive(self)
 
     def admittance(self, rate):
         """Current the node draws a volt of its own common mode, at complex frequency rate in 1/s."""

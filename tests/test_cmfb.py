@@ -468,6 +468,31 @@ def test_coupling_margin_ends_at_its_largest_factor(coupling, expected):
     assert cmfb.coupling_margin([node(), node()], coupling) == expected
 
 
+def test_coupling_margin_is_zero_where_a_node_grows_alone():
+    # a loop gain of 100 against two poles at 5 MHz rings up without any coupling
+    steep = node(conductance=2e-3, line_pole=5e6, path_pole=5e6)
+    assert cmfb.modes([steep], [[0]])[0].decay < 0
+    assert cmfb.coupling_margin([steep, node()], [[0, 1e-6], [1e-6, 0]]) == 0.0
+
+
+def corner_entry(coupling):
+    nodes = [node(), node()]
+    frequency = np.array([1e6])
+    matrix = cmfb.modelled_admittance(nodes, [[0, coupling], [coupling, 0]], frequency)
+    return cmfb.Corner(nodes, np.array([[0, coupling], [coupling, 0]]), cmfb.modes(nodes, [[0, coupling], [coupling, 0]]),
+                       frequency, matrix)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_names_the_least_damped_corner_in_either_order(order):
+    found = dict(list({"tt": corner_entry(2e-6), "slow_hot": corner_entry(12e-6)}.items())[::order])
+    least = found["slow_hot"].modes[0]
+    kicked = (1, complex(-least.decay, 2 * math.pi * least.frequency), least.pattern)
+    text, agree = cmfb.coupled_report(found, kicked, kick_corner="slow_hot")
+    assert agree
+    assert text.splitlines()[-3].startswith(f"least damped: {least.decay / 1e6:.3f} 1/us at slow_hot")
+
+
 # COUPLED LOOPS OF THE FILTER AS BUILT
 
 @pytest.mark.ngspice

@@ -29,6 +29,7 @@ netlists: env
 
 layout: env netlists
 	$(PY) -m layout.xquad --netlist cells/xquad.spice --out $(BUILD)/gds/xquad.gds
+	$(PY) -m layout.lpf5 --netlist cells/lpf5.spice --out $(BUILD)/gds/lpf5.gds
 
 unit: env
 	$(PY) -m pytest -q tests

@@ -26,9 +26,15 @@ LAYERS = {
     "Metal2": (10, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
     "NWell": (31, 0),
 }
-LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
 
 # RULES
 GRID = 5
@@ -244,6 +250,7 @@ TEMPLATES = {
     "rppd": KitTemplate("rppd", rotation=1),
     "ptap1": KitTemplate("ptap1"),
     "ntap1": KitTemplate("ntap1"),
+    "cmim": KitTemplate("cmim"),
     "via1": ViaTemplate("via1"),
     "via2": ViaTemplate("via2"),
 }
@@ -286,12 +293,13 @@ def _trans(transform, x, y):
     return db.Trans(rotation, mirror, int(x), int(y))
 
 
-def write_gds(design, path):
-    """Write a laygo2 design with the kit's PCells as static cells."""
+def write_gds(design, path, subcells=None):
+    """Write a laygo2 design with the kit's PCells as static cells. subcells maps the name of an own
+    cell placed in the design to its laygo2 design, which is written once, without its labels."""
     layout = db.Layout()
     layout.dbu = DBU
-    top = layout.create_cell(design.cellname)
-    cells = {}
+    subcells = subcells or {}
+    cells, own = {}, {}
 
     def cell_of(inst):
         key = (inst.libname, inst.cellname, tuple(sorted((inst.params or {}).items())))
@@ -304,6 +312,10 @@ def write_gds(design, path):
             made = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
             layout.delete_cell(proxy.cell_index())
             made.name = "sg13_" + "_".join([inst.cellname] + [f"{key}{value}" for key, value in sorted(inst.params.items())])
+        elif inst.cellname in subcells:
+            if inst.cellname not in own:
+                own[inst.cellname] = draw(subcells[inst.cellname], labels=False)
+            made = own[inst.cellname]
         else:
             made = layout.create_cell(inst.cellname)
             for layer, b in TEMPLATES[inst.cellname].shapes():
@@ -311,21 +323,26 @@ def write_gds(design, path):
         cells[key] = made
         return made
 
-    for inst in design.instances.values():
-        made = cell_of(inst)
-        template = TEMPLATES.get(inst.cellname)
-        inner = db.Trans(getattr(template, "rotation", 0), False, 0, 0)
-        top.insert(db.CellInstArray(made.cell_index(), _trans(inst.transform, *inst.xy) * inner))
+    def draw(design, labels=True):
+        top = layout.create_cell(design.cellname)
+        for inst in design.instances.values():
+            made = cell_of(inst)
+            template = TEMPLATES.get(inst.cellname)
+            inner = db.Trans(getattr(template, "rotation", 0), False, 0, 0)
+            top.insert(db.CellInstArray(made.cell_index(), _trans(inst.transform, *inst.xy) * inner))
 
-    for rect in design.rects.values():
-        (x0, y0), (x1, y1) = np.sort(np.asarray(rect.xy), axis=0)
-        box = db.Box(int(x0 - rect.hextension), int(y0 - rect.vextension), int(x1 + rect.hextension), int(y1 + rect.vextension))
-        top.shapes(layout.layer(*LAYERS[rect.layer[0]])).insert(box)
+        for rect in design.rects.values():
+            (x0, y0), (x1, y1) = np.sort(np.asarray(rect.xy), axis=0)
+            box = db.Box(int(x0 - rect.hextension), int(y0 - rect.vextension), int(x1 + rect.hextension), int(y1 + rect.vextension))
+            top.shapes(layout.layer(*LAYERS[rect.layer[0]])).insert(box)
 
-    for text in design.texts.values():
-        x, y = text.xy
-        top.shapes(layout.layer(*LABELS[text.layer[0]])).insert(db.Text(text.text, int(x), int(y)))
+        if labels:
+            for text in design.texts.values():
+                x, y = text.xy
+                top.shapes(layout.layer(*LABELS[text.layer[0]])).insert(db.Text(text.text, int(x), int(y)))
+        return top
 
+    draw(design)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False

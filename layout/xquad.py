@@ -285,11 +285,17 @@ def floorplan(cell):
     return plan, roles
 
 
-def generate(netlist, out):
+def build(netlist):
+    """The drawn cell with its ports and probed nets labelled: (floorplan, canvas, roles)."""
     cell = read(netlist, CELL)
     plan, roles = floorplan(cell)
     canvas = plan.build()
     plan.write_labels(canvas, list(cell.ports) + [net for net in roles.probed if net not in cell.ports])
+    return plan, canvas, roles
+
+
+def generate(netlist, out):
+    plan, canvas, _ = build(netlist)
     tech.write_gds(canvas.design, out)
     return plan.cell_width, plan.height
 

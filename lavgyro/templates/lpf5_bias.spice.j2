@@ -42,13 +42,19 @@ XMPBC vcast pbt vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 XMSC vcast vcast ysc vss sg13_lv_nmos w=4u l=4u ng=1
 XMSS ysc itune vss vss sg13_lv_nmos w=6u l=4u ng=1
 XMPY ysc pib vdd vdd sg13_lv_pmos w=1u l=8u ng=1
-XRY ysc vss vss rppd w=0.5u l=560u
+* 560 um in 20 segments of 28 um, one line each in the layout
+{% for n in range(1, 21) %}
+XRY{{ n }} {{ "ysc" if n == 1 else "ry" ~ (n - 1) }} {{ "vss" if n == 20 else "ry" ~ n }} vss rppd w=0.5u l=28u
+{% endfor %}
 * NMOS CASCODE LINE
 XMF vdd vcm sf vss sg13_lv_nmos w=2u l=2u ng=1
 XMFD xf xf sf vss sg13_lv_nmos w=2u l=2u ng=1
 XMFS sf ibias vss vss sg13_lv_nmos w=2u l=8u ng=1
 XMPX xf pib vdd vdd sg13_lv_pmos w=2u l=8u ng=1
-XRN xf qn vss rppd w=0.5u l=720u
+* 720 um in 30 segments of 24 um, one line each in the layout
+{% for n in range(1, 31) %}
+XRN{{ n }} {{ "xf" if n == 1 else "rn" ~ (n - 1) }} {{ "qn" if n == 30 else "rn" ~ n }} vss rppd w=0.5u l=24u
+{% endfor %}
 XMQS qn ibias vss vss sg13_lv_nmos w=1u l=8u ng=1
 XMQT qn vtail qt vss sg13_lv_nmos w=4u l=1u ng=1
 XMQT2 qt vtail vss vss sg13_lv_nmos w=4u l=1u ng=1
@@ -58,7 +64,10 @@ XMPTL ptl ptl vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 XMPTA vcasn ptl vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 XMCR vcasn vcasn qn vss sg13_lv_nmos w=8u l=3u ng=1
 * PMOS CASCODE LINE
-XRPP vdd zp vss rppd w=0.5u l=200u
+* 200 um in 10 segments of 20 um, one line each in the layout
+{% for n in range(1, 11) %}
+XRPP{{ n }} {{ "vdd" if n == 1 else "rpp" ~ (n - 1) }} {{ "zp" if n == 10 else "rpp" ~ n }} vss rppd w=0.5u l=20u
+{% endfor %}
 XMPCR vcasp vcasp zp vdd sg13_lv_pmos w=16u l=2u ng=2
 XMNT1 vcasp vtail nt1 vss sg13_lv_nmos w=4u l=1u ng=1
 XMNT1B nt1 vtail vss vss sg13_lv_nmos w=4u l=1u ng=1

@@ -27,6 +27,7 @@ BAND_GAP = 1200  # from the highest cell to the first track
 STRAP = 1500  # half width of the supply straps
 STRAP_GAP = 600
 SEGMENT_GAP = 700  # between two nets' segments on one track
+PAIR_SPREAD = 2  # tracks from a node net to its other net and to its shield
 ARRAY_GAP = 2000  # from the last track to the lowest capacitor plate
 MIM_GAP = 2400  # between the MIM layers of two capacitors; two plates and a Metal5 space
 PLATE = 600  # Metal5 around the MIM layer, as the PCell draws it
@@ -301,6 +302,23 @@ def assign_tracks(spans, pairs, gap=SEGMENT_GAP):
     return found, len(tracks)
 
 
+def band_tracks(spans, pairs, gap=SEGMENT_GAP):
+    """Each pair on two tracks of its own between shield tracks, lowest first, then the other nets packed
+    above the last shield. A node pair's neighbours are then its own other net and a shield, which keeps
+    the nodes' coupling to each other and to the bias lines out of the filter."""
+    tracks, shields, count = {}, [], 0
+    for first, second in pairs:
+        if first in spans and second in spans:
+            shields.append(count)
+            tracks[first], tracks[second] = count + PAIR_SPREAD, count + 2 * PAIR_SPREAD
+            count += 3 * PAIR_SPREAD
+    shields.append(count)
+    count += PAIR_SPREAD
+    rest, packed = assign_tracks({net: span for net, span in spans.items() if net not in tracks}, [], gap)
+    tracks |= {net: count + index for net, index in rest.items()}
+    return tracks, shields, count + packed
+
+
 # CAPACITORS
 
 def array_order(capacitors, nodes):
@@ -399,7 +417,7 @@ def generate_design(netlist):
             raise LayoutError(f"the port {port} reaches no cell or capacitor")
     signal_spans = {net: span for net, span in spans.items() if net not in SUPPLIES}
     pairs = [("inp", "inn")] + nodes
-    tracks, count = assign_tracks(signal_spans, pairs)
+    tracks, shields, count = band_tracks(signal_spans, pairs)
 
     band = row_height + BAND_GAP
     first_track = -(-band // PITCH) * PITCH
@@ -415,6 +433,16 @@ def generate_design(netlist):
         y = strap_y[net]
         router.rect("Metal4", Box(-CELL_GAP // 2, y - STRAP, row_width + CELL_GAP // 2, y + STRAP))
         labels[net] = ("Metal4", row_width // 2, y)
+    ends = (-CELL_GAP // 2, row_width + CELL_GAP // 2)
+    for index in shields:
+        y = first_track + index * PITCH
+        router.rect("Metal4", Box(ends[0], y - tech.METAL2_WIDTH // 2, ends[1], y + tech.METAL2_WIDTH // 2))
+    for x in (-PITCH, row_width // PITCH * PITCH + PITCH):
+        low = first_track + min(shields) * PITCH
+        router.stub("vdd", x, low, strap_y["vdd"])
+        for index in shields:
+            router.cut("Via4", x, first_track + index * PITCH)
+        router.cut("Via4", x, strap_y["vdd"])
     for net, (low, high) in signal_spans.items():
         y = track_y[net]
         reach = max(VIA_REACH, (tech.METAL2_MIN_AREA // tech.METAL2_WIDTH - (high - low)) // 2 + tech.GRID)

@@ -129,6 +129,31 @@ def test_nets_closer_than_the_gap_take_two_tracks():
     assert count == 1
 
 
+@pytest.mark.parametrize("pairs", [
+    [("ap", "an"), ("bp", "bn")],
+    [("bp", "bn"), ("ap", "an")],
+])
+def test_every_pair_lies_between_shields(pairs):
+    spans = {"ap": (0, 9000), "an": (0, 9000), "bp": (0, 9000), "bn": (0, 9000), "x": (0, 1000), "y": (2000, 3000)}
+    tracks, shields, count = lpf5.band_tracks(spans, pairs)
+    for first, second in pairs:
+        low, high = sorted((tracks[first], tracks[second]))
+        assert high - low == lpf5.PAIR_SPREAD
+        below = max(shield for shield in shields if shield < low)
+        above = min(shield for shield in shields if shield > high)
+        assert low - below == above - high == lpf5.PAIR_SPREAD
+    # the other nets share one track above the last shield
+    assert tracks["x"] == tracks["y"] > max(shields)
+    assert count == max(shields) + lpf5.PAIR_SPREAD + 1
+    assert len(shields) == len(pairs) + 1
+
+
+def test_pair_with_a_net_missing_takes_no_shield():
+    tracks, shields, count = lpf5.band_tracks({"ap": (0, 9000), "x": (0, 1000)}, [("ap", "an")])
+    assert shields == [0]
+    assert tracks == {"ap": lpf5.PAIR_SPREAD, "x": lpf5.PAIR_SPREAD + 1}
+
+
 # ACCESS
 
 def test_every_port_of_a_cell_is_reached_with_its_own_way_up():

@@ -20,8 +20,24 @@ def _netlist(arguments):
     return 0
 
 
+def _drawn(arguments, chosen):
+    if arguments.out is not None:
+        raise design.DesignError("--drawn writes nothing, so it takes no --out")
+    if chosen.cell != "xquad":
+        raise design.DesignError(f"{chosen.name} names no cell of its own, so --drawn has nothing to tune")
+    found = design.drawn(chosen, arguments.drawn, node_capacitance=arguments.node_capacitance)
+    print(filter.element_table(chosen))
+    print()
+    if found.measured:
+        print(f"node capacitance besides the cells' estimate from {found.measured.describe()}")
+    print(design.drawn_table(found))
+    return 0
+
+
 def _design(arguments):
     chosen = spec.load(arguments.spec)
+    if arguments.drawn is not None:
+        return _drawn(arguments, chosen)
     out = None
     if chosen.cell is not None:
         out = files.output_folder(arguments.out if arguments.out is not None else design.default_output(chosen))
@@ -30,10 +46,12 @@ def _design(arguments):
         print()
         print(filter.ideal_cell_lines(chosen))
     if chosen.cell == "xquad":
-        found = design.run(chosen)
+        found = design.run(chosen, node_capacitance=arguments.node_capacitance)
         print()
         print(transconductor.report(found.sizing))
         print()
+        if found.measured:
+            print(f"node capacitance besides the cells' estimate from {found.measured.describe()}")
         print(filter.corner_table(chosen, found.warp, found.rows))
         print()
         for written in design.write(found, out):
@@ -122,6 +140,26 @@ def _cmloop(arguments):
     return 0
 
 
+def _nodecap(arguments):
+    from . import nodecap
+
+    chosen = spec.load(arguments.spec)
+    itune = nodecap.ITUNE
+    if arguments.itune is not None:
+        itune = float(arguments.itune) * 1e-6 if _number(arguments.itune) else -1.0
+        if not 0 < itune < 1e-3:
+            raise ValueError(f"--itune must be a current in uA such as 20.77, not {arguments.itune!r}")
+    out = files.output_folder(arguments.out) if arguments.write else None
+    with tempfile.TemporaryDirectory(prefix="lavgyro-nodecap-") as workdir:
+        found = nodecap.measure(arguments.netlist, workdir, chosen, itune=itune)
+    print(nodecap.report(found))
+    if out is not None:
+        command = " ".join(["lavgyro", *arguments.argv])
+        for written in files.write_all(out, {nodecap.output(chosen.name): nodecap.record(found, command)}):
+            print(f"wrote {written}")
+    return 0
+
+
 # ARGUMENTS
 
 def _parser():
@@ -141,6 +179,12 @@ def _parser():
     command.add_argument("--out", metavar="DIR",
                          help="write DIR/design/ and DIR/cells/ (default: the committed copies for specs/lpf5.toml, "
                               "build/NAME for any other specification)")
+    command.add_argument("--node-capacitance", metavar="FILE",
+                         help="pre-warp with the measured node capacitance of FILE, written by lavgyro nodecap "
+                              "(default: the model's estimate of the cells alone)")
+    command.add_argument("--drawn", metavar="FILE",
+                         help="solve nothing: tune every corner of the placed capacitors of FILE, such as "
+                              "design/lpf5_capacitors.spice, and print what they give; writes nothing")
     command.set_defaults(run=_design)
 
     command = commands.add_parser("fit", help="fit the kit's NMOS and PMOS and the cross quad over corners and "
@@ -182,6 +226,19 @@ def _parser():
     command.add_argument("--kick-corner", default="slow_hot",
                          help="corner of the kicked run that the coupled model is compared with (default: slow_hot)")
     command.set_defaults(run=_cmloop)
+
+    command = commands.add_parser("nodecap", help="differential node capacitance of an lpf5 netlist at tt against "
+                                                   "the model, one injection a node pair")
+    command.add_argument("--netlist", metavar="FILE", default=str(kit.ROOT / "cells" / "lpf5.spice"),
+                         help="netlist holding .subckt lpf5, schematic or extracted (default: cells/lpf5.spice)")
+    command.add_argument("--spec", metavar="SPEC", default=spec.DEFAULT,
+                         help="filter specification of the block (default: specs/lpf5.toml)")
+    command.add_argument("--itune", metavar="UA", help="tuning current in uA (default: 20.77, the schematic's at tt)")
+    command.add_argument("--write", action="store_true",
+                         help="write DIR/design/NAME_node_capacitance.toml, which lavgyro design --node-capacitance takes")
+    command.add_argument("--out", metavar="DIR", default=kit.ROOT,
+                         help="folder that --write writes below (default: the checkout)")
+    command.set_defaults(run=_nodecap)
     return parser
 
 
@@ -220,6 +277,7 @@ def main(argv=None):
         arguments = parser.parse_args(_joined(parser, argv))
     except SystemExit as exit:
         return exit.code
+    arguments.argv = argv
     if getattr(arguments, "run", None) is _margins and not arguments.corner:
         arguments.corner = ["slow_cold", "fast_hot"]
     if getattr(arguments, "run", None) is _model:

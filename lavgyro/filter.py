@@ -80,9 +80,9 @@ class CornerRow:
     peak: float  # dB above DC up to fc
 
 
-def corner_rows(spec, predictions):
+def corner_rows(spec, predictions, measured=None):
     """Capacitor set with the greatest least margin over the fitted corners, scaled at tt, and what it
-    gives at every corner."""
+    gives at every corner. measured is the node capacitance that the cells' estimate leaves out, if any."""
     _, ladder, _, _ = network(spec)
     if "tt" not in predictions:
         raise prewarp.PrewarpError("no prediction at tt to pre-warp with")
@@ -90,7 +90,8 @@ def corner_rows(spec, predictions):
     # gm is tuned to the unit capacitor, so its ratio to tt is the corner's cap_cmim factor
     corners = {name: prewarp.Corner(cell=network_cell(prediction, spec.fc), mim=prediction.gm / predictions["tt"].gm)
                for name, prediction in predictions.items()}
-    warp = prewarp.solve_corners(ladder, corners, spec.fc, reference="tt")
+    beside = {"measured": measured} if measured else {}
+    warp = prewarp.solve_corners(ladder, corners, spec.fc, reference="tt", **beside)
     found = [CornerRow(corner=row.corner, gain=predictions[row.corner].gm * predictions[row.corner].ro,
                        phase=predictions[row.corner].phase, before=row.before, after=row.after,
                        ripple=row.ripple, stopband=row.stopband, peak=row.peak)
@@ -112,6 +113,9 @@ def corner_table(spec, warp, found):
         lines.append(f"C{node:<5} {ladder.capacitors[node] * 1e15:8.1f} {factor:7.4f} "
                      f"{(value + warp.cells[node]) * 1e15:8.1f} {warp.cells[node] * 1e15:8.1f} {value * 1e15:9.1f} "
                      f"{100 * warp.fill[node]:6.1f}")
+    if warp.measured:
+        lines.append("cells fF hold the model's estimate and the measured difference of "
+                     + ", ".join(f"{value * 1e15:+.1f}" for value in warp.measured.values()) + " fF")
     lines += [
         "",
         f"{'corner':<10} {'gm*Ro':>6} {'phase mrad':>10} {'fc before':>10} {'fc after':>9} "

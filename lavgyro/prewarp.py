@@ -93,6 +93,7 @@ class CornerWarp:
     peak_margin: Margin  # against the pass-band row, up to fc
     shortfall: dict  # row: dB by which it is missed
     evaluations: int
+    measured: dict = dataclasses.field(default_factory=dict)  # node: F beside the cells' estimate, within cells
 
     @property
     def fill(self):
@@ -157,9 +158,29 @@ def shortfall(ripple, stopband, limits):
 
 # NODE CAPACITANCE
 
-def parasitics(network, cell):
+def parasitics(network, cell, measured=None):
+    """Capacitance of the cells on each node, with the measured part that their estimate leaves out."""
+    measured = measured or {}
     outputs, inputs = nodal.loads(network)
-    return {node: outputs[node] * cell.c_out + inputs[node] * cell.c_in for node in outputs}
+    return {node: outputs[node] * cell.c_out + inputs[node] * cell.c_in + measured.get(node, 0.0) for node in outputs}
+
+
+def loaded(capacitors, measured=None):
+    """Placed capacitors with the measured capacitance beside them, as the nodal analysis takes them,
+    since it adds only the cells' estimate."""
+    measured = measured or {}
+    return {node: value + measured.get(node, 0.0) for node, value in capacitors.items()}
+
+
+def checked_measured(network, measured):
+    if measured is None:
+        return {}
+    if not isinstance(measured, dict) or set(measured) != set(range(1, network.nodes + 1)):
+        raise PrewarpError(f"the measured node capacitance must name nodes 1..{network.nodes}")
+    for node, value in measured.items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise PrewarpError(f"measured capacitance {value!r} on node {node} is not a number")
+    return {node: float(value) for node, value in measured.items()}
 
 
 def overfilled(node, cells, total):
@@ -172,9 +193,9 @@ def totals(network, scale, multipliers=None):
     return {node: scale * multipliers.get(node, 1.0) * value for node, value in network.capacitors.items()}
 
 
-def placed(network, cell, scale, multipliers=None):
+def placed(network, cell, scale, multipliers=None, measured=None):
     """Capacitors to place for a total of scale times the ideal value on each node, times its multiplier."""
-    extra = parasitics(network, cell)
+    extra = parasitics(network, cell, measured)
     total = totals(network, scale, multipliers)
     for node in sorted(total):
         if not extra[node] <= FILL_MAX * total[node]:
@@ -182,9 +203,9 @@ def placed(network, cell, scale, multipliers=None):
     return {node: total[node] - extra[node] for node in total}
 
 
-def least_scale(network, cell, multipliers=None):
+def least_scale(network, cell, multipliers=None, measured=None):
     """Smallest scale at which no node's cells fill more than FILL_MAX of it."""
-    extra = parasitics(network, cell)
+    extra = parasitics(network, cell, measured)
     unit = totals(network, 1.0, multipliers)
     return max(extra[node] / (FILL_MAX * unit[node]) for node in unit)
 
@@ -197,26 +218,27 @@ def level(network, cell, fc, capacitors):
     return float(found.db()[1]) + HALF_POWER
 
 
-def fitted_scale(network, cell, fc, limits, multipliers=None, name="the cell"):
+def fitted_scale(network, cell, fc, limits, multipliers=None, name="the cell", measured=None):
     """Scale that puts the untuned corner at fc, or the least one the node fill allows if that is within
     the fc row's tolerance."""
-    extra = parasitics(network, cell)
+    extra = parasitics(network, cell, measured)
 
     # the response sees the totals, so the scale can be found before the fill is judged
     def above(scale):
         total = totals(network, scale, multipliers)
-        return level(network, cell, fc, {node: total[node] - extra[node] for node in total})
+        return level(network, cell, fc, loaded({node: total[node] - extra[node] for node in total}, measured))
 
     low, high = SCALE_SPAN
     if above(low) < 0 or above(high) > 0:
         raise PrewarpError(f"{name}: no capacitor scale between {low:g} and {high:g} puts the corner at fc")
     scale = brentq(above, low, high, xtol=1e-13, rtol=1e-13, maxiter=200)
-    least = least_scale(network, cell, multipliers) * (1 + 1e-12)
+    least = least_scale(network, cell, multipliers, measured) * (1 + 1e-12)
     if scale >= least:
         return scale
 
     # the corner falls as the scale grows, so the least allowed scale gives the highest corner
-    reached = nodal.corner(network, cell, placed(network, cell, least, multipliers), guess=fc)
+    reached = nodal.corner(network, cell, loaded(placed(network, cell, least, multipliers, measured), measured),
+                           guess=fc)
     if reached >= fc * (1 - limits.fc_tolerance):
         return least
     total = totals(network, scale, multipliers)
@@ -341,14 +363,15 @@ def spread(network, ratios):
     return {node: float(factor) for group, factor in zip(groups, factors) for node in group}
 
 
-def evaluate(network, corners, fc, reference, limits, multipliers, points=SHAPE_POINTS):
+def evaluate(network, corners, fc, reference, limits, multipliers, points=SHAPE_POINTS, measured=None):
     base = corners[reference]
-    scale = fitted_scale(network, base.cell, fc, limits, multipliers, name=reference)
-    capacitors = placed(network, base.cell, scale, multipliers)
+    scale = fitted_scale(network, base.cell, fc, limits, multipliers, name=reference, measured=measured)
+    capacitors = placed(network, base.cell, scale, multipliers, measured)
     tuned = {}
     for name, item in corners.items():
+        # the MIM follows the corner's cap_cmim factor, the measured part stays as it was read at the reference
         ratio = item.mim / base.mim
-        at_corner = {node: value * ratio for node, value in capacitors.items()}
+        at_corner = loaded({node: value * ratio for node, value in capacitors.items()}, measured)
         factor = tune(network, item.cell, fc, at_corner, name)
         tuned[name] = (factor, *shape(network, dataclasses.replace(item.cell, gm=item.cell.gm * factor), fc,
                                       at_corner, points=points))
@@ -380,25 +403,29 @@ def search(cost, count):
     return (result.x if result.fun < costs[best] else np.array(best)), evaluations
 
 
-def solve_corners(network, corners, fc, reference="tt", limits=None):
+def solve_corners(network, corners, fc, reference="tt", limits=None, measured=None):
     """Capacitor set that keeps the least row margin over the corners greatest, each corner tuned to fc.
 
     corners maps a name to its cell and its MIM factor. The scale puts the reference's untuned corner at
-    fc, and one multiplier per pair of symmetric nodes shapes the set."""
+    fc, and one multiplier per pair of symmetric nodes shapes the set. measured maps every node to the
+    capacitance that the cells' estimate leaves out, which the placed capacitors give up and every
+    corner keeps."""
     checked_fc(fc)
     corners = checked_corners(network, corners, reference)
+    measured = checked_measured(network, measured)
     limits = rows() if limits is None else limits
     count = len(pairs(network.nodes)) - 1
 
     # the uniform set of single-corner pre-warping is the start, and its failures are reported as they are
     start = np.zeros(count)
-    scale, capacitors, found = evaluate(network, corners, fc, reference, limits, spread(network, start))
+    scale, capacitors, found = evaluate(network, corners, fc, reference, limits, spread(network, start),
+                                        measured=measured)
     ratios, evaluations = start, 1
     if count:
         def cost(trial):
             try:
                 _, _, shapes = evaluate(network, corners, fc, reference, limits, spread(network, trial),
-                                        points=SEARCH_POINTS)
+                                        points=SEARCH_POINTS, measured=measured)
             except PrewarpError:
                 return math.inf
             return -least(shapes, limits)
@@ -406,7 +433,7 @@ def solve_corners(network, corners, fc, reference="tt", limits=None):
         best, used = search(cost, count)
         evaluations += used
         if best is not None:
-            outcome = evaluate(network, corners, fc, reference, limits, spread(network, best))
+            outcome = evaluate(network, corners, fc, reference, limits, spread(network, best), measured=measured)
             evaluations += 1
             if least(outcome[2], limits) > least(found, limits):
                 ratios = best
@@ -414,13 +441,13 @@ def solve_corners(network, corners, fc, reference="tt", limits=None):
 
     multipliers = spread(network, ratios)
     base = corners[reference]
-    checked_corner(network, base.cell, fc, capacitors, limits, reference)
+    checked_corner(network, base.cell, fc, loaded(capacitors, measured), limits, reference)
     table = []
     for name, item in corners.items():
         ratio = item.mim / base.mim
         factor, ripple, stopband, peak = found[name]
-        ideal = {node: value * ratio for node, value in network.capacitors.items()}
-        at_corner = {node: value * ratio for node, value in capacitors.items()}
+        ideal = loaded({node: value * ratio for node, value in network.capacitors.items()}, measured)
+        at_corner = loaded({node: value * ratio for node, value in capacitors.items()}, measured)
         table.append(Tuned(corner=name, before=nodal.corner(network, item.cell, ideal, guess=fc),
                            after=nodal.corner(network, item.cell, at_corner, guess=fc),
                            tuning=factor, ripple=ripple, stopband=stopband, peak=peak))
@@ -429,8 +456,37 @@ def solve_corners(network, corners, fc, reference="tt", limits=None):
     stopband_row = min(table, key=lambda row: (margins(row, limits)[1], row.corner))
     peak_row = min(table, key=lambda row: (margins(row, limits)[2], row.corner))
     return CornerWarp(fc=fc, reference=reference, scale=scale, multipliers=multipliers, capacitors=capacitors,
-                      cells=parasitics(network, base.cell), rows=tuple(table),
+                      cells=parasitics(network, base.cell, measured), rows=tuple(table),
                       ripple_margin=Margin(margins(ripple_row, limits)[0], ripple_row.corner),
                       stopband_margin=Margin(margins(stopband_row, limits)[1], stopband_row.corner),
                       peak_margin=Margin(margins(peak_row, limits)[2], peak_row.corner),
-                      shortfall=shortfall(ripple_row.ripple, stopband_row.stopband, limits), evaluations=evaluations)
+                      shortfall=shortfall(ripple_row.ripple, stopband_row.stopband, limits), evaluations=evaluations,
+                      measured=measured)
+
+
+def tuned_rows(network, corners, fc, capacitors, reference="tt", measured=None):
+    """What a capacitor set already placed gives at every corner, each corner tuned to fc.
+
+    capacitors are the placed values at the reference; each corner scales them by its MIM factor over
+    the reference's, and measured, read at the reference, stays beside them at every corner."""
+    checked_fc(fc)
+    corners = checked_corners(network, corners, reference)
+    measured = checked_measured(network, measured)
+    if not isinstance(capacitors, dict) or set(capacitors) != set(range(1, network.nodes + 1)):
+        raise PrewarpError(f"the placed capacitors must name nodes 1..{network.nodes}")
+    for node, value in capacitors.items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+            raise PrewarpError(f"placed capacitor {value!r} on node {node} must be positive and finite")
+    base = corners[reference]
+    table = []
+    for name, item in corners.items():
+        ratio = item.mim / base.mim
+        ideal = loaded({node: value * ratio for node, value in network.capacitors.items()}, measured)
+        at_corner = loaded({node: value * ratio for node, value in capacitors.items()}, measured)
+        factor = tune(network, item.cell, fc, at_corner, name)
+        ripple, stopband, peak = shape(network, dataclasses.replace(item.cell, gm=item.cell.gm * factor), fc,
+                                       at_corner)
+        table.append(Tuned(corner=name, before=nodal.corner(network, item.cell, ideal, guess=fc),
+                           after=nodal.corner(network, item.cell, at_corner, guess=fc),
+                           tuning=factor, ripple=ripple, stopband=stopband, peak=peak))
+    return tuple(table)

@@ -276,3 +276,33 @@ def test_a_file_as_out_is_refused(command, tmp_path, capsys):
     target.write_text("")
     assert main([command, "--out", str(target)]) == 1
     assert "is a file" in error_line(capsys)
+
+
+# THE PLACED SET, TUNED AS DRAWN
+
+@pytest.mark.ngspice
+def test_drawn_set_at_tt_needs_no_tuning_and_the_measured_node_asks_for_more(fitted, capsys):
+    before, status = committed(), git_status()
+    placed = str(ROOT / "design" / "lpf5_capacitors.spice")
+    assert main(["design", "--drawn", placed]) == 0
+    plain = {line.split()[0]: line.split() for line in capsys.readouterr().out.splitlines() if line.split()}
+    # the committed set was solved at tt on the same estimate, so tt is already at fc
+    assert plain["tt"][1] == "1.0000" and plain["tt"][4] == "1.0000"
+    assert main(["design", "--drawn", placed, "--node-capacitance",
+                 str(ROOT / "design" / "lpf5_node_capacitance.toml")]) == 0
+    out = capsys.readouterr().out
+    assert "node capacitance besides the cells' estimate from design/lpf5_node_capacitance.toml" in out
+    heavier = {line.split()[0]: line.split() for line in out.splitlines() if line.split()}
+    for corner in ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot", "sf_cold", "fs_cold"):
+        assert float(heavier[corner][1]) > float(plain[corner][1]), corner
+    assert committed() == before and git_status() == status
+
+
+@pytest.mark.parametrize("argv, says", [
+    (["--drawn", "design/lpf5_capacitors.spice", "--out", "build/anywhere"], "--drawn writes nothing"),
+    (["--drawn", "design/no_such_capacitors.spice"], "no such capacitors file"),
+])
+def test_drawn_refuses_out_and_a_missing_file(argv, says, tmp_path, capsys):
+    assert main(["design", *argv]) == 1
+    assert says in error_line(capsys)
+    assert not (ROOT / "build" / "anywhere").exists()

@@ -1,6 +1,7 @@
 import dataclasses
 import functools
 import math
+import re
 
 import numpy as np
 import pytest
@@ -320,3 +321,43 @@ def test_corner_table_shows_the_set_the_fill_and_the_least_margins():
             f"{warp.stopband_margin.value:.2f} dB at {warp.stopband_margin.corner}") in text
     assert filter.capacitors_file(LPF5, warp).splitlines()[1] == ".param " + " ".join(
         f"c{node}={value:.5g}" for node, value in warp.capacitors.items())
+
+
+# A SET ALREADY PLACED
+
+def _same_rows(found, expected):
+    assert [row.corner for row in found] == [row.corner for row in expected]
+    for row, other in zip(found, expected):
+        for field in ("before", "after", "tuning", "ripple", "stopband", "peak"):
+            assert getattr(row, field) == pytest.approx(getattr(other, field), rel=1e-6, abs=1e-9), (row.corner, field)
+
+
+def test_tuned_rows_of_the_solved_set_give_its_rows():
+    solved = two_corners()
+    _same_rows(prewarp.tuned_rows(LADDER, TWO, LPF5.fc, solved.capacitors), solved.rows)
+
+
+def test_tuned_rows_keep_the_measured_difference_as_the_solve_did():
+    measured = {1: 30e-15, 2: 12e-15, 3: -5e-15, 4: 12e-15, 5: 40e-15}
+    solved = prewarp.solve_corners(LADDER, TWO, LPF5.fc, measured=measured)
+    _same_rows(prewarp.tuned_rows(LADDER, TWO, LPF5.fc, solved.capacitors, measured=measured), solved.rows)
+
+
+def test_added_node_capacitance_asks_for_more_gm_at_every_corner():
+    solved = two_corners()
+    plain = prewarp.tuned_rows(LADDER, TWO, LPF5.fc, solved.capacitors)
+    heavier = prewarp.tuned_rows(LADDER, TWO, LPF5.fc, solved.capacitors, measured={node: 50e-15 for node in range(1, 6)})
+    for row, other in zip(plain, heavier):
+        assert other.tuning > row.tuning * 1.02, row.corner
+        assert other.after < row.after, row.corner
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda placed: {node: value for node, value in placed.items() if node != 3}, "must name nodes 1..5"),
+    (lambda placed: placed | {3: -1e-15}, "placed capacitor -1e-15 on node 3 must be positive"),
+    (lambda placed: placed | {2: math.nan}, "on node 2 must be positive and finite"),
+    (lambda placed: placed | {4: "784f"}, "on node 4 must be positive"),
+])
+def test_tuned_rows_refuse_a_garbled_set(change, says):
+    with pytest.raises(prewarp.PrewarpError, match=re.escape(says)):
+        prewarp.tuned_rows(LADDER, TWO, LPF5.fc, change(dict(two_corners().capacitors)))

@@ -17,13 +17,14 @@ make         # Python environment in .venv, then lavgyro design
 make test    # unit tests, netlists and layouts from source, signoff run on every block, signoff/pending
 ```
 
-`make layout` generates the layouts into `build/` with `python -m layout.xquad`, and nothing of `build/` is committed. The Makefile exports `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1`, so every deck finds the kit and ngspice runs on one thread whatever the shell has set.
+`make layout` generates the layouts into `build/` with `python -m layout.xquad` and `python -m layout.lpf5`, and nothing of `build/` is committed. The Makefile exports `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1`, so every deck finds the kit and ngspice runs on one thread whatever the shell has set.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `lavgyro design [SPEC] [--out DIR]` | prints the element table of a filter specification (default `specs/lpf5.toml`, also `specs/gyrator_paper.toml`). For a specification that names its cell it fits the kit's NMOS and the shift resistor at the seven corners, checks gm and fc against the window the sizing can reach, sizes `xquad`, models it at every corner, refuses a node whose cells take more than two thirds of its capacitor, pre-warps the capacitors for the greatest least row margin over the corners and prints that margin, and writes the design files. `specs/lpf5.toml` writes the committed `design/` and `cells/`, any other specification `build/NAME/`, unless `--out` is given |
+| `lavgyro design [SPEC] [--out DIR] [--node-capacitance FILE] [--drawn FILE]` | prints the element table of a filter specification (default `specs/lpf5.toml`, also `specs/gyrator_paper.toml`). For a specification that names its cell it fits the kit's NMOS and the shift resistor at the seven corners, checks gm and fc against the window the sizing can reach, sizes `xquad`, models it at every corner, refuses a node whose cells take more than two thirds of its capacitor, pre-warps the capacitors for the greatest least row margin over the corners and prints that margin, and writes the design files, with the `itune` of every corner where the filter bench starts its tuning. `specs/lpf5.toml` writes the committed `design/` and `cells/`, any other specification `build/NAME/`, unless `--out` is given. `--node-capacitance` adds the measured difference of a file that `lavgyro nodecap --write` wrote to the cells' estimate. `--drawn` solves nothing and writes nothing: it tunes every corner of the placed capacitors of a capacitors file, with the measured difference if one is named, and prints the VB, IB and shape that each corner takes |
+| `lavgyro nodecap [--netlist FILE] [--itune UA] [--write] [--out DIR]` | differential capacitance of every node of an `lpf5` netlist at tt, one AC injection a node pair, beside the tool's gm-C network on the same MIM measured the same way; `--write` records it in `design/lpf5_node_capacitance.toml`. Run it on the extracted netlist of `signoff extract signoff/lpf5.toml lpf5` |
 | `lavgyro netlist [--record FILE] [--out DIR]` | renders `cells/xquad.spice` from a sizing record (default `design/xquad_sizing.toml`) |
 | `lavgyro fit [--corner NAME] [--record FILE] [--out DIR]` | fits sg13_lv_nmos and sg13_lv_pmos at each corner and at −40, 27 and 125 °C (square law and its error, Early voltage against L) and compares the cross quad of the sizing record with (K/2)·VB. It writes the report and one figure per corner to `build/fit/`, and `doc/device_fit.rst` when every corner is fitted |
 | `lavgyro model [--corner NAME] [--vb VOLTS]` | predicted gm, output resistance, phase at fc, input noise and node capacitance of the tool's `xquad` sizing, with a note where VB lies outside the range the sizing states |

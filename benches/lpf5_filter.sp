@@ -1,7 +1,7 @@
 * lpf5 filter bench: itune tuned to a 1.00 MHz corner, then shape, supply, noise, the settled tone, a kick at rest and a common-mode step
 .include $ROOT/design/vb_range.spice
 .include $ROOT/design/xquad_bench.spice
-.param itune=20u iref=1u tone=0.1 cmstep=0 kick=0
+.param itune=20.77u iref=1u tone=0.1 cmstep=0 kick=0
 
 * The 1e15 ohm shunt on every node is kept from the cell bench, where op needed it at some tuning
 * steps on the extracted cell. It lies far above any node impedance of the filter.
@@ -37,13 +37,30 @@ Ikick3n 0 xdut.n3n pulse(0 {kick} 0.5u 0.1n 0.1n 0.9n 1 1)
 .control
 set num_threads=1
 
+* SOLVER
+* KLU takes each operating point in about half the time of the default sparse solver on the
+* schematic. On the extracted block, whose matrix carries thousands of wiring capacitors, the
+* first 4 us of the tone at slow_hot take 2.1 s of transient on KLU against 13.5 s on sparse,
+* nearly all of it in factoring, and a whole run at tt 52 s. Every figure stays the same to its
+* printed digits there and at slow_hot, but those at the numerical floor: the ring ratio at tt
+* reads 0.00035 against 0.00037 and the swing's growth 0.004 % against 0.003 %. A reset reloads
+* the circuit with sparse, so KLU is set again after every reset. The noise alone runs on
+* sparse, as ngspice has no noise analysis under KLU.
+option klu
+
 * SEARCH VECTORS
 * made in the const plot before the first analysis, so they outlast each one
-let lo = 3u
-let step = 7u
-let hi = lo
-let mid = lo
+let now = @itune[dc]
+let before = now
+let next = now
+let lo = 0
+let hi = 0
+let xlo = 0
+let xnow = 0
+let xbefore = 0
+let spread = 0
 let k = 0
+let tuned = 0
 let ratio = 0
 let reached = 0.70710678
 let dc = 0
@@ -55,54 +72,100 @@ let previous = 0
 
 * TUNING
 * The gain at 1.00 MHz over the gain at 10 Hz reaches 1/sqrt(2) once the corner reaches 1.00 MHz.
-* An upward scan finds the first itune past it and bisection refines it. A bisection over the whole
-* span could land past the gm peak at high VB. The steps change the source with alter, which needs
-* no reset, so each step costs one operating point and the sample keeps its mismatch.
-alter itune = $&lo
-ac lin 3 10 1meg
-let gain = abs(v(outp)-v(outn))
-let ratio = gain[2]/gain[0]
-if ratio >= reached
-  echo error: the corner is above 1.00 MHz already at itune = 3 uA
-  * The undefined vector is read on purpose, because signoff voids a run on any ngspice error, so no figure at a wrong itune counts.
-  let itune_not_reached = tuning_target_not_reached
-end
-while k < 11
-  let hi = lo+step
-  alter itune = $&hi
+* The deck is not told the process corner, so the search starts at the tuned itune of tt and reads
+* the corner from each ratio with the Butterworth magnitude, x = fc/1MHz = (1/ratio^2-1)^(-1/10).
+* The first step scales itune by 1/x, as fc roughly follows itune, and the next ones are secants
+* on x(itune), bisecting whenever a secant leaves the bracket of points either side of x = 1. The
+* search stops within 1e-4 of the ratio, 0.006 % of fc.
+* Past the gm peak at high VB a point reads as below the corner, so a step up with no point above
+* the corner yet goes at most a quarter above itune. At slow_hot the corner peaks at 1.09 MHz near
+* 43.5 uA and is back below 1.00 MHz at 50 uA, a third above the tuned 37.5 uA.
+* The steps change the source with alter, which needs no reset, so each step costs one operating
+* point and the sample keeps its mismatch.
+while k < 10
+  alter itune = $&now
   ac lin 3 10 1meg
   let gain = abs(v(outp)-v(outn))
   let ratio = gain[2]/gain[0]
-  if ratio >= reached
+  let k = k + 1
+  if abs(ratio-reached) < 1e-4
+    let tuned = 1
     break
   end
-  let lo = hi
-  let k = k + 1
-end
-if k >= 11
-  echo error: tuning found no itune up to 80 uA that reaches 1.00 MHz
-  let itune_not_reached = tuning_target_not_reached
-end
-let k = 0
-while k < 9
-  let mid = (lo+hi)/2
-  alter itune = $&mid
-  ac lin 3 10 1meg
-  let gain = abs(v(outp)-v(outn))
-  let ratio = gain[2]/gain[0]
-  if ratio < reached
-    let lo = mid
-  else
-    let hi = mid
+  let spread = 1/ratio^2-1
+  if spread < 1e-6
+    let spread = 1e-6
   end
-  let k = k + 1
+  let xnow = spread^(-0.1)
+
+  * bracket
+  if xnow < 1
+    if (hi = 0) & (lo > 0) & (xnow < xlo)
+      echo error: the corner falls as itune rises to $&now A beyond the gm peak
+      let tuned = -1
+      break
+    end
+    if now > 79.999u
+      echo error: tuning found no itune up to 80 uA that reaches 1.00 MHz
+      let tuned = -1
+      break
+    end
+    let lo = now
+    let xlo = xnow
+  else
+    if now < 3.001u
+      echo error: the corner is above 1.00 MHz already at itune = 3 uA
+      let tuned = -1
+      break
+    end
+    let hi = now
+  end
+
+  * next step
+  let next = now/xnow
+  if (k > 1) & (xnow <> xbefore)
+    let next = now+(1-xnow)*(now-before)/(xnow-xbefore)
+  end
+  if (lo > 0) & (hi > 0)
+    if (next <= lo) | (next >= hi)
+      let next = (lo+hi)/2
+    end
+  end
+  if hi = 0
+    if (next <= now) | (next > 1.25*now)
+      let next = 1.25*now
+    end
+    if next > 80u
+      let next = 80u
+    end
+  end
+  if lo = 0
+    if next >= now
+      let next = now/1.25
+    end
+    if next < 3u
+      let next = 3u
+    end
+  end
+  let before = now
+  let xbefore = xnow
+  let now = next
 end
-let mid = (lo+hi)/2
-let itune_ua = 1e6*mid
+if tuned = 0
+  echo error: tuning did not reach 1.00 MHz within 1e-4 of the ratio in 10 steps
+end
+* A run that cannot be tuned stops here with its error line, which the bench reports, so no figure
+* at a wrong itune is printed and no time goes on the analyses below.
+if tuned < 1
+  quit
+end
+echo tuned in $&k steps
+let itune_ua = 1e6*now
 echo itune_ua = $&itune_ua
 * The parameter carries the tuned value through the resets of the transients below.
-alterparam itune = $&mid
+alterparam itune = $&now
 reset
+option klu
 
 * OPERATING POINT
 * VB of each cell between its two taps, for the post script's margin
@@ -164,12 +227,14 @@ let ripple = vecmax(abs(db(abs(v(outp)-v(outn))/dc)))
 echo ripple_db = $&ripple
 
 * NOISE
+option sparse
 noise v(outp,outn) vid dec 10 1k 1meg
 let noise_uvrms = 1e6*onoise_total
 echo noise_uvrms = $&noise_uvrms
 
 * SETTLED TONE
 * one fixed length of four tone periods, judged for settling by the post script on its last two
+option klu
 tran 20n 40u
 let vout = v(outp)-v(outn)
 let vin = v(vid)
@@ -190,6 +255,7 @@ wrdata lpf5_tone.txt vin vout cm1 cm2 cm3 cm4 cm5
 alterparam tone = 0
 alterparam kick = 10u
 reset
+option klu
 tran 10n 4.5u
 let cm1 = (v(xdut.n1p)+v(xdut.n1n))/2
 let cm2 = (v(xdut.n2p)+v(xdut.n2n))/2
@@ -203,6 +269,7 @@ wrdata lpf5_kick.txt cm1 cm2 cm3 cm4 cm5
 alterparam kick = 0
 alterparam cmstep = 10m
 reset
+option klu
 tran 10n 6u
 let cm1 = (v(xdut.n1p)+v(xdut.n1n))/2
 let cm2 = (v(xdut.n2p)+v(xdut.n2n))/2

@@ -72,17 +72,21 @@ let previous = 0
 
 * TUNING
 * The gain at 1.00 MHz over the gain at 10 Hz reaches 1/sqrt(2) once the corner reaches 1.00 MHz.
-* The deck is not told the process corner, so the search starts at the tuned itune of tt and reads
-* the corner from each ratio with the Butterworth magnitude, x = fc/1MHz = (1/ratio^2-1)^(-1/10).
-* The first step scales itune by 1/x, as fc roughly follows itune, and the next ones are secants
-* on x(itune), bisecting whenever a secant leaves the bracket of points either side of x = 1. The
-* search stops within 1e-4 of the ratio, 0.006 % of fc.
+* The search starts at the itune that the tool predicts for the corner (design/lpf5_itune.toml)
+* and reads the corner from each ratio with the Butterworth magnitude, x = fc/1MHz =
+* (1/ratio^2-1)^(-1/10). The first step scales itune by 1/x, as fc roughly follows itune, and the
+* next ones are secants on x(itune), bisecting whenever a secant leaves the bracket of points either
+* side of x = 1. The search stops within 1e-4 of the ratio, 0.006 % of fc, and is given 20 steps:
+* the extracted filter takes 3 to 9 at the corners and in the samples, and a misshapen one more.
+* With the cut C3 of the planted fault at fast_cold the ratio stays near 0.79 from 11.5 to 14 uA,
+* and the search, replayed on a scan of that run in 0.5 uA steps, needed 11.
 * Past the gm peak at high VB a point reads as below the corner, so a step up with no point above
-* the corner yet goes at most a quarter above itune. At slow_hot the corner peaks at 1.09 MHz near
-* 43.5 uA and is back below 1.00 MHz at 50 uA, a third above the tuned 37.5 uA.
+* the corner yet goes at most a quarter above itune. At slow_hot the schematic's corner peaks at
+* 1.09 MHz near 43.5 uA and is back below 1.00 MHz at 50 uA, a third above the tuned 37.5 uA; the
+* extracted block's peaks at 1.012 MHz, also near 43.5 uA.
 * The steps change the source with alter, which needs no reset, so each step costs one operating
 * point and the sample keeps its mismatch.
-while k < 10
+while k < 20
   alter itune = $&now
   ac lin 3 10 1meg
   let gain = abs(v(outp)-v(outn))
@@ -152,7 +156,7 @@ while k < 10
   let now = next
 end
 if tuned = 0
-  echo error: tuning did not reach 1.00 MHz within 1e-4 of the ratio in 10 steps
+  echo error: tuning did not reach 1.00 MHz within 1e-4 of the ratio in 20 steps
 end
 * A run that cannot be tuned stops here with its error line, which the bench reports, so no figure
 * at a wrong itune is printed and no time goes on the analyses below.

@@ -194,7 +194,7 @@ def control(text):
 
 def test_deck_stops_after_a_failed_tuning_before_any_figure():
     lines = control(bench.DECK.read_text())
-    loop_end = lines.index("echo error: tuning did not reach 1.00 MHz within 1e-4 of the ratio in 10 steps")
+    loop_end = lines.index("echo error: tuning did not reach 1.00 MHz within 1e-4 of the ratio in 20 steps")
     stop = lines.index("if tuned < 1", loop_end)
     assert lines[stop + 1:stop + 3] == ["quit", "end"]
     first_figure = next(index for index, line in enumerate(lines) if line.startswith("echo itune_ua"))

@@ -142,7 +142,7 @@ Findings
      - The cells' own capacitance fills much of node 1, so too little of its capacitor is MIM to follow the capacitor corner.
      - serious
      - The tool refuses a node whose cells take more than two thirds of its capacitor, with one line that names the node. ``lavgyro design`` prints the fill of every node.
-     - Built: ``test_fill_just_inside_two_thirds_is_placed`` and ``test_fill_just_past_two_thirds_is_refused`` in ``tests/test_prewarp.py`` (66.6 % placed, 66.75 % refused), and the order and fc cases of ``test_outside_the_window_fails_in_one_line_and_writes_nothing`` with ``test_order_just_inside_the_fill_limit_is_sized`` in ``tests/test_cli.py`` (with the shifted cell, order 5 sized and order 6 refused at 75 % of node 1). For lpf5 the cells take 55.5 % of node 1 after pre-warping (see the engine notes). With the extracted cell's capacitance, at least 39.1 % of every node is MIM at every corner, the least at node 1 at fast_hot (``test_extracted_cell_leaves_a_third_of_every_node_as_mim`` in ``tests/test_design.py``). The estimate is replaced by the extracted node capacitance once lpf5 is drawn (lpf5).
+     - Built: ``test_fill_just_inside_two_thirds_is_placed`` and ``test_fill_just_past_two_thirds_is_refused`` in ``tests/test_prewarp.py`` (66.6 % placed, 66.75 % refused), and the order and fc cases of ``test_outside_the_window_fails_in_one_line_and_writes_nothing`` with ``test_order_just_inside_the_fill_limit_is_sized`` in ``tests/test_cli.py`` (with the shifted cell, order 5 sized and order 6 refused at 75 % of node 1). For lpf5 the cells take 55.5 % of node 1 after pre-warping (see the engine notes). With the extracted cell's capacitance, at least 39.1 % of every node is MIM at every corner, the least at node 1 at fast_hot (``test_extracted_cell_leaves_a_third_of_every_node_as_mim`` in ``tests/test_design.py``). With lpf5 drawn, ``lavgyro nodecap`` on the extracted block finds 96 to 121 fF a node beside the estimate, the block's routing. Re-solved with it, the cells and the routing would fill node 1 to 89 %, which ``lavgyro design --node-capacitance`` refuses (``test_extracted_block_fills_node_1_past_two_thirds`` in ``tests/test_design.py``), so the capacitors stay as the estimate placed them. The block as drawn keeps 36.6 % of node 1 as MIM, but the routing spends the tuning range at slow_hot: the yield row is met in 19 of 40 samples after extraction (see the filter notes, Results after extraction). Open: the fix of this row, less gate and drain area on node 1's cells or a larger g0, is not built yet.
    * - T4
      - The CI budget was counted in minutes, not bench runs.
      - serious

@@ -627,10 +627,86 @@ On the mend, ``lavgyro cmloop`` at the commit that carries these notes gives:
 
 Every mode decays at every corner, the slowest at 0.69 µs⁻¹ at fast_cold, a node-1 pattern. The slow modes are real, set by the integrating paths, and the alternating pattern now decays at 1.6 to 6.1 µs⁻¹. The kicked run at slow_hot, on node 1 where the least damped mode there is largest, decays at 1.07 µs⁻¹, 0.90 of the model's rate, with a pattern match of 0.998. The test ``test_coupled_modes_of_the_filter_decay_and_agree_with_a_kicked_run`` runs the same comparison in CI and holds the factor on gc above 1.5 at every corner.
 
+Layout
+------
+
+``make layout`` runs ``python -m layout.lpf5`` on ``cells/lpf5.spice``. It reads the block's instances and node capacitors, follows the ladder from ``inp`` and ``inn`` to find the nodes in order, and has each of the project's cells drawn by its own generator (``layout.xquad``, ``layout.lpf5_cmfb``, ``layout.lpf5_bias``), which places them as subcells without their labels. Nothing in the block is copied from the kit but its PCells.
+
+The cells stand in one row, 1.44 µm apart, in the order of the ladder: the bias cell, then for each node its CMFB amplifier and the cells that drive the node (``xin``, ``xs`` and ``x21`` for node 1, and so on to ``x45`` and ``xl`` for node 5). The cells of a node share its ``vcmfb`` and ``vload`` lines, which stay inside the node's stretch of the row.
+
+The block is wired above the cells. Each port of a cell is reached by a via stack on its Metal3 riser, or on its Metal2 lane where a stack keeps 0.21 µm from all Metal3 of the cell, and a Metal5 stub climbs from it over the rest of the cell. Every point of a cell has a column of its own, so no stub passes over a point of another net. The stubs end on Metal4 tracks in a band above the row. Each node pair, and ``inp`` with ``inn``, has a stretch of the band to itself: its two nets run over one common stretch on tracks two pitches (0.96 µm) apart, with a ``vdd`` shield track two pitches away on either side, so a node net's only neighbours are its own other net and a shield. The shields run the whole width of the row and are tied to ``vdd`` at both ends. The other nets take the tracks above the last shield, one track a net, where nets whose stretches lie 0.7 µm or more apart share a track. ``vss`` leaves each cell downwards from the foot of its supply risers to a 3 µm Metal4 strap under the row, and ``vdd`` climbs to a 3 µm strap at the top of the band. The bias lines (``vtail``, ``vcasn``, ``vcasp``, ``vcast``, ``itune``, ``vcm``) run on their tracks past every cell.
+
+The node capacitors form one row over the band, mirrored about the middle of the block: C5B C4B C3B C2B C1B, then C1A C2A C3A C4A C5A, with a dummy of C5's size at each end whose plates are tied to ``vdd``. The two halves of each node are mirror images, so every node's capacitance has its centroid at the centre of the array and a linear gradient of the MIM thickness moves all five alike. Each half's top plate leaves on TopMetal1 to a TopVia1 1.6 µm below its bottom plate, and both plates drop to their node's tracks on Metal5, in columns that no cell uses.
+
+The top cell labels every port and every node net on its Metal4 track, and the nets that the filter bench probes inside the cells (``gp``, ``gn``, ``shp``, ``shn`` and ``tail`` of each ``xquad``) on the cell's Metal3 riser under the name ``x21_gp`` and so on, the name that the flattened netlist gives them. Under a layout fault the benches reach only these nets.
+
+Node capacitance after extraction
+---------------------------------
+
+``signoff extract signoff/lpf5.toml lpf5`` writes the extracted netlist of the block to ``build/extracted/lpf5.spice``, and ``lavgyro nodecap --netlist build/extracted/lpf5.spice --write`` measures the differential capacitance of each node pair on it at tt, with ``itune`` at 20.77 µA: one AC injection a node pair, Im(Ykk)/ω of the 5 × 5 admittance matrix at 1 MHz. It measures the tool's gm-C network on the netlist's own MIM in the same way, so the difference is what the block holds beside the model's estimate. The run recorded in ``design/lpf5_node_capacitance.toml`` took 2 min 28 s. The readings a decade lower, at 100 kHz, lie within 0.2 fF of these. The same command on the schematic (``lavgyro nodecap``, 18 s) gives the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - MIM (fF)
+     - Cells, tool's estimate (fF)
+     - Model (fF)
+     - Extracted (fF)
+     - Extracted less model (fF)
+     - Schematic less model (fF)
+   * - 1
+     - 196.6
+     - 245.6
+     - 433.3
+     - 537.1
+     - 103.7
+     - 2.6
+   * - 2
+     - 784.7
+     - 201.9
+     - 986.6
+     - 1082.2
+     - 95.6
+     - 9.6
+   * - 3
+     - 1224.5
+     - 201.9
+     - 1426.4
+     - 1528.2
+     - 101.8
+     - 9.6
+   * - 4
+     - 784.7
+     - 201.9
+     - 986.6
+     - 1103.2
+     - 116.5
+     - 9.6
+   * - 5
+     - 240.3
+     - 201.9
+     - 433.3
+     - 554.8
+     - 121.4
+     - 9.6
+
+MIM is the netlist's cap_cmim on the node pair alone, measured. Model is the tool's network on that MIM, whose cells carry the estimate that the pre-warp takes off each node: the cells' own capacitance from ``lavgyro model`` and the wiring of the extracted ``xquad`` (25.2 fF on each input, 13.5 fF on each output). The model less the MIM departs from the estimate by the gm phase of the cells that feed their own node (236.7 fF on node 1, 193.1 fF on node 5).
+
+On the schematic the model misses only 2.6 to 9.6 fF a node: the sensing pairs of the CMFB amplifiers, less the cells' wiring that the schematic does not hold. The extracted block holds 96 to 121 fF more than the model on every node, which adds 24 % to node 1's total and 28 % to node 5's. The cells' own wiring is in the estimate already, so the rest is the block's routing. A node net climbs over the cells and the CMFB amplifier of its stretch on Metal5 stubs, runs along its Metal4 track between the ``vdd`` shields, and drops to its two capacitor halves over the band; its neighbours on every side are its own other net, a shield or the cells' supply. The wiring capacitors of the extracted netlist (``signoff run`` at the commit that carries these notes) give each node net 104 to 139 fF: 19 to 36 fF to its own other net, 23 to 42 fF to ``vdd`` (the shields and the cells' supply risers), 23 to 26 fF to ``vss``, 6 to 10 fF to ``vcasp`` where the node's stubs cross the bias lines, and the rest to nets inside the cells. Nodes 4 and 5 carry the most to their own other net and to ``vdd``, which is where their larger difference comes from. Between neighbouring node pairs the extracted block holds −1.5 to +2.4 fF of coupling beside the model's (−Im(Ykj)/ω at 1 MHz, measured less model), and less than 0.05 fF between pairs further apart; the pre-warp takes none of it. The wiring capacitors join a node net to each net of the next node by about the same 1.3 to 1.5 fF, so we have not traced where this coupling sits. The two MIM dummies at the ends of the array, tied to ``vdd``, lie on no node.
+
+The pre-warp cannot take this difference. ``lavgyro design --node-capacitance design/lpf5_node_capacitance.toml`` refuses the design::
+
+   order 5 at gm 4 uA/V and fc 1 MHz: the cells and the measured difference 349 fF fill node 1 to 89% of its 393 fF, above the two thirds they may take, so with the cells' estimate alone orders up to 5 fit (the measured difference belongs to order 5), or fc up to 750.9 kHz at this order
+
+The cells' estimate already takes 245.6 fF of the 262.3 fF that node 1 may give them, so only 16.7 fF of routing fits there, and no floorplan of eleven cells 45 µm wide reaches node 1's five cells with that. The capacitors therefore stay as the model's pre-warp drew them. The block as drawn keeps 36.6 % of node 1 and 43.3 % of node 5 as MIM, so the cells and the routing take 63.4 % and 56.7 %, inside the two thirds; a re-solved set would have to take the difference off the MIM and leave node 1 about 92 fF of it. Making room is a change of the cell, not of the layout: less gate and drain area on node 1's cells (the design review, T3), or a larger g0, which the supply pays for. ``test_extracted_block_fills_node_1_past_two_thirds`` in ``tests/test_design.py`` holds the refusal with the committed measurement.
+
+The routing adds 24 to 28 % to nodes 1 and 5 and 7 to 12 % to nodes 2 to 4, so the block needs more gm to reach fc and its nodes stand off the pre-warped ratios. ``lavgyro design --drawn design/lpf5_capacitors.spice --node-capacitance design/lpf5_node_capacitance.toml`` tunes every corner of the drawn set with the measured difference beside the cells (see Prediction against the testbench).
+
 Results on the schematic
 ------------------------
 
-``signoff run signoff/lpf5.toml`` on the present design meets every row on the schematic at the seven corners and in the 40 samples, and ends SIGNOFF OPEN with those rows waiting in the pending list for the layout. The yield row holds with 40 of 40 fixed-seed samples at slow_hot. The supply row gives 191.0 µA at tt against 250 µA. Per corner, from the same run:
+Before the block was laid out, ``signoff run signoff/lpf5.toml`` at the commit of the common-mode mend met every row on the schematic at the seven corners and in the 40 samples, and ended SIGNOFF OPEN with those rows waiting in the pending list for the layout. The yield row holds with 40 of 40 fixed-seed samples at slow_hot. The supply row gives 191.0 µA at tt against 250 µA. Per corner, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -734,55 +810,223 @@ The mend moved the other rows as follows, against the run of commit 7d4493f:
 - The ripple at slow_hot rose from 0.149 to 0.159 dB, and the stop-band gained 0.6 to 0.7 dB at every corner.
 - The cell's own gain at fast_hot fell from 35.4 to 35.2 dB on the extracted layout (see the xquad notes).
 
-Prediction against the testbench
---------------------------------
+Results after extraction
+------------------------
 
-``lavgyro design`` predicts the tuned VB, the shape after tuning and the untuned corner of every sign-off corner from the cell model. It was run again on the mended cell, and the testbench figures below are those of the run in Results on the schematic.
+``signoff run signoff/lpf5.toml`` at commit 4094396 extracts the block from its layout and runs every row on the extracted netlist. DRC, LVS and extraction pass (16 s, 12 s and 12 s). The seven corners meet every row, with the least VB margin at slow_hot, 5.3 mV where the schematic kept 26.2 mV. The supply row gives 202.9 µA at tt against 250 µA. Per corner:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - VB, tool / bench (V)
-     - Ripple, tool / bench (dB)
-     - At 2 fc, tool / bench (dB)
+     - itune (µA)
+     - VB (V)
+     - VB margin (mV)
+     - fc (MHz)
+     - Ripple (dB)
+     - At 2 fc (dB)
+     - HD3 (dBc)
+     - Supply (µA)
+     - CM overshoot (%)
+     - Noise (µVrms)
    * - tt
-     - 0.108 / 0.1051
-     - 0.034 / 0.016
-     - 31.09 / 31.04
+     - 21.89
+     - 0.1107
+     - 82.7
+     - 1.0000
+     - 0.023
+     - 33.02
+     - -52.8
+     - 202.9
+     - 0.06
+     - 601
    * - slow_hot
-     - 0.219 / 0.2138
-     - 0.110 / 0.159
-     - 31.05 / 32.09
+     - 41.29
+     - 0.2347
+     - 5.3
+     - 1.0000
+     - 0.176
+     - 34.36
+     - -48.9
+     - 233.5
+     - 0.17
+     - 565
    * - slow_cold
-     - 0.081 / 0.0802
-     - 0.015 / 0.025
-     - 30.32 / 30.19
+     - 16.19
+     - 0.0840
+     - 56.0
+     - 1.0000
+     - 0.032
+     - 32.04
+     - -50.2
+     - 178.7
+     - 0.00
+     - 514
    * - fast_cold
-     - 0.062 / 0.0627
-     - 0.137 / 0.122
-     - 30.35 / 30.60
+     - 14.90
+     - 0.0668
+     - 38.8
+     - 1.0000
+     - 0.143
+     - 32.32
+     - -50.8
+     - 227.7
+     - 0.00
+     - 641
    * - fast_hot
-     - 0.168 / 0.1679
-     - 0.104 / 0.083
-     - 32.22 / 32.63
+     - 35.33
+     - 0.1791
+     - 60.9
+     - 1.0000
+     - 0.105
+     - 34.73
+     - -50.0
+     - 254.8
+     - 0.42
+     - 703
    * - sf_cold
-     - 0.072 / 0.0726
-     - 0.051 / 0.043
-     - 30.58 / 30.59
+     - 16.06
+     - 0.0765
+     - 48.5
+     - 1.0000
+     - 0.054
+     - 32.42
+     - -50.5
+     - 182.6
+     - 0.00
+     - 554
    * - fs_cold
-     - 0.070 / 0.0701
-     - 0.096 / 0.083
-     - 30.26 / 30.36
+     - 15.20
+     - 0.0741
+     - 46.1
+     - 1.0000
+     - 0.098
+     - 32.09
+     - -51.9
+     - 204.0
+     - 0.00
+     - 574
 
-The testbench resolves VB to about 0.1 mV (the bisection's last step of 14 nA of ``itune``), ripple to a few mdB and the attenuation exactly at its one frequency, so every difference above is real. The bench's VB is that of the cell nearest its bound, but the eleven cells agree within 2 µV on the schematic at tt, slow_hot and fast_cold. The tool asks for 2.8 % more VB than the bench at tt and 1.1 % less at fast_cold. Several effects pull against each other:
+The HD3 rows keep 8.9 dB of margin (slow_hot), the stop-band rows 5.0 dB (slow_cold) and the pass-band rows 0.124 dB (slow_hot). Every corner has settled, node 1 carries the largest common-mode swing of the tone (0.55 to 1.18 mVpp against 20 mVpp), compression is 0.054 to 0.085 dB and the ring ratio at most 0.00044 against 0.05. The stretch rows are missed and printed: the noise is 514 to 703 µVrms against 70 µVrms, and the block's bounding box 124 146 µm² against 20 000 µm².
+
+The yield row is not met. Of the 40 fixed-seed samples at slow_hot, 19 meet every row, 7 are tuned but need VB past its bound (the least margin −8.49 mV, sample 33) and 14 cannot be tuned at all: the bench stops after its tuning search, in sample 1 with "the corner falls as itune rises to 4.45056E-05 A beyond the gm peak". A scan of ``itune`` from 36 to 49 µA in 0.5 µA steps on the deck of the signoff run, with plain ngspice, shows the nominal slow_hot corner peaking at 1.012 MHz near 43.5 µA, where the schematic peaked at 1.09 MHz, and samples 1 and 10 peaking at 0.987 and 0.977 MHz, below the 1.00 MHz they must reach. These scan decks were working files and are not committed. The routing's 96 to 121 fF a node (see Node capacitance after extraction) spends the tuning range that slow_hot had: the bench's VB there rose by 9.8 %. The four rows that judge every sample (common-mode swing, compression, ring and settling) get no figure from the 14 samples that cannot be tuned, so they fail too, while the 26 tuned samples meet them (at most 1.94 mVpp of swing, 0.090 dB of compression and a ring ratio of 0.00020, all settled). All five stay in the pending list with these figures. The remedy is not in the layout: node 1 has room for 16.7 fF of routing, so the cells must give up capacitance or g0 must grow (the design review, T3), which is left to a later change.
+
+The rows of the 26 tuned samples: VB margin −8.49 to 10.29 mV, ripple 0.140 to 0.199 dB, 34.07 to 34.90 dB at 2 fc and HD3 −49.6 to −48.3 dBc.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+The same run planted the five faults of the configuration, each on a copy of the project, and caught all five:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What it plants
+     - Caught by
+   * - ``swap_scaling``
+     - the impedance and frequency scaling swapped in the engine
+     - ``test_paper_capacitors`` fails
+   * - ``reverse_phase``
+     - the sense of the gm phase reversed in the network
+     - ``test_lpf5_tt_point_against_ngspice`` fails
+   * - ``short_quad``
+     - every quad device of every ``xquad`` drawn 1.5 µm long in place of 4 µm
+     - ``spec:hd3``: −39.18 dBc at fast_hot against −40 dBc; the seven corners give −44.63 to −39.18 dBc
+   * - ``cut_c3``
+     - both halves of C3 drawn at half their width and length, a quarter of the area
+     - ``spec:passband``: 0.93 to 1.12 dB at all seven corners against 0.3 dB, the most at fs_cold
+   * - ``open_tail``
+     - cell ``x21`` drawn without its tail riser, so its tail net is open
+     - ``lvs``: 254 nets in the layout against 253 in the schematic
+
+Each layout fault rebuilds the block from the patched generator, and a spec fault runs its row again at the seven corners on the extracted netlist of the faulty layout. The faults took 514 s of the run.
+
+The two layout faults that a spec row must catch were sized on the schematic, in working decks that are not committed, at the corner that each row is nearest to missing. A narrower quad device raises only HD2 in a differential cell, so ``short_quad`` cuts the length. On the schematic at fast_hot, where HD3 kept the least margin, quad devices 2 µm long gave −40.65 dBc and 1.5 µm long −37.84 dBc, and shortening only M3 and M4, to 3 µm, left HD3 at −49.34 dBc; the fault takes 1.5 µm on all four. The bench re-tunes every corner, so a smaller C3 shows first in the VB the corner needs and then in the shape. At slow_hot, where VB lay nearest its bound (26.2 mV), C3 at 50, 25 and 10 % of its area needed ``itune`` of 28.14, 22.97 and 19.06 µA and VB of 0.163, 0.134 and 0.112 V, and left 0.056, 0.99 and 2.52 dB of ripple; VB only moves away from its bound, so the cut is sized on the ripple, and the fault takes 25 %. After extraction the same cut needs 25.48 µA at slow_hot in place of 41.29 µA.
+
+The bench's tuning search, given 10 steps at first, did not settle the cut-C3 filter at fast_cold and fs_cold, whose ratio at 1 MHz stays near 0.79 over 2.5 µA of ``itune``, so those two runs gave no figure and the row was not counted as failed. With 20 steps they take 13 and 11.
+
+Run time after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole ``signoff run signoff/lpf5.toml`` above took 13 min 11 s on eight cores: 276 s for the 47 runs of the spec rows, 514 s for the faults, whose two spec faults run their seven corners one after another, and under a minute for DRC, LVS and extraction. One run of the filter bench on the extracted block takes 52 s at tt and 45 s at slow_hot on one core (two runs beside each other, outside signoff, at commit 25c9d49). With its transients on the default sparse solver a run took about four minutes: the tone's first 4 µs alone took 13.5 s of transient against 2.1 s on KLU, nearly all of it in factoring the matrix of the extracted wiring (see the bench's comments). The figures of both solvers agree to their printed digits, but the common-mode ring and growth at the numerical floor. Before the switch the spec rows took 2014 s on eight cores.
+
+Prediction against the testbench
+--------------------------------
+
+``lavgyro design --drawn design/lpf5_capacitors.spice`` tunes every sign-off corner of the placed set from the cell model and prints the VB, the shape after tuning and the untuned corner; with ``--node-capacitance design/lpf5_node_capacitance.toml`` it adds the measured difference of the extracted block to every node. Both were run at commit e0fd043. The schematic figures of the bench are those of the run in Results on the schematic, and the extracted ones those of the run in Results after extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VB, tool / bench, schematic (V)
+     - VB, tool / bench, extracted (V)
+     - Ripple, tool / bench, schematic (dB)
+     - Ripple, tool / bench, extracted (dB)
+     - At 2 fc, tool / bench, schematic (dB)
+     - At 2 fc, tool / bench, extracted (dB)
+   * - tt
+     - 0.1082 / 0.1051
+     - 0.1163 / 0.1107
+     - 0.034 / 0.016
+     - 0.061 / 0.023
+     - 31.09 / 31.04
+     - 33.72 / 33.02
+   * - slow_hot
+     - 0.2142 / 0.2138
+     - 0.2289 / 0.2347
+     - 0.111 / 0.159
+     - 0.140 / 0.176
+     - 31.05 / 32.09
+     - 33.55 / 34.36
+   * - slow_cold
+     - 0.0810 / 0.0802
+     - 0.0864 / 0.0840
+     - 0.015 / 0.025
+     - 0.007 / 0.032
+     - 30.32 / 30.19
+     - 32.87 / 32.04
+   * - fast_cold
+     - 0.0657 / 0.0627
+     - 0.0711 / 0.0668
+     - 0.137 / 0.122
+     - 0.123 / 0.143
+     - 30.35 / 30.60
+     - 32.98 / 32.32
+   * - fast_hot
+     - 0.1710 / 0.1679
+     - 0.1857 / 0.1791
+     - 0.104 / 0.083
+     - 0.133 / 0.105
+     - 32.22 / 32.63
+     - 34.75 / 34.73
+   * - sf_cold
+     - 0.0740 / 0.0726
+     - 0.0795 / 0.0765
+     - 0.051 / 0.043
+     - 0.031 / 0.054
+     - 30.58 / 30.59
+     - 33.18 / 32.42
+   * - fs_cold
+     - 0.0726 / 0.0701
+     - 0.0779 / 0.0741
+     - 0.096 / 0.083
+     - 0.080 / 0.098
+     - 30.26 / 30.36
+     - 32.81 / 32.09
+
+The testbench resolves VB to about 0.1 mV (the bisection's last step of ``itune``), ripple to a few mdB and the attenuation exactly at its one frequency, so every difference above is real. The bench's VB is that of the cell nearest its bound, but the eleven cells agree within 2 µV on the schematic at tt, slow_hot and fast_cold.
+
+An earlier form of this table gave as the tool's VB the cell's VB at the gm of the unit capacitor (``lavgyro model``), before the tuning of the placed set, and so showed the tool 1.1 % below the bench at fast_cold. The tool's tuned VB lies above the bench's on the schematic at every corner, by 0.2 % at slow_hot to 4.8 % at fast_cold. Several effects pull against each other:
 
 - The model's gm of (K/2)·VB runs 1 to 5 % below the cell testbench (see the xquad notes, Model against simulation), so the tool asks for more VB for the same gm.
 - The cells' capacitance in the tool includes the wiring of the extracted ``xquad`` (25.2 fF on each input, 13.5 fF on each output). The schematic has none, which leaves about 45 fF less across node 1 and about 39 fF less across the other nodes, so the schematic needs less gm.
 - The CMFB amplifiers add their sensing pairs' gate capacitance to each node, which the tool does not count, and which works the other way. Doubling the pairs in the mend raised the bench's VB by 1 to 2 % at every corner, which brought it closer to the tool.
-- The filter's wiring between the cells is not in the schematic.
 
-The same differences move the placed set off its pre-warped ratios, most on nodes 1 and 5. The testbench now gives up to 1.0 dB more attenuation at 2 fc than the tool (slow_hot) and at most 0.13 dB less (slow_cold), and a ripple within 0.05 dB of the prediction. Before the mend it gave 0.2 to 0.8 dB less attenuation. Both rows keep their margin. The extracted filter must replace the tool's estimate before the prediction is compared again.
+On the extracted block the tool, given the measured difference, asks for 2.9 to 6.4 % more VB than the bench at six corners and 2.5 % less at slow_hot. Against the schematic the bench's VB rose by 4.7 to 6.7 % at those six corners and by 9.8 % at slow_hot, the tool's by 6.7 to 8.6 %. The tool holds the difference that was read at tt at every corner. Why slow_hot alone needs more than the tool gives is not traced; it is also the corner that runs nearest the peak of its gm against ``itune`` (see Results after extraction).
+
+The routing moves the placed set off its pre-warped ratios, most on nodes 1 and 5. The tool gives 2.50 to 2.63 dB more attenuation at 2 fc after extraction than before and the bench 1.72 to 2.27 dB more, and the extracted ripple lies within 0.04 dB of the tool's at every corner. Both rows keep their margin.
 
 Corner before tuning
 ~~~~~~~~~~~~~~~~~~~~

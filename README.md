@@ -36,7 +36,7 @@ Run them as `.venv/bin/lavgyro` or `.venv/bin/python -m lavgyro` after `make`. A
 
 ## Sign-off
 
-`signoff` is the machine's sign-off command and a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, one row each with its reason, and the list also names every part of the specification that is not built yet. A block whose failures all stand on that list ends `SIGNOFF OPEN` and exits 0, so `make test` passes while blocks are still open, and it prints `signoff/pending` at the end. Today `xquad` ends `SIGNOFF PASS` on its extracted layout, over seven corners and ten mismatch samples at tt (see `doc/xquad.rst`), `lpf5` ends `SIGNOFF OPEN`, with every row, the common-mode rows among them, met on its schematic at the seven corners and in the 40 samples and waiting for the layout (see `doc/lpf5.rst`), and `qosc` has no configuration yet.
+`signoff` is the machine's sign-off command and a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, one row each with its reason, and the list also names every part of the specification that is not built yet. A block whose failures all stand on that list ends `SIGNOFF OPEN` and exits 0, so `make test` passes while blocks are still open, and it prints `signoff/pending` at the end. Today `xquad` ends `SIGNOFF PASS` on its extracted layout, over seven corners and ten mismatch samples at tt (see `doc/xquad.rst`), `lpf5` ends `SIGNOFF OPEN` on its extracted layout: DRC, LVS and extraction pass, every row holds at the seven corners and the five planted faults are caught, while the yield row and the four rows that judge every mismatch sample stay open, as only 19 of 40 samples at slow_hot meet every row once the block's routing loads its nodes and spends the tuning range (see `doc/lpf5.rst`). `qosc` has no configuration yet.
 
 CI runs `.ci/run`, which installs missing system packages (make, patch, python3-venv), calls `make test` from the repository root and prints `signoff/pending` also when the run fails. It needs no writable home folder.
 

@@ -242,14 +242,9 @@ def drawn_table(found):
     for row in found.rows:
         prediction = found.predictions[row.corner]
         factor = found.tuning[row.corner]
-        misses = []
-        if row.ripple > limits.ripple_max:
-            misses.append("passband")
-        if row.stopband < limits.stopband_min:
-            misses.append("stopband")
         lines.append(f"{row.corner:<10} {factor:7.4f} {prediction.vb * factor:7.4f} {prediction.ib * factor * 1e6:7.3f} "
                      f"{row.after / 1e6:9.4f} {row.ripple:9.3f} {row.stopband:9.2f} {row.peak:7.3f}  "
-                     f"{'missed: ' + ', '.join(misses) if misses else 'met'}")
+                     f"{filter.row_verdict(row, limits)}")
     lines += [
         "",
         "tuning is the factor on the model's gm that puts the corner at fc; VB and IB are the model's at the corner "

@@ -99,6 +99,16 @@ def corner_rows(spec, predictions, measured=None):
     return warp, found
 
 
+def row_verdict(row, limits):
+    """'met', or the pass-band and stop-band rows that a tuned corner misses."""
+    misses = []
+    if row.ripple > limits.ripple_max:
+        misses.append("passband")
+    if row.stopband < limits.stopband_min:
+        misses.append("stopband")
+    return "missed: " + ", ".join(misses) if misses else "met"
+
+
 def corner_table(spec, warp, found):
     limits = prewarp.rows()
     _, ladder, _, _ = network(spec)
@@ -122,14 +132,9 @@ def corner_table(spec, warp, found):
         f"{'ripple dB':>9} {'at 2fc dB':>9} {'peak dB':>7}  rows",
     ]
     for row in found:
-        misses = []
-        if row.ripple > limits.ripple_max:
-            misses.append("passband")
-        if row.stopband < limits.stopband_min:
-            misses.append("stopband")
         lines.append(f"{row.corner:<10} {row.gain:6.1f} {row.phase * 1e3:10.1f} {row.before / 1e6:10.4f} "
                      f"{row.after / 1e6:9.4f} {row.ripple:9.3f} {row.stopband:9.2f} {row.peak:7.3f}  "
-                     f"{'missed: ' + ', '.join(misses) if misses else 'met'}")
+                     f"{row_verdict(row, limits)}")
     lines += [
         "",
         f"least margins: ripple {warp.ripple_margin.value:.3f} dB at {warp.ripple_margin.corner}, stop-band "

@@ -147,7 +147,7 @@ Findings
      - The CI budget was counted in minutes, not bench runs.
      - serious
      - The budget is stated in runs, and one extracted lpf5 sample at slow_hot is timed before the Monte Carlo is configured.
-     - One schematic run of the filter bench takes 31 s at tt and 39 s at slow_hot on one core, and the spec group of ``signoff run signoff/lpf5.toml`` (7 corners and 40 samples) took 252 s on eight cores, so the 47 runs take about 15 minutes on two cores. The extracted sample is timed with the layout (lpf5), before its Monte Carlo is configured. The figures are in the filter notes.
+     - One schematic run of the filter bench takes 31 s at tt and 39 s at slow_hot on one core, and the spec group of ``signoff run signoff/lpf5.toml`` (7 corners and 40 samples) took 252 s on eight cores, so the 47 runs take about 15 minutes on two cores. With the layout, one extracted run takes 52 s at tt and 45 s at slow_hot on one core once its transients run on KLU, and about four minutes on sparse, which spends them factoring the extracted wiring. The locked rows and the two spec faults take 61 runs, and a clean-clone CI passed in 40 min 10 s on two cores and 23 min 28 s on six (see the filter notes, Run time after extraction).
    * - T5
      - The spread of the gm phase over the corners eats the ripple margin, because the capacitors cannot follow it.
      - serious

@@ -949,7 +949,9 @@ The bench's tuning search, given 10 steps at first, did not settle the cut-C3 fi
 Run time after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole ``signoff run signoff/lpf5.toml`` above took 13 min 11 s on eight cores: 276 s for the 47 runs of the spec rows, 514 s for the faults, whose two spec faults run their seven corners one after another, and under a minute for DRC, LVS and extraction. One run of the filter bench on the extracted block takes 52 s at tt and 45 s at slow_hot on one core (two runs beside each other, outside signoff, at commit 25c9d49). With its transients on the default sparse solver a run took about four minutes: the tone's first 4 µs alone took 13.5 s of transient against 2.1 s on KLU, nearly all of it in factoring the matrix of the extracted wiring (see the bench's comments). The figures of both solvers agree to their printed digits, but the common-mode ring and growth at the numerical floor. Before the switch the spec rows took 2014 s on eight cores.
+The whole ``signoff run signoff/lpf5.toml`` above took 13 min 11 s on eight cores: 276 s for the 47 runs of the spec rows, 514 s for the faults, whose two spec faults run their seven corners one after another, and under a minute for DRC, LVS and extraction. One run of the filter bench on the extracted block takes 52 s at tt and 45 s at slow_hot on one core (two runs beside each other, outside signoff, at commit 25c9d49). With its transients on the default sparse solver a run took about four minutes: the tone's first 4 µs alone took 13.5 s of transient against 2.1 s on KLU, nearly all of it in factoring the matrix of the extracted wiring (see the bench's comments). The figures of both solvers agree to their printed digits, but the common-mode ring and growth at the numerical floor. Before the switch the spec rows took 2014 s on eight cores, with the unit tests beside them for the first 16 minutes.
+
+``bash .ci/run`` on a clean clone of commit 2cda9cc, with an empty home folder, passed in 40 min 10 s pinned to two cores (``taskset -c 0,1``): the unit tests 12 min 3 s, the ``xquad`` spec rows 126 s, the ``lpf5`` spec rows 948 s and its faults 509 s. A second clean clone run beside it on the other six cores passed in 23 min 28 s (unit tests 8 min 2 s, ``lpf5`` spec rows 336 s, faults 465 s). In bench runs (the design review, T4) the locked rows take 47 runs of the filter bench, 7 corners and 40 samples, and the two spec faults 14 more, 61 in all at 45 to 52 s a run on a core.
 
 Prediction against the testbench
 --------------------------------

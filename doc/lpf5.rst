@@ -643,7 +643,7 @@ The top cell labels every port and every node net on its Metal4 track, and the n
 Node capacitance after extraction
 ---------------------------------
 
-``signoff extract signoff/lpf5.toml lpf5`` writes the extracted netlist of the block to ``build/extracted/lpf5.spice``, and ``lavgyro nodecap --netlist build/extracted/lpf5.spice --write`` measures the differential capacitance of each node pair on it at tt, with ``itune`` at 20.77 µA: one AC injection a node pair, Im(Ykk)/ω of the 5 × 5 admittance matrix at 1 MHz. It measures the tool's gm-C network on the netlist's own MIM in the same way, so the difference is what the block holds beside the model's estimate. The run recorded in ``design/lpf5_node_capacitance.toml`` took 2 min 28 s. The readings a decade lower, at 100 kHz, lie within 0.2 fF of these. The same command on the schematic (``lavgyro nodecap``, 18 s) gives the last column.
+``signoff extract signoff/lpf5.toml lpf5`` writes the extracted netlist of the block to ``build/extracted/lpf5.spice``, and ``lavgyro nodecap --netlist build/extracted/lpf5.spice --write`` measures the differential capacitance of each node pair on it at tt, with ``itune`` at 20.77 µA: one AC injection a node pair, Im(Ykk)/ω of the 5 × 5 admittance matrix at 1 MHz. It measures the tool's gm-C network on the netlist's own MIM in the same way, so the difference is what the block holds beside the model's estimate. The run recorded in ``design/lpf5_node_capacitance.toml`` took 2 min 44 s. The readings a decade lower, at 100 kHz, lie within 0.2 fF of these. The same command on the schematic (``lavgyro nodecap``, 18 s) gives the last column.
 
 .. list-table::
    :header-rows: 1
@@ -693,13 +693,13 @@ Node capacitance after extraction
 
 MIM is the netlist's cap_cmim on the node pair alone, measured. Model is the tool's network on that MIM, whose cells carry the estimate that the pre-warp takes off each node: the cells' own capacitance from ``lavgyro model`` and the wiring of the extracted ``xquad`` (25.2 fF on each input, 13.5 fF on each output). The model less the MIM departs from the estimate by the gm phase of the cells that feed their own node (236.7 fF on node 1, 193.1 fF on node 5).
 
-On the schematic the model misses only 2.6 to 9.6 fF a node: the sensing pairs of the CMFB amplifiers, less the cells' wiring that the schematic does not hold. The extracted block holds 96 to 121 fF more than the model on every node, which adds 24 % to node 1's total and 28 % to node 5's. The cells' own wiring is in the estimate already, so the rest is the block's routing. A node net climbs over the cells and the CMFB amplifier of its stretch on Metal5 stubs, runs along its Metal4 track between the ``vdd`` shields, and drops to its two capacitor halves over the band; its neighbours on every side are its own other net, a shield or the cells' supply. The wiring capacitors of the extracted netlist (``signoff run`` at the commit that carries these notes) give each node net 104 to 139 fF: 19 to 36 fF to its own other net, 23 to 42 fF to ``vdd`` (the shields and the cells' supply risers), 23 to 26 fF to ``vss``, 6 to 10 fF to ``vcasp`` where the node's stubs cross the bias lines, and the rest to nets inside the cells. Nodes 4 and 5 carry the most to their own other net and to ``vdd``, which is where their larger difference comes from. Between neighbouring node pairs the extracted block holds −1.5 to +2.4 fF of coupling beside the model's (−Im(Ykj)/ω at 1 MHz, measured less model), and less than 0.05 fF between pairs further apart; the pre-warp takes none of it. The wiring capacitors join a node net to each net of the next node by about the same 1.3 to 1.5 fF, so we have not traced where this coupling sits. The two MIM dummies at the ends of the array, tied to ``vdd``, lie on no node.
+On the schematic the model misses only 2.6 to 9.6 fF a node: the sensing pairs of the CMFB amplifiers, less the cells' wiring that the schematic does not hold. The extracted block holds 96 to 121 fF more than the model on every node, which adds 24 % to node 1's total and 28 % to node 5's. The cells' own wiring is in the estimate already, so the rest is the block's routing. A node net climbs over the cells and the CMFB amplifier of its stretch on Metal5 stubs, runs along its Metal4 track between the ``vdd`` shields, and drops to its two capacitor halves over the band; its neighbours on every side are its own other net, a shield or the cells' supply. The wiring capacitors of the extracted netlist that the record names (by its sha256) give each node net 104 to 139 fF: 19 to 36 fF to its own other net, 23 to 42 fF to ``vdd`` (the shields and the cells' supply risers), 23 to 26 fF to ``vss``, 6 to 10 fF to ``vcasp`` where the node's stubs cross the bias lines, and the rest to nets inside the cells. Nodes 4 and 5 carry the most to their own other net and to ``vdd``, which is where their larger difference comes from. Between neighbouring node pairs the extracted block holds −1.5 to +2.4 fF of coupling beside the model's (−Im(Ykj)/ω at 1 MHz, measured less model), and less than 0.05 fF between pairs further apart; the pre-warp takes none of it. The wiring capacitors join a node net to each net of the next node by about the same 1.3 to 1.5 fF, so we have not traced where this coupling sits. The two MIM dummies at the ends of the array, tied to ``vdd``, lie on no node.
 
 The pre-warp cannot take this difference. ``lavgyro design --node-capacitance design/lpf5_node_capacitance.toml`` refuses the design::
 
    order 5 at gm 4 uA/V and fc 1 MHz: the cells and the measured difference 349 fF fill node 1 to 89% of its 393 fF, above the two thirds they may take, so with the cells' estimate alone orders up to 5 fit (the measured difference belongs to order 5), or fc up to 750.9 kHz at this order
 
-The cells' estimate already takes 245.6 fF of the 262.3 fF that node 1 may give them, so only 16.7 fF of routing fits there, and no floorplan of eleven cells 45 µm wide reaches node 1's five cells with that. The capacitors therefore stay as the model's pre-warp drew them. The block as drawn keeps 36.6 % of node 1 and 43.3 % of node 5 as MIM, so the cells and the routing take 63.4 % and 56.7 %, inside the two thirds; a re-solved set would have to take the difference off the MIM and leave node 1 about 92 fF of it. Making room is a change of the cell, not of the layout: less gate and drain area on node 1's cells (the design review, T3), or a larger g0, which the supply pays for. ``test_extracted_block_fills_node_1_past_two_thirds`` in ``tests/test_design.py`` holds the refusal with the committed measurement.
+The cells' estimate already takes 245.6 fF of the 262.3 fF that node 1 may give them, so only 16.7 fF of routing fits there, a sixth of what this floorplan puts on it. The capacitors therefore stay as the model's pre-warp drew them. The block as drawn keeps 36.6 % of node 1 and 43.3 % of node 5 as MIM, so the cells and the routing take 63.4 % and 56.7 %, inside the two thirds; a re-solved set would have to take the difference off the MIM and leave node 1 about 92 fF of it. Making room is a change of the cell, not of the layout: less gate and drain area on node 1's cells (the design review, T3), or a larger g0, which the supply pays for. ``test_extracted_block_fills_node_1_past_two_thirds`` in ``tests/test_design.py`` holds the refusal with the committed measurement.
 
 The routing adds 24 to 28 % to nodes 1 and 5 and 7 to 12 % to nodes 2 to 4, so the block needs more gm to reach fc and its nodes stand off the pre-warped ratios. ``lavgyro design --drawn design/lpf5_capacitors.spice --node-capacitance design/lpf5_node_capacitance.toml`` tunes every corner of the drawn set with the measured difference beside the cells (see Prediction against the testbench).
 

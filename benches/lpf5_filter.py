@@ -53,10 +53,11 @@ def lines_of(text):
 def merge_fingers(text):
     """The netlist with the MOS fingers that share all four nets, length and model drawn as one device.
 
-    Magic writes every finger of a layout as a device of its own. A device of ng fingers of the kit's
-    PSP models is the same circuit as ng devices of one finger in parallel, so the bench simulates
-    one device a group, with the widths, junction areas and perimeters summed and ng counted.
-    Source and drain may be swapped between fingers, since the device is symmetric."""
+    Magic writes every finger of a layout as a device of its own. The bench simulates one device a
+    group, with the widths, junction areas and perimeters summed and ng counted, so each drawn
+    multi-finger device gets the kit's ng-finger model, as on the schematic. That model's outer
+    fringe capacitance falls as 1/ng (cfrw), so its figures differ from a simulation of the fingers
+    one by one. Source and drain may be swapped between fingers, since the device is symmetric."""
     out, groups, before, after = [], None, 0, 0
     for line in lines_of(text):
         words = line.split()

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture hunted failures in ordinary operation, in limits and mode changes, and in the budgets. It found ten serious cases (R1 to R10) and six minor ones (M1 to M6). A second review of the plan added two cases about the load that the next cell puts on each node (S1 and S2). A review of the revised plan after the first cell added five more (T1 to T5). Runs of the filter's schematic Monte Carlo with the nodes' common mode written out found six more (T6 to T11), and the mend's own runs and two reviews of it, each by a reviewer who had no part in it, found five more (U1 to U5). The architecture carries the fixes of every round. This note keeps one row per finding with the test or run that covers it.
+The design review of the architecture hunted failures in ordinary operation, in limits and mode changes, and in the budgets. It found ten serious cases (R1 to R10) and six minor ones (M1 to M6). A second review of the plan added two cases about the load that the next cell puts on each node (S1 and S2). A review of the revised plan after the first cell added five more (T1 to T5). Runs of the filter's schematic Monte Carlo with the nodes' common mode written out found six more (T6 to T11), and the mend's own runs and two reviews of it, each by a reviewer who had no part in it, found five more (U1 to U5). A run of the extracted filter at a crossing of supply and temperature found one more (V1). The architecture carries the fixes of every round. This note keeps one row per finding with the test or run that covers it.
 
 Work is split into parts, and a row whose cover belongs to a part that is not built yet names that part:
 
@@ -208,3 +208,8 @@ Findings
      - serious
      - The controlled cascode is doubled to 8/0.5 µm, which leaves the controlled device 29 mV out of triode at fast_hot in the cell bench.
      - Built: ``signoff run signoff/xquad.toml`` on the mended cell's layout, SIGNOFF PASS with 35.2 dB at fast_hot (see the xquad notes), and ``lavgyro margins``.
+   * - V1
+     - At ss, 1.32 V and 125 °C the extracted filter's corner peaks below 0.98 MHz with VB inside its range.
+     - serious
+     - None yet. The fix of T3 must also cover this crossing.
+     - Open: ``study:fc_ss_1v32_125c`` in the pending list.

@@ -30,7 +30,7 @@ Pins
    * - itune
      - input
      - tuning current, sets IB = itune/10 in every cell and so VB
-     - tuned to 1.00 MHz, 13.7 to 36.6 µA over the corners
+     - tuned to 1.00 MHz, 14.90 to 41.29 µA over the corners after extraction
    * - vcm
      - input
      - common-mode reference of every node, drives gates only
@@ -813,7 +813,7 @@ The mend moved the other rows as follows, against the run of commit 7d4493f:
 Results after extraction
 ------------------------
 
-``signoff run signoff/lpf5.toml`` at commit 4094396 extracts the block from its layout and runs every row on the extracted netlist. DRC, LVS and extraction pass (16 s, 12 s and 12 s). The seven corners meet every row, with the least VB margin at slow_hot, 5.3 mV where the schematic kept 26.2 mV. The supply row gives 202.9 µA at tt against 250 µA. Per corner:
+``signoff run signoff/lpf5.toml`` at commit 4094396 extracts the block from its layout and runs every row on the extracted netlist. Every figure of this section is taken with the extracted fingers of each drawn device merged into one device of ng fingers, as the filter bench simulates them. DRC, LVS and extraction pass (16 s, 12 s and 12 s). The seven corners meet every row, with the least VB margin at slow_hot, 5.3 mV where the schematic kept 26.2 mV. The supply row gives 202.9 µA at tt against 250 µA. Per corner:
 
 .. list-table::
    :header-rows: 1
@@ -910,6 +910,8 @@ Results after extraction
 The HD3 rows keep 8.9 dB of margin (slow_hot), the stop-band rows 5.0 dB (slow_cold) and the pass-band rows 0.124 dB (slow_hot). Every corner has settled, node 1 carries the largest common-mode swing of the tone (0.55 to 1.18 mVpp against 20 mVpp), compression is 0.054 to 0.085 dB and the ring ratio at most 0.00044 against 0.05. The stretch rows are missed and printed: the noise is 514 to 703 µVrms against 70 µVrms, and the block's bounding box 124 146 µm² against 20 000 µm².
 
 The yield row is not met. Of the 40 fixed-seed samples at slow_hot, 19 meet every row, 7 are tuned but need VB past its bound (the least margin −8.49 mV, sample 33) and 14 cannot be tuned at all: the bench stops after its tuning search, in sample 1 with "the corner falls as itune rises to 4.45056E-05 A beyond the gm peak". A scan of ``itune`` from 36 to 49 µA in 0.5 µA steps on the deck of the signoff run, with plain ngspice, shows the nominal slow_hot corner peaking at 1.012 MHz near 43.5 µA, where the schematic peaked at 1.09 MHz, and samples 1 and 10 peaking at 0.987 and 0.977 MHz, below the 1.00 MHz they must reach. These scan decks were working files and are not committed. The routing's 96 to 121 fF a node (see Node capacitance after extraction) spends the tuning range that slow_hot had: the bench's VB there rose by 9.8 %. The four rows that judge every sample (common-mode swing, compression, ring and settling) get no figure from the 14 samples that cannot be tuned, so they fail too, while the 26 tuned samples meet them (at most 1.94 mVpp of swing, 0.090 dB of compression and a ring ratio of 0.00020, all settled). All five stay in the pending list with these figures. The remedy is not in the layout: node 1 has room for 16.7 fF of routing, so the cells must give up capacitance or g0 must grow (the design review, T3), which is left to a later change.
+
+The fc row also fails at slow transistors, 1.32 V and 125 °C with the passives at wcs, a crossing that the sign-off corners do not hold, because there the extracted block's corner peaks below 0.98 MHz with VB inside its range and the filter bench stops beyond the gm peak (``signoff sim signoff/lpf5.toml filter --corner slow_hot --samples 0 --at vdd=1.32``).
 
 The rows of the 26 tuned samples: VB margin −8.49 to 10.29 mV, ripple 0.140 to 0.199 dB, 34.07 to 34.90 dB at 2 fc and HD3 −49.6 to −48.3 dBc.
 
@@ -1079,7 +1081,7 @@ The tool's two untuned corners are taken with the cell of each corner at the gm 
      - 1.4793
      - 1.476
 
-At a fixed ``itune`` the corner spreads from 0.57 to 1.53 MHz, set mainly by K, which falls to 40 µA/V² at slow_hot and rises to 117 µA/V² at fast_cold against 74 µA/V² at tt. The filter's tuning range must span this 2.7:1, and it does, with VB inside its range at every corner. The scaled tool lies within about 4 % of the testbench at every corner except slow_cold (7 % high) and fast_hot (11 % low). The scaling assumes that VB follows IB at a fixed RB and that gm follows VB linearly over a range of 2:1, which the moderate inversion of the quad and the block's tail current, off its law at the hot and cold corners, do not quite allow.
+At a fixed ``itune`` the corner spreads from 0.57 to 1.53 MHz, set mainly by K, which falls to 40 µA/V² at slow_hot and rises to 117 µA/V² at fast_cold against 74 µA/V² at tt. The filter's tuning range must span this 2.7:1, and it does, with VB inside its range at every sign-off corner. The scaled tool lies within about 4 % of the testbench at every corner except slow_cold (7 % high) and fast_hot (11 % low). The scaling assumes that VB follows IB at a fixed RB and that gm follows VB linearly over a range of 2:1, which the moderate inversion of the quad and the block's tail current, off its law at the hot and cold corners, do not quite allow.
 
 Supply
 ~~~~~~
